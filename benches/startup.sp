@@ -1,0 +1,18 @@
+* startup: first conversion after the supplies ramp from zero, no operating point
+.param nc=4 nd=12 ro=2k tfirst=1.04u
+
+vvdd vdd 0 pwl(0 0 0.5u {vdd})
+vvref vrefsrc 0 pwl(0 0 0.5u {vref})
+.include benches/startup_inputs.inc
+.include benches/converter.inc
+.include benches/sar_logic.inc
+.include circuits/meredecap_core.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+tran 0.1n 2.08u 0 0.2n uic
+wrdata startup.txt v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+.endc
+.end

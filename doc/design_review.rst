@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it. A second reading of the plan
+added four more cases. Each finding is kept here with the case that shows it, the
+fix, and the test or run that covers it today. "Open" means the fix or its cover
+is not built yet, and the item is on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Decode weights of 8 and 8 for the 8-LSB step and the redundant step. An input
+       8.25 LSB above mid-scale gives decisions 1 0 0 0 0 0 1 0 0 0 0 and decodes to
+       512 instead of 520.
+     - Serious
+     - Weights 512 256 128 64 32 16 16 8 4 2 1, code is the sum minus 8, clamped.
+     - ``conversions.code_error_lsb`` with inputs at codes 508 to 515;
+       ``tests/test_adcmeasure.py::test_redundant_weights`` for the measurement's own
+       decode. The logic bench with a behavioural DAC is open.
+   * - 2
+     - Decision 3 overflows the redundancy near codes 134 and 890: at tt with an input
+       of +378 LSB, steps 1 and 2 leave VREF 28 mV low and decision 3 is 10.7 LSB off
+       against 7.5 LSB of tolerance.
+     - Serious
+     - Loop cycle of at least 4.5 ns at every corner, droop budgeted per decision,
+       inputs near 134 and 890 in the conversions bench.
+     - ``conversions.code_error_lsb`` at every corner (inputs 133 to 135 and 888 to
+       892); the loop bench prints the cycle per corner. The model's SNDR is open.
+   * - 3
+     - Droop after the wait reaches decisions 7 to 11, which have no redundancy. At
+       ff_cold with a 3.3 ns cycle, near code 900, decision 7 sees 3.7 LSB.
+     - Serious
+     - Loop cycle between 4.5 and 6.6 ns with an RC delay of rppd and MIM, comparator
+       noise target of 300 uV.
+     - ``conversions.code_error_lsb`` with inputs at 900 and 902; ``loop.cycle_ns``
+       per corner. The crossing run and the model's SNDR are open.
+   * - 4
+     - The decision margin was measured to the falling CLK edge, so a conversion cut
+       at the rising edge still passed.
+     - Serious
+     - The margin runs from the 11th decision to the next rising CLK edge, and a
+       conversion without its 11th decision gives a negative margin.
+     - ``conversions.decision_margin_ns``;
+       ``tests/test_adcmeasure.py::test_missing_eleventh_decision_is_negative``.
+   * - 5
+     - The power row left out the logic, which draws nothing inside ngspice.
+     - Serious
+     - ``power_uw`` adds the logic's power from OpenSTA with the run's own switching
+       activity, and the logic clocks each decision flop once per conversion.
+     - ``conversions.power_uw`` at tt, printed with its parts.
+   * - 6
+     - Drawn blocks had no configuration that runs DRC, LVS and extraction.
+     - Serious
+     - The DAC and the decoupling array get configurations of kind analog once drawn.
+     - Open: the layouts are not drawn yet.
+   * - 7
+     - With the input common mode at 0.45 V the top plates end at -0.06 V, outside the
+       old comparator range of 0 to 0.55 V.
+     - Minor
+     - PMOS input pair, range -0.06 to 0.55 V, noise and offset held at both ends.
+     - ``comparator_noise.noise_uv`` (the worse end) and the comparator bench.
+   * - 8
+     - The off sampling switch sees a small positive Vgs with the top plates at
+       -0.06 V at ff_hot.
+     - Minor
+     - Hold droop budget stated at that condition.
+     - ``switch.droop_lsb`` at ff_hot with the input common mode at 0.45 V.
+   * - 9
+     - The slowest reference recovery comes with the high capacitor corner, which the
+       crossings pair with fast transistors.
+     - Minor
+     - The loop bounds hold at the crossings too.
+     - The crossing run of the loop bench, recorded with its results.
+   * - 10
+     - A discharge cascode gated at VDD sees about 1.5 V with 1.1 V on an input.
+     - Minor
+     - Each input pin stays within 0 to 1.05 V; the switch bench prints the largest
+       terminal voltage of every device.
+     - ``switch.vmax_v`` at ff_hot with a full-scale input.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The 256-LSB step is 32/65 of VREF, so the full scale is about 1.97 Vpp against
+       the specification's 2 Vpp. At +0.90 V an ideal 2 Vpp quantizer gives 972 and the
+       converter about 981, and every input above about +0.98 V reads 1023. The
+       fitted gain hides it.
+     - Serious
+     - Let the bottom plates of about 1.3 units per side follow the input during
+       tracking, and score codes against a fixed 2 Vpp scale.
+     - Open.
+   * - 12
+     - A startup row that fits the gain to its single conversion passes almost any
+       wrong code: 640 in place of 767 fits a gain of 0.5.
+     - Serious
+     - The first conversion is scored with the gain of the conversions that follow it
+       in the same run, never with a gain fitted to itself.
+     - ``startup.code_error_lsb``;
+       ``tests/test_adcmeasure.py::test_fixed_gain_sees_a_wrong_startup_code``.
+   * - 13
+     - Nd of 14 and 15 needs up to 178.6 ns at ss_cold, but CLK is low for 170 ns, so
+       the conversion is cut and DONE looks normal.
+     - Serious
+     - Budget 26 loop cycles, and run Nd = 15 at ss_cold, which must finish before CLK
+       rises.
+     - Open.
+   * - 14
+     - A 1 mV offset sigma leaves only 1.56 sigma beside 2.2 LSB of droop, so about
+       12% of parts exceed 3 LSB.
+     - Serious
+     - Offset sigma budget of 0.5 mV, measured in a comparator mismatch run.
+     - The comparator bench under mismatch samples (``comparator.offset_mv``).

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Figures of the conversions bench: code error, decision margin and power."""
+
+import argparse
+import sys
+
+import adcmeasure as m
+import converter_run as run
+import logic_power
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--nc", type=int, default=4)
+    parser.add_argument("--nd", type=int, default=12)
+    parser.add_argument("--wave", default="conversions.txt")
+    parser.add_argument("--activity", default="logic.vcd")
+    args = parser.parse_args()
+
+    folder = run.run_folder()
+    vdd = run.environment("SIGNOFF_VDD")
+    vref = run.environment("SIGNOFF_VREF")
+    result = run.analyse(folder / args.wave, vdd, args.nc, args.nd)
+
+    lsb = vref * m.LSB_PER_VREF
+    errors, gain = m.code_errors(result["codes"], result["vin"], lsb)
+    for index, (vin, code, error) in enumerate(zip(result["vin"], result["codes"], errors)):
+        print(f"conversion {index:2d}: vin {vin * 1e3:9.3f} mV code {code:4d} error {error:+d}")
+    print(f"gain = {gain:.5f}")
+    print(f"code_error_lsb = {abs(m.worst(errors)):.0f}")
+
+    margins = result["margins"]
+    print(f"decision_margin_ns = {margins.min() * 1e9:.3f}")
+
+    start = result["rises"][0]
+    stop = start + result["samples"].size * 200e-9
+    core, reference = run.supply_power(result, vdd, vref, start, stop)
+    logic = logic_power.power_uw(folder / args.activity, start, stop)
+    print(f"power_core_uw = {core * 1e6:.2f}")
+    print(f"power_reference_uw = {reference * 1e6:.2f}")
+    print(f"power_logic_uw = {logic:.2f}")
+    print(f"power_uw = {core * 1e6 + reference * 1e6 + logic:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except m.MeasureError as error:
+        sys.exit(f"conversions: {error}")

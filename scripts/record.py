@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""The 64-sample coherent record on transistors: code error and SNDR."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import adcmeasure as m
+import converter_run as run
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SAMPLES = 64
+CYCLES = 7
+PERIOD = 200e-9
+FIRST_RISE = 40e-9
+# -1 dBFS of the drawn full scale, 1024 LSB of VREF/520
+AMPLITUDE_DBFS = -1.0
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+
+def project_file(name):
+    """A bench include with $ROOT resolved, as the sign-off tool does for plain decks."""
+    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def deck(vref):
+    frequency = CYCLES / (SAMPLES * PERIOD)
+    peak = 10 ** (AMPLITUDE_DBFS / 20) * 512 * vref * m.LSB_PER_VREF
+    stop = FIRST_RISE + SAMPLES * PERIOD + 40e-9
+    vectors = " ".join(run.VECTORS)
+    return "\n".join([
+        "* record: 64 samples of a coherent sine, relaxed mode, VREF behind 2 kOhm",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".param nc=4 nd=12 ro=2k tfirst={FIRST_RISE}",
+        "vvdd vdd 0 {vdd}",
+        "vvref vrefsrc 0 {vref}",
+        f"vsrcp srcp 0 sin(0.5 {peak / 2:.6f} {frequency:.3f} 0 0 30)",
+        f"vsrcn srcn 0 sin(0.5 {-peak / 2:.6f} {frequency:.3f} 0 0 30)",
+        project_file("benches/converter.inc"),
+        project_file("benches/sar_logic.inc"),
+        project_file("circuits/meredecap_core.sp"),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 0.1n {stop * 1e9:.1f}n 0 0.2n",
+        f"wrdata record.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    folder = run.run_folder()
+    vdd = run.environment("SIGNOFF_VDD")
+    vref = run.environment("SIGNOFF_VREF")
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+    (folder / "record.sp").write_text(deck(vref))
+    (folder / "record.txt").unlink(missing_ok=True)
+
+    with open(folder / "record.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise m.MeasureError(f"ngspice exited with {status.returncode}, see {folder / 'record.log'}")
+
+    result = run.analyse(folder / "record.txt", vdd, nc=4, nd=12)
+    codes, vin = result["codes"], result["vin"]
+    if codes.size != SAMPLES:
+        raise m.MeasureError(f"{codes.size} codes, expected {SAMPLES}")
+    (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in codes))
+
+    lsb = vref * m.LSB_PER_VREF
+    errors, gain = m.code_errors(codes, vin, lsb)
+    sndr, sfdr = m.spectrum_figures(codes, CYCLES)
+    print(f"gain = {gain:.5f}")
+    print(f"code_error_lsb = {abs(m.worst(errors)):.0f}")
+    print(f"decision_margin_ns = {result['margins'].min() * 1e9:.3f}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"sfdr_db = {sfdr:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (m.MeasureError, KeyError, OSError) as error:
+        sys.exit(f"record: {error}")
