@@ -2,11 +2,18 @@
 """Figures of the conversions bench: code error, decision margin and power."""
 
 import argparse
+import os
+import pathlib
 import sys
 
 import adcmeasure as m
 import converter_run as run
 import logic_power
+
+# the power row is judged at tt, so the logic is timed with the typical Liberty everywhere
+STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / logic_power.STDCELL
+LIBERTY = STDCELL / "lib" / logic_power.LIBERTY_NAME
+CELLS = STDCELL / "verilog"
 
 
 def main():
@@ -15,12 +22,14 @@ def main():
     parser.add_argument("--nd", type=int, default=12)
     parser.add_argument("--wave", default="conversions.txt")
     parser.add_argument("--activity", default="logic.vcd")
+    parser.add_argument("--conversions", type=int, default=32)
+    parser.add_argument("--no-power", action="store_true")
     args = parser.parse_args()
 
     folder = run.run_folder()
     vdd = run.environment("SIGNOFF_VDD")
     vref = run.environment("SIGNOFF_VREF")
-    result = run.analyse(folder / args.wave, vdd, args.nc, args.nd)
+    result = run.analyse(folder / args.wave, vdd, args.nc, args.nd, args.conversions)
 
     lsb = vref * m.LSB_PER_VREF
     errors, gain = m.code_errors(result["codes"], result["vin"], lsb)
@@ -32,10 +41,16 @@ def main():
     margins = result["margins"]
     print(f"decision_margin_ns = {margins.min() * 1e9:.3f}")
 
+    if args.no_power:
+        return
+    workdir = folder / "logic_power"
+    workdir.mkdir(exist_ok=True)
     start = result["rises"][0]
     stop = start + result["samples"].size * 200e-9
     core, reference = run.supply_power(result, vdd, vref, start, stop)
-    logic = logic_power.power_uw(folder / args.activity, start, stop)
+    logic = logic_power.logic_power_uw(
+        folder / args.activity, logic_power.DEFAULT_NETLIST, LIBERTY, CELLS, workdir,
+        instance="xlogic", start_ns=start * 1e9, stop_ns=stop * 1e9)
     print(f"power_core_uw = {core * 1e6:.2f}")
     print(f"power_reference_uw = {reference * 1e6:.2f}")
     print(f"power_logic_uw = {logic:.2f}")
@@ -45,5 +60,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except m.MeasureError as error:
+    except (m.MeasureError, logic_power.PowerError) as error:
         sys.exit(f"conversions: {error}")

@@ -9,6 +9,7 @@ import adcmeasure as m
 
 DOUT = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 VECTORS = ["v(clk)", "v(srcp)", "v(srcn)", "v(cmprdy)", "v(done)", *DOUT, "i(vvdd)", "i(vvref)"]
+PERIOD = 200e-9
 # DOUT is read this long after DONE rises
 READ_DELAY = 1e-9
 
@@ -27,7 +28,7 @@ def run_folder():
     return pathlib.Path(folder)
 
 
-def analyse(path, vdd, nc, nd):
+def analyse(path, vdd, nc, nd, conversions):
     data = m.read_wrdata(path, VECTORS)
     time = data["time"]
     half = vdd / 2
@@ -36,11 +37,13 @@ def analyse(path, vdd, nc, nd):
     rises = m.crossings(time, data["v(clk)"], half, rising=True)
     done = m.crossings(time, data["v(done)"], half, rising=True)
     ready = m.crossings(time, data["v(cmprdy)"], half, rising=True)
-    if samples.size == 0:
-        raise m.MeasureError("no sampling edge in the record")
+    if samples.size < conversions:
+        raise m.MeasureError(f"{samples.size} sampling edges, expected {conversions}")
+    # the clock runs on past the last conversion
+    samples = samples[:conversions]
 
     # every sample must end in exactly one DONE before the next sample
-    bounds = np.append(samples[1:], time[-1])
+    bounds = np.append(samples[1:], samples[-1] + PERIOD)
     reads = []
     for start, stop in zip(samples, bounds):
         inside = done[(done > start) & (done < stop)]

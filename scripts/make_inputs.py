@@ -16,6 +16,8 @@ CONVERSIONS = [
     902, 200, 514, 960, 256, 515, 767, 300, 830, 384, 700, 450, 600, 640,
     "over", "under",
 ]
+# the longest wait: first decisions near the comparator's slow threshold
+LONGEST_WAIT = [512, 890, 134, 900]
 # first conversion scored; the rest give the gain at the same corner
 STARTUP = [767, 128, 896, 320, 704]
 
@@ -65,5 +67,7 @@ def write(path, codes, first_rise, title):
 if __name__ == "__main__":
     write(ROOT / "benches" / "conversions_inputs.inc", CONVERSIONS, FIRST_RISE,
           "stepped inputs of the 32 conversions")
+    write(ROOT / "benches" / "longest_wait_inputs.inc", LONGEST_WAIT, FIRST_RISE,
+          "stepped inputs of the Nd 15 conversions")
     write(ROOT / "benches" / "startup_inputs.inc", STARTUP, 1.04e-6,
           "stepped inputs after the supply ramp")

@@ -75,7 +75,7 @@ def main():
     if status.returncode != 0:
         raise m.MeasureError(f"ngspice exited with {status.returncode}, see {folder / 'record.log'}")
 
-    result = run.analyse(folder / "record.txt", vdd, nc=4, nd=12)
+    result = run.analyse(folder / "record.txt", vdd, nc=4, nd=12, conversions=SAMPLES)
     codes, vin = result["codes"], result["vin"]
     if codes.size != SAMPLES:
         raise m.MeasureError(f"{codes.size} codes, expected {SAMPLES}")

@@ -14,7 +14,7 @@ def main():
     folder = run.run_folder()
     vdd = run.environment("SIGNOFF_VDD")
     vref = run.environment("SIGNOFF_VREF")
-    result = run.analyse(folder / "startup.txt", vdd, nc=4, nd=12)
+    result = run.analyse(folder / "startup.txt", vdd, nc=4, nd=12, conversions=5)
     codes, vin = result["codes"], result["vin"]
     if codes.size < 3:
         raise m.MeasureError(f"only {codes.size} conversions after power-up")

@@ -1,0 +1,28 @@
+DAC and decoupling capacitance, small-signal
+
+* supplies
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+vss vss 0 0
+
+* DAC in its reset state: every bit low, CLK high
+vclk clk 0 {vdd}
+vlow low 0 0
+vtopn topn 0 0.5
+vtopp topp 0 dc 0.5 ac 1
+xdac topp topn low low low low low low low low low low low low low low low low low low low low clk vref vdd vss cdac
+
+* decoupling array alone
+vdecap decap_node 0 dc {vref} ac 1
+xdecap decap_node vss decap
+
+.control
+ac lin 1 1meg 1meg
+let dac_pf = -imag(i(vtopp))/(2*pi*1e6)*1e12
+let decap_pf = -imag(i(vdecap))/(2*pi*1e6)*1e12
+let decap_ratio = decap_pf/dac_pf
+echo "dac_pf = $&dac_pf"
+echo "decap_ratio = $&decap_ratio"
+echo "decoupling array $&decap_pf pF"
+.endc
+.end

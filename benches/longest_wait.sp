@@ -1,0 +1,18 @@
+* longest wait: Nc 4 with Nd 15 must still finish before the rising CLK edge
+.param nc=4 nd=15 ro=2k tfirst=40n
+
+vvdd vdd 0 {vdd}
+vvref vrefsrc 0 {vref}
+.include benches/longest_wait_inputs.inc
+.include benches/converter.inc
+.include benches/sar_logic.inc
+.include circuits/meredecap_core.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+tran 0.1n 880n 0 0.2n
+wrdata longest_wait.txt v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+.endc
+.end

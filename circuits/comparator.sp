@@ -1,0 +1,42 @@
+* comparator: PMOS-input integrating preamplifier and cross-coupled latch
+
+.subckt comparator INP INN CLKC OUTP OUTN VDD VSS
+
+* clock inverter
+XCKP CLKB CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail and all reset gates
+XCKN CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tail turn-off is not timing critical
+
+* preamplifier
+* The nwell of the pair goes to VDD, not to TAIL. With the well on TAIL its swing couples
+* through the gate-to-well capacitance onto the floating top plates and costs energy.
+XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ wide switch, keeps headroom for 0.55 V at ss_cold
+XINP DP INP TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ 19 um2 for offset, W/L 30 stays near weak inversion at 0.55 V
+XINN DN INN TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ matched to XINP
+XRSP DP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears DP well inside the shortest reset
+XRSN DN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XRSP
+
+* latch
+XLIP SP DN VSS VSS sg13_lv_nmos w=4u l=0.5u $ long, its mismatch is divided only by the preamplifier gain
+XLIN SN DP VSS VSS sg13_lv_nmos w=4u l=0.5u $ matched to XLIP
+XLNP XP XN SP VSS sg13_lv_nmos w=2u l=0.2u $ regeneration speed against offset
+XLNN XN XP SN VSS sg13_lv_nmos w=2u l=0.2u $ matched to XLNP
+XLPP XP XN VDD VDD sg13_lv_pmos w=2u l=0.2u $ same area as the NMOS of the pair
+XLPN XN XP VDD VDD sg13_lv_pmos w=2u l=0.2u $ matched to XLPP
+
+* latch reset
+* SP and SN are reset too. Left to charge through the latch NMOS they end a few mV apart
+* in subthreshold, and the next decision then leans against the last one.
+XRPP XP CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u $ restores XP well inside the reset phase
+XRPN XN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u $ matched to XRPP
+XRSP2 SP CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ small node, minimum switch
+XRSN2 SN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XRSP2
+
+* output inverters
+* The weak PMOS puts the trip point low, so both latch nodes sagging together in the
+* first part of the evaluation never lifts an output.
+XOPP OUTP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ weak pull-up puts the trip low
+XOPN OUTP XP VSS VSS sg13_lv_nmos w=1u l=0.13u $ fast reset of OUTP
+XONP OUTN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XOPP
+XONN OUTN XN VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XOPN
+
+.ends comparator

@@ -1,0 +1,220 @@
+// SAR logic of the meredecap converter. The falling CLK edge registers NC and ND and raises EN,
+// and each comparator ready pulse (CMPRDY) then takes the next of 11 decisions, except the first
+// ND pulses of bit-cycle NC, which are only counted while the reference recovers. Each decision
+// owns a P and an N flop that CMPRDY clocks exactly once through a gate opened by a one-hot token,
+// so the DAC bits come straight from flop outputs. After decision 11, or at the rising CLK edge if
+// the comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the
+// next falling CLK edge.
+
+`timescale 1ns / 1ps
+
+module sar_logic (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       CMPRDY,
+    input  logic       OUTP,
+    input  logic [2:0] NC,
+    input  logic [3:0] ND,
+    output logic       EN,
+    output logic [9:0] DP,
+    output logic [9:0] DN,
+    output logic [9:0] DOUT,
+    output logic       DONE
+);
+
+  localparam int Decisions = 11;
+
+  logic       start_toggle;
+  logic       finish_toggle;
+  logic       finished_once;
+  logic       cut;
+  logic       converting;
+  logic       busy;
+  logic       clear_n;
+  logic       reset_n;
+  logic [2:0] nc_held;
+  logic [3:0] nd_held;
+
+  // Index k is decision k, so index 1 is the MSB decision.
+  logic [Decisions:1] taken;
+  logic [Decisions:1] current;
+  logic [Decisions:1] high_side;
+  logic [Decisions:1] low_side;
+  logic [Decisions:1] decision_clock;
+  logic [Decisions:0] decided;
+  logic [Decisions:1] fill;
+  logic [Decisions:1] bits;
+
+  logic [3:0]  wait_count;
+  logic [6:1]  wait_cycle;
+  logic        in_wait_cycle;
+  logic        waiting;
+  logic        wait_clock;
+  logic [10:0] sum;
+  logic [9:0]  code;
+
+`ifdef SYNTHESIS
+  assign reset_n = RST_N;
+`else
+  // d_cosim drives the inputs before any process waits on them, so a reset held low from time
+  // zero shows no edge and every flop would stay unknown. We replay it as a falling edge 1 ps in.
+  logic reset_replay = 1'b0;
+
+  initial begin
+    #1ps reset_replay = 1'b1;
+    #1ps reset_replay = 1'b0;
+  end
+
+  assign reset_n = RST_N | reset_replay;
+`endif
+
+  // start of conversion
+  always_ff @(negedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      start_toggle <= 1'b0;
+      nc_held      <= '0;
+      nd_held      <= '0;
+    end else begin
+      start_toggle <= ~start_toggle;
+      nc_held      <= NC;
+      nd_held      <= ND;
+    end
+
+  // Start and finish are toggles compared by XOR rather than a flag set on one clock and cleared
+  // on another, so no flop ever sees its clear released on its own clock edge.
+  // busy clocks the finish flops, so it must not glitch. At the end converting falls first and only
+  // then, through clear_n, do taken and cut fall, so busy stays low.
+  assign converting = start_toggle ^ finish_toggle;
+  assign clear_n    = reset_n & converting;
+  assign busy       = converting & ~taken[Decisions] & ~cut;
+
+  // comparator hung at the rising CLK edge
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) cut <= 1'b0;
+    else cut <= busy;
+
+  // end of conversion
+  always_ff @(negedge busy or negedge reset_n)
+    if (!reset_n) begin
+      finish_toggle <= 1'b0;
+      finished_once <= 1'b0;
+    end else begin
+      finish_toggle <= ~finish_toggle;
+      finished_once <= 1'b1;
+    end
+
+  // bit-cycle token
+  assign current[1] = ~taken[1];
+  for (genvar k = 2; k <= Decisions; k++) begin : g_current
+    assign current[k] = taken[k-1] & ~taken[k];
+  end
+
+  // reference wait in bit-cycle NC
+  for (genvar k = 1; k <= 6; k++) begin : g_wait_cycle
+    assign wait_cycle[k] = current[k] && (nc_held == k);
+  end
+
+  assign in_wait_cycle = |wait_cycle;
+  assign waiting       = in_wait_cycle && (wait_count != nd_held);
+
+  sar_clock_gate wait_gate (
+      .clock (CMPRDY),
+      .enable(in_wait_cycle && (nd_held != 0)),
+      .gated (wait_clock)
+  );
+
+  // A ripple counter, so that each stage is clocked only as often as it toggles. The count also
+  // steps on the deciding pulse and may wrap, which is harmless because the token leaves bit-cycle
+  // NC on the same falling edge. The ripple and the compare must settle in the CMPRDY low phase.
+  always_ff @(negedge wait_clock or negedge clear_n)
+    if (!clear_n) wait_count[0] <= 1'b0;
+    else wait_count[0] <= ~wait_count[0];
+
+  for (genvar b = 1; b < 4; b++) begin : g_ripple
+    always_ff @(negedge wait_count[b-1] or negedge clear_n)
+      if (!clear_n) wait_count[b] <= 1'b0;
+      else wait_count[b] <= ~wait_count[b];
+  end
+
+  // Decisions are taken on the rising CMPRDY edge and the token moves on the falling one. Every
+  // gate enable (current, waiting) changes only after a falling CMPRDY edge and settles in the low
+  // phase, so the AND gates cannot glitch. OUTP reaches a flop's D pin only in its own bit-cycle,
+  // because an open flop burns about 10 fJ on every D toggle and OUTP toggles on most pulses.
+  for (genvar k = 1; k <= Decisions; k++) begin : g_decision
+    sar_clock_gate gate (
+        .clock (CMPRDY),
+        .enable(current[k] & ~waiting),
+        .gated (decision_clock[k])
+    );
+
+    always_ff @(posedge decision_clock[k] or negedge clear_n)
+      if (!clear_n) begin
+        high_side[k] <= 1'b0;
+        low_side[k]  <= 1'b0;
+      end else begin
+        high_side[k] <= OUTP & current[k];
+        low_side[k]  <= ~OUTP & current[k];
+      end
+
+    always_ff @(negedge decision_clock[k] or negedge clear_n)
+      if (!clear_n) taken[k] <= 1'b0;
+      else taken[k] <= 1'b1;
+  end
+
+  // DAC bits
+  for (genvar k = 1; k <= 10; k++) begin : g_dac
+    assign DP[10-k] = high_side[k];
+    assign DN[10-k] = low_side[k];
+  end
+
+  // Fill for a cut conversion. The first undecided decision reads 1 and the rest 0, and decision 8
+  // also reads 1 while the redundant decision 7 is still open, which puts the code half an LSB above
+  // the middle of the range the decided bits leave.
+  assign decided[0] = 1'b1;
+  assign decided[Decisions:1] = high_side | low_side;
+
+  for (genvar k = 1; k <= Decisions; k++) begin : g_fill
+    if (k == 8) begin : g_redundant
+      assign fill[k] = (decided[k-1] & ~decided[k]) | ~decided[6];
+    end else begin : g_plain
+      assign fill[k] = decided[k-1] & ~decided[k];
+    end
+  end
+
+  assign bits = high_side | fill;
+
+  // decode, weights 512 256 128 64 32 16 16 8 4 2 1
+  assign sum  = {1'b0, bits[1], bits[2], bits[3], bits[4], bits[5], bits[6],
+                 bits[8], bits[9], bits[10], bits[11]} + {6'd0, bits[7], 4'd0};
+  assign code = (sum < 11'd8) ? 10'd0 : (sum > 11'd1031) ? 10'd1023 : 10'(sum - 11'd8);
+
+  always_ff @(negedge busy or negedge reset_n)
+    if (!reset_n) DOUT <= '0;
+    else DOUT <= code;
+
+  assign EN   = busy;
+  // finished_once shares the finishing edge with finish_toggle, so DONE cannot glitch on the
+  // first conversion after reset.
+  assign DONE = finished_once & ~converting;
+
+endmodule
+
+// Synthesis gets the clock gate as a fixed kit cell so that CMPRDY never ends up inside a larger
+// cone where it could reconverge and glitch.
+module sar_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_and2_1 and_gate (
+      .A(clock),
+      .B(enable),
+      .X(gated)
+  );
+`else
+  assign gated = clock & enable;
+`endif
+
+endmodule

@@ -1,0 +1,135 @@
+"""Tests for scripts/logic_power.py."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "logic_power.py"
+CASES = ROOT / "tests" / "cases"
+NETLIST = ROOT / "build" / "rtl" / "sar_logic_synth.v"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def netlist():
+    # The tools and the kit must be there, because a power check that cannot run has to fail.
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    result = subprocess.run(["make", "-f", "rtl/rtl.mk", "synth"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert NETLIST.exists()
+
+
+def run_power(vcd, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(vcd), *options], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def power_of(vcd, *options):
+    result = run_power(vcd, *options)
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(r"logic_power_uw = ([0-9.]+)\n", result.stdout)
+    assert match, result.stdout
+    return float(match.group(1))
+
+
+def time_scaled(source, target, factor):
+    lines = []
+    for line in source.read_text().splitlines():
+        if line.startswith("#"):
+            line = f"#{int(line[1:]) * factor.numerator // factor.denominator}"
+        lines.append(line)
+    target.write_text("\n".join(lines) + "\n")
+
+
+def assert_fails(result, pattern):
+    assert result.returncode != 0
+    assert "logic_power_uw" not in result.stdout
+    assert re.search(pattern, result.stderr), result.stderr
+
+
+def test_smoke_run_is_plausible():
+    # Seven conversions in 1.4 us, two with the ND = 12 wait and two cut by CLK.
+    power = power_of(CASES / "logic_smoke.vcd")
+    assert 20.0 < power < 80.0
+
+
+def test_double_rate_doubles_power(tmp_path):
+    from fractions import Fraction
+
+    fast = tmp_path / "logic_smoke_double_rate.vcd"
+    time_scaled(CASES / "logic_smoke.vcd", fast, Fraction(1, 2))
+    ratio = power_of(fast) / power_of(CASES / "logic_smoke.vcd")
+    assert 1.8 < ratio < 2.05
+
+
+def test_window_keeps_the_rate(tmp_path):
+    # The first five conversions hold both ND = 0 and ND = 12 cases, so their rate is close to the
+    # whole run's. A window that was divided by the full length would read far lower.
+    whole = power_of(CASES / "logic_smoke.vcd")
+    window = power_of(CASES / "logic_smoke.vcd", "--start-ns", "0", "--stop-ns", "1000")
+    assert 0.8 < window / whole < 1.25
+
+
+def test_wait_pulses_cost_power():
+    # Ten conversions at 5 MS/s with random decisions and a return-to-zero OUTP, once with ND = 12
+    # in bit-cycle 4 and once with ND = 0. A replay that lost ND would read the same for both.
+    relaxed = power_of(CASES / "logic_relaxed.vcd")
+    fast = power_of(CASES / "logic_fast.vcd")
+    assert relaxed > fast + 10.0
+
+
+def test_missing_vcd_fails(tmp_path):
+    assert_fails(run_power(tmp_path / "absent.vcd"), r"cannot read")
+
+
+def test_truncated_vcd_fails():
+    assert_fails(run_power(CASES / "logic_truncated.vcd"), r"truncated")
+
+
+def test_vcd_cut_in_header_fails(tmp_path):
+    text = (CASES / "logic_smoke.vcd").read_text()
+    cut = tmp_path / "header_cut.vcd"
+    cut.write_text(text[:text.index("$enddefinitions")])
+    assert_fails(run_power(cut), r"enddefinitions")
+
+
+def test_garbled_vcd_fails(tmp_path):
+    text = (CASES / "logic_smoke.vcd").read_text().replace("\n1#\n", "\n1#junk\n", 1)
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(text)
+    assert_fails(run_power(garbled), r"undeclared id|unreadable")
+
+
+def test_vcd_without_logic_nodes_fails(tmp_path):
+    text = (CASES / "logic_smoke.vcd").read_text().replace("xlogic.clk_d", "xlogic.clock")
+    renamed = tmp_path / "no_clk.vcd"
+    renamed.write_text(text)
+    assert_fails(run_power(renamed), r"lacks logic inputs")
+
+
+def test_window_past_the_run_fails():
+    assert_fails(run_power(CASES / "logic_smoke.vcd", "--stop-ns", "5000"), r"after the VCD")
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_power(CASES / "logic_smoke.vcd", "--netlist", str(tmp_path / "none.v"))
+    assert_fails(result, r"netlist .* not found")
+
+
+def test_replay_that_disagrees_with_ngspice_fails(tmp_path):
+    # Drop the second DONE pulse from the recorded outputs, as a swapped or misnamed node would.
+    lines = (CASES / "logic_smoke.vcd").read_text().splitlines()
+    rises = [index for index, line in enumerate(lines) if line == "1K"]
+    falls = [index for index, line in enumerate(lines) if line == "0K"]
+    second_rise = rises[1]
+    next_fall = min(index for index in falls if index > second_rise)
+    del lines[next_fall]
+    del lines[second_rise]
+    edited = tmp_path / "done_missing.vcd"
+    edited.write_text("\n".join(lines) + "\n")
+    assert_fails(run_power(edited), r"ngspice does not")

@@ -1,0 +1,122 @@
+# Sampling switch, DAC and decoupling array
+
+These notes cover the three analog blocks in front of the comparator: the bootstrapped sampling switch (one per side), the differential capacitive DAC with its drivers, and the MIM array that holds VREF inside the macro. All figures below come from the block testbenches run with `signoff sim` unless a line says otherwise.
+
+## Sampling switch
+
+The switch is a bootstrapped NMOS split into two halves in series (a T-switch). While CLK is high, a 300 fF MIM boost capacitor sits between the input and the common gate of both halves, so the gate follows VIN with about 0.9 VDD on top. On the falling edge of CLK the gate is discharged through a cascode, and a short delay later the node between the halves (`middle`) is clamped to VSS. The boost capacitor is recharged to VDD during hold.
+
+| Pin | Description |
+|---|---|
+| VIN | input pin, 0 to 1.05 V |
+| VOUT | DAC top plate |
+| CLK | logic level, high tracks, falling edge samples |
+| VDD, VSS | supply |
+
+We split the switch because of hold leakage at ff_hot. At the end of a conversion the top plates sit near -0.06 V, so an off switch with its gate at VSS has Vgs = +0.06 V. A single device leaks about 10 nA/um at that point with 1 V across it, and much less when the input is close to the plate, so the leakage would depend on the input and show up as a differential error of a few LSB. With the middle node clamped, the output half always sees the same 60 mV across it on both sides, and its leakage becomes common mode.
+
+The halves are sized unequally. The input half (3 um) carries most of the settling, and its channel charge goes back to the input. The output half (1 um) is small because its charge injection and its leakage land on the top plate. Minimum length is used throughout, because in this kit the minimum-length NMOS leaks the least (2.7 nA/um at ff_hot with 60 mV across, against 33 nA/um at 0.5 um).
+
+### Clock sequence
+
+Three internal phases come from CLK: `clock_bar`, `clock_late` and `clamp_gate`. The last one is a weak inverter loaded by two MOS capacitors, which gives a few hundred ps of delay.
+
+At the rising edge the discharge path opens first (`clock_bar`), then the transfer PMOS turns on (`clock_late`) and charges the gate from the boost capacitor, and only after that is the bottom plate of the boost capacitor released (`clamp_gate`). The bottom plate must not float while the top plate shares its charge with the gate, or both plates are pulled below ground. The bottom plate then follows VIN through a deliberately slow device (0.15/3 um). After a full-scale step the output catches up before the gate is fully boosted, so the gate never gets more than 1.5 V above either end of the channel.
+
+At the falling edge the gate discharges through the cascode, which sets the sampling instant. The bottom plate is grounded at the same time, and the middle clamp follows after the delay. In track the cascode tail is parked at VDD by a small PMOS, so the cascode has at most about VIN across it.
+
+### Device voltages and wells
+
+Every node that reaches VIN + VDD (the gate and the boost top plate) touches only these devices:
+
+- the gates of the two main halves, whose gate-to-substrate voltage is the stated exception (about 2.2 V at ff corners)
+- PMOS devices whose n-well is tied to the boost top plate
+- three NMOS devices in p-wells isolated by nBuLay and tied to their own sources: `xfollow` and `xtransfer_on` share one well on `boost_bottom`, and `xcascode` has its own well on `discharge_tail`
+
+The isolated wells and the n-well on the boost top plate are a layout requirement. The n-well to substrate junction on the boost top plate sees up to about 2.2 V, which is a well junction and not a device terminal. The junction of the isolated well on `boost_bottom` is covered by a 3 fF wiring estimate, and the one on `discharge_tail` is not modelled.
+
+The switches draw about 0.6 uW together from VDD at 5 MS/s (a private copy of the switch testbench at tt, VDD current averaged over one 200 ns period, DAC clock inverter included). This is far below the 15 uW budget.
+
+## DAC
+
+Each side has an MSB array of 32, 16, 8, 4, 2 and 1 units plus the redundant unit, and an LSB array of 4, 2 and 1 units plus a termination unit behind a bridge capacitor. The unit is one cap_cmim of 3.41 um square (18.0 fF typical, 16.2 fF at the low capacitor corner), and every unit is its own instance. The top plate sees 65 units during a conversion.
+
+| Bit | Units | Step (LSB) | NMOS | PMOS |
+|---|---|---|---|---|
+| 9 | 32 | 256 | 4 um | 12 um |
+| 8 | 16 | 128 | 2 um | 6 um |
+| 7 | 8 | 64 | 1 um | 3 um |
+| 6 | 4 | 32 | 0.5 um | 1.5 um |
+| 5 | 2 | 16 | 0.3 um | 0.8 um |
+| 4 | 1 | 8 | 0.3 um | 0.5 um |
+| 3 | 1 (redundant) | 8 | 0.3 um | 0.5 um |
+| 2, 1, 0 | 4, 2, 1 behind the bridge | 4, 2, 1 | 0.3 um | 0.5 um |
+
+The DN bits map the same way on the TOPN side. Each bit has one inverter with its PMOS source on VREF and its NMOS source on VSS, so a low bit holds the bottom plates at VREF and a high bit pulls them to VSS. The NMOS gets 0.125 um a unit. The PMOS is three times wider, because after any step the plates of every bit still on VREF are pulled down with the top plate and must be restored through their PMOS within the same loop cycle.
+
+The bridge capacitor is 3.71 um square (21.3 fF), which is 8/7 of a unit plus 1/7 of the estimated 5 fF parasitic on the LSB node. A private bench that switches the bits one by one gives LSB-array steps within 0.25% of half the next step at tt, ss_cold and ff_hot, so the correction holds over the capacitor corners.
+
+The LSB node is reset to VREF by a PMOS while CLK is high. During a conversion the node can only fall, and with all LSB bits switched and the top plate down by 1.1 V it reaches about 0.1 V. A reset to VSS would push it about 0.8 V below ground and forward-bias the drain junction of the reset device. The termination unit has its bottom plate on VSS.
+
+Wire loads are cparasitic estimates: 15 fF on each top plate, 1 to 12 fF on the bottom-plate nets and 4 fF on each LSB node.
+
+## Decoupling array
+
+The array is ten cap_cmim units of 24.5 um square (about 900 fF each) plus a 40 fF wiring estimate, 9.1 pF in total at tt. This is about 7.65 times the DAC side and leaves room for the wiring of the drawn array under the limit of 8.
+
+## Testbenches
+
+| Bench | What it does |
+|---|---|
+| capacitance | DAC in its reset state (bits low, CLK high), 1 V AC on TOPP at 1 MHz with every other node on a source. `dac_pf` is the imaginary part of the current over 2 pi f. `decap_ratio` is the array measured the same way over `dac_pf`. |
+| switch | Both switches with the real DAC, a PMOS stand-in of the comparator input pair (24/0.8 um), VREF behind 250 Ohm with the decoupling array, inputs behind 100 Ohm and clock edges of 150 ps. Supplies ramp from zero with every node at zero. |
+| dac_settling | Both switches sample 0.5 V, then DP9 rises 5 ns later through 200 Ohm. VREF is fed through 2 kOhm with the decoupling array on the internal node. |
+
+The switch testbench prints these figures:
+
+- `settle_lsb` is the worse of two full-scale steps (2 V differential, one each way) at the end of the 30 ns track, in LSB of 1.92 mV differential.
+- `droop_lsb` is the change of the held difference over 160 ns. Both plates are first brought near -0.06 V (64 units switched on P and 18 on N, input 0.735 and 0.165 V, so 0.45 V common mode). The testbench also prints the plate voltages as a check.
+- `thd_db` comes from 16 held samples, one per 125 ns, of a full-scale 500 kHz sine at 0.55 V common mode. The samples cover exactly one period, so harmonics 2 to 8 fall in their own DFT bins. The pins then reach 1.05 V, which also sets the worst case for the device voltages. The method returns -72.0 dB for an added cubic term of 0.001, as expected.
+- `vmax_v` is the largest voltage between any two terminals of any MOS in either switch over the whole transient, the gate of the main halves against the substrate left out. That one is printed as `vgate_sub_v`.
+
+In `dac_settling` the reference recovers with a 20 ns time constant and drags both plates with it, so the raw difference never settles to 0.5 LSB within a loop cycle. We take this out with the slope of the held difference against VREF, fitted between 20 and 60 ns after the edge, and `settle_ns` is the last time the rest lies outside 0.96 mV, counted from the DP9 edge at the DAC pin. `droop_mv` is the largest VREF drop after the edge.
+
+## Results
+
+| Figure | tt | ss_cold | ff_cold | ff_hot | Requirement |
+|---|---|---|---|---|---|
+| capacitance.dac_pf | 1.187 | 1.302 | 1.072 | 1.073 | at least 1.0 |
+| capacitance.decap_ratio | 7.649 | 7.667 | 7.627 | 7.627 | at most 8 |
+| switch.settle_lsb | 0.0003 | 0.013 | 0.0016 | 0.0077 | 0.25 |
+| switch.droop_lsb | 0.007 | 0.002 | 0.001 | 0.016 | 0.25 at ff_hot |
+| switch.thd_db | -78.5 | -77.7 | -78.3 | -82.1 | -70 |
+| switch.vmax_v | 1.317 | 1.295 | 1.375 | 1.373 | 1.5 |
+| switch.vgate_sub_v | 2.144 | 2.097 | 2.189 | 2.184 | stated exception |
+| dac_settling.settle_ns | 0.66 | 0.85 | 0.39 | 0.37 | about 1.7 at ss_cold (2 ns less 0.3 ns logic) |
+| dac_settling.droop_mv | 23.5 | 23.8 | 23.0 | 22.9 | budget in the architecture |
+
+Each testbench runs in about 10 s a corner. With mismatch, `switch` at ff_hot over 4 samples gives `droop_lsb` from 0.016 to 0.159, `dac_settling` at ss_cold over 2 samples gives `settle_ns` from 0.85 to 0.90, and `capacitance` at tt over 2 samples gives `dac_pf` from 1.1869 to 1.1879.
+
+At ss_cold the switch reaches 0.25 LSB about 22 ns into the track (private copy of the switch testbench), so about 8 ns of the track are left. The DAC drivers have about twice the speed they need and could be made smaller once the loop cycle is known.
+
+## Problems met on the way
+
+| Problem | Cause | Fix |
+|---|---|---|
+| Differential hold droop of a few LSB at ff_hot (estimate for one 5 um switch) | Positive Vgs of the off switch with the plates at -0.06 V, with a leakage that depends on the input | T-switch with the middle node clamped to VSS in hold, small output half |
+| Droop up to 0.32 LSB in one of 4 mismatch samples at ff_hot with 2 um halves | Vt mismatch of the output half makes its common-mode leakage differential | Output half cut to 1 um, input half raised to 3 um. Now 0.016 to 0.159 LSB. |
+| -72 dBc at tt with 6 um halves, while the tracking error alone was at -116 dB | Charge injection through the body effect. A sweep gave -77, -71 and -66 dB for 3, 6 and 12 um. | Smaller halves. It is now -78 dB with the comparator load, which is limited by that load's nonlinear gate capacitance. |
+| Helper NMOS would see VIN + VDD (about 2.2 V) against the substrate | Their gates or drains sit on the boosted nodes | Isolated p-wells tied to their sources |
+| Gate 1.73 V above the output after a full-scale step | The gate boosted with VIN while the 1.2 pF plate lagged behind | Slow follow device, now 0.15/3 um. The margin was rechecked after the comparator load was added. |
+| Boost bottom plate at -0.27 V at the start of track, 1.5 V across the transfer devices | The bottom plate floated while the top plate shared its charge with the gate | Second ground device held until the delayed phase |
+| Delay inverter output kicked to -0.26 V | Miller coupling through long-channel inverter devices | Minimum-length weak inverter with MOS capacitor load |
+| Cascode at 1.44 V drain-source at ss_cold | The tail floated at VDD minus a cold threshold | Tail parked at VDD in track, cascode 4 um and discharge device 0.5 um |
+| Droop testbench landed the plates at +0.10 and -0.05 V | The 0.3 pF of comparator input cut the DAC step, so the first choice of input and code no longer reached -0.06 V | New input and code, and the plate voltages are printed |
+| DAC testbench showed a 32 mV VREF dip before the step | The supply ramp left the plates near VREF, and the first track pulled them down | A first track clears the plates before the measured one |
+
+## Not covered yet
+
+- Only a stand-in of the comparator input loads the switch. The real comparator may bias its input pair differently in track, and that bias changes the distortion figure.
+- The crossing corners (fast transistors with the high capacitor corner) were not run.
+- A power-up with CLK held high was not run. The testbench keeps CLK low while the supplies ramp.
+- The LSB node reset and the isolated wells need checking again after extraction, because their parasitics are estimates.
