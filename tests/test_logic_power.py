@@ -8,20 +8,40 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from logic_stimulus import write_stimulus, write_truncated  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "logic_power.py"
-CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "rtl" / "sar_logic_synth.v"
+SMOKE = ROOT / "build" / "rtl" / "smoke" / "logic_smoke.vcd"
+
+
+class Cases:
+    pass
 
 
 @pytest.fixture(scope="module", autouse=True)
-def netlist():
+def cases(tmp_path_factory):
     # The tools and the kit must be there, because a power check that cannot run has to fail.
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    result = subprocess.run(["make", "-f", "rtl/rtl.mk", "synth"], cwd=ROOT,
+    result = subprocess.run(["make", "-f", "rtl/rtl.mk", "logic_smoke"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert NETLIST.exists()
+    assert NETLIST.exists() and SMOKE.exists()
+
+    folder = tmp_path_factory.mktemp("logic_cases")
+    CASES.smoke = SMOKE
+    CASES.fast = folder / "logic_fast.vcd"
+    CASES.relaxed = folder / "logic_relaxed.vcd"
+    CASES.truncated = folder / "logic_truncated.vcd"
+    write_stimulus(CASES.fast, nd=0)
+    write_stimulus(CASES.relaxed, nd=12)
+    write_truncated(CASES.relaxed, CASES.truncated)
+    return CASES
+
+
+CASES = Cases()
 
 
 def run_power(vcd, *options):
@@ -54,7 +74,7 @@ def assert_fails(result, pattern):
 
 def test_smoke_run_is_plausible():
     # Seven conversions in 1.4 us, two with the ND = 12 wait and two cut by CLK.
-    power = power_of(CASES / "logic_smoke.vcd")
+    power = power_of(CASES.smoke)
     assert 20.0 < power < 80.0
 
 
@@ -62,24 +82,24 @@ def test_double_rate_doubles_power(tmp_path):
     from fractions import Fraction
 
     fast = tmp_path / "logic_smoke_double_rate.vcd"
-    time_scaled(CASES / "logic_smoke.vcd", fast, Fraction(1, 2))
-    ratio = power_of(fast) / power_of(CASES / "logic_smoke.vcd")
+    time_scaled(CASES.smoke, fast, Fraction(1, 2))
+    ratio = power_of(fast) / power_of(CASES.smoke)
     assert 1.8 < ratio < 2.05
 
 
 def test_window_keeps_the_rate(tmp_path):
     # The first five conversions hold both ND = 0 and ND = 12 cases, so their rate is close to the
     # whole run's. A window that was divided by the full length would read far lower.
-    whole = power_of(CASES / "logic_smoke.vcd")
-    window = power_of(CASES / "logic_smoke.vcd", "--start-ns", "0", "--stop-ns", "1000")
+    whole = power_of(CASES.smoke)
+    window = power_of(CASES.smoke, "--start-ns", "0", "--stop-ns", "1000")
     assert 0.8 < window / whole < 1.25
 
 
 def test_wait_pulses_cost_power():
     # Ten conversions at 5 MS/s with random decisions and a return-to-zero OUTP, once with ND = 12
     # in bit-cycle 4 and once with ND = 0. A replay that lost ND would read the same for both.
-    relaxed = power_of(CASES / "logic_relaxed.vcd")
-    fast = power_of(CASES / "logic_fast.vcd")
+    relaxed = power_of(CASES.relaxed)
+    fast = power_of(CASES.fast)
     assert relaxed > fast + 10.0
 
 
@@ -88,42 +108,42 @@ def test_missing_vcd_fails(tmp_path):
 
 
 def test_truncated_vcd_fails():
-    assert_fails(run_power(CASES / "logic_truncated.vcd"), r"truncated")
+    assert_fails(run_power(CASES.truncated), r"truncated")
 
 
 def test_vcd_cut_in_header_fails(tmp_path):
-    text = (CASES / "logic_smoke.vcd").read_text()
+    text = CASES.smoke.read_text()
     cut = tmp_path / "header_cut.vcd"
     cut.write_text(text[:text.index("$enddefinitions")])
     assert_fails(run_power(cut), r"enddefinitions")
 
 
 def test_garbled_vcd_fails(tmp_path):
-    text = (CASES / "logic_smoke.vcd").read_text().replace("\n1#\n", "\n1#junk\n", 1)
+    text = CASES.smoke.read_text().replace("\n1#\n", "\n1#junk\n", 1)
     garbled = tmp_path / "garbled.vcd"
     garbled.write_text(text)
     assert_fails(run_power(garbled), r"undeclared id|unreadable")
 
 
 def test_vcd_without_logic_nodes_fails(tmp_path):
-    text = (CASES / "logic_smoke.vcd").read_text().replace("xlogic.clk_d", "xlogic.clock")
+    text = CASES.smoke.read_text().replace("xlogic.clk_d", "xlogic.clock")
     renamed = tmp_path / "no_clk.vcd"
     renamed.write_text(text)
     assert_fails(run_power(renamed), r"lacks logic inputs")
 
 
 def test_window_past_the_run_fails():
-    assert_fails(run_power(CASES / "logic_smoke.vcd", "--stop-ns", "5000"), r"after the VCD")
+    assert_fails(run_power(CASES.smoke, "--stop-ns", "5000"), r"after the VCD")
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = run_power(CASES / "logic_smoke.vcd", "--netlist", str(tmp_path / "none.v"))
+    result = run_power(CASES.smoke, "--netlist", str(tmp_path / "none.v"))
     assert_fails(result, r"netlist .* not found")
 
 
 def test_replay_that_disagrees_with_ngspice_fails(tmp_path):
     # Drop the second DONE pulse from the recorded outputs, as a swapped or misnamed node would.
-    lines = (CASES / "logic_smoke.vcd").read_text().splitlines()
+    lines = CASES.smoke.read_text().splitlines()
     rises = [index for index, line in enumerate(lines) if line == "1K"]
     falls = [index for index, line in enumerate(lines) if line == "0K"]
     second_rise = rises[1]
