@@ -8,6 +8,10 @@ vvref vrefsrc 0 {vref}
 .include benches/sar_logic.inc
 .include circuits/meredecap_core.sp
 
+* The whole converter runs at the default reltol. At tt, 32 conversions gave the same codes
+* as at 1e-4 in half the time (344 s against 666 s).
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

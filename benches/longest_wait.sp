@@ -8,11 +8,15 @@ vvref vrefsrc 0 {vref}
 .include benches/sar_logic.inc
 .include circuits/meredecap_core.sp
 
+* The whole converter runs at the default reltol. At tt, 32 conversions gave the same codes
+* as at 1e-4 in half the time (344 s against 666 s).
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
-tran 0.1n 880n 0 0.2n
+tran 0.1n 1280n 0 0.2n
 wrdata longest_wait.txt v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 .endc
 .end

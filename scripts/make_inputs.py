@@ -16,8 +16,9 @@ CONVERSIONS = [
     902, 200, 514, 960, 256, 515, 767, 300, 830, 384, 700, 450, 600, 640,
     "over", "under",
 ]
-# the longest wait: first decisions near the comparator's slow threshold
-LONGEST_WAIT = [512, 890, 134, 900]
+# the longest wait; 937 and 573 put the residue of decision 4, the one that waits, near zero
+# for the drawn gain of about 1.055, so that all 16 of its comparisons are slow
+LONGEST_WAIT = [512, 890, 134, 900, 937, 573]
 # first conversion scored; the rest give the gain at the same corner
 STARTUP = [767, 128, 896, 320, 704]
 

@@ -48,6 +48,7 @@ def deck(vref):
         project_file("benches/converter.inc"),
         project_file("benches/sar_logic.inc"),
         project_file("circuits/meredecap_core.sp"),
+        ".option reltol=1e-3",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
