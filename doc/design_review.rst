@@ -107,9 +107,14 @@ Second review
        converter about 981, and every input above about +0.98 V reads 1023. The
        fitted gain hides it.
      - Serious
-     - Let the bottom plates of about 1.3 units per side follow the input during
+     - Let the bottom plates of a few units per side follow the input during
        tracking, and score codes against a fixed 2 Vpp scale.
-     - Open.
+     - ``conversions.full_scale_vpp`` (row ``input_range``) and
+       ``conversions.code_error_fixed_lsb`` (row ``full_scale_error``, every corner
+       against the 2 Vpp range with no gain fit);
+       ``tests/test_adcmeasure.py::test_fixed_scale_sees_a_short_full_scale``. The case
+       holds, and worse than read: the top-plate parasitics give a fitted gain of 1.055
+       at tt. The attenuation is not built, so the row is open.
    * - 12
      - A startup row that fits the gain to its single conversion passes almost any
        wrong code: 640 in place of 767 fits a gain of 0.5.
@@ -122,12 +127,17 @@ Second review
      - Nd of 14 and 15 needs up to 178.6 ns at ss_cold, but CLK is low for 170 ns, so
        the conversion is cut and DONE looks normal.
      - Serious
-     - Budget 26 loop cycles, and run Nd = 15 at ss_cold, which must finish before CLK
-       rises.
-     - Open.
+     - Run Nd = 15 at every corner, with inputs that make decision 4 slow, and require
+       the conversion to finish before CLK rises.
+     - ``longest_wait.decision_margin_ns`` (row ``longest_wait_margin``). The drawn loop
+       is faster than the plan's 6.6 ns at ss_cold, so the longest wait ends 14.9 ns
+       before the rising CLK edge there (schematic, ``signoff sim`` at ss_cold).
    * - 14
      - A 1 mV offset sigma leaves only 1.56 sigma beside 2.2 LSB of droop, so about
        12% of parts exceed 3 LSB.
      - Serious
      - Offset sigma budget of 0.5 mV, measured in a comparator mismatch run.
-     - The comparator bench under mismatch samples (``comparator.offset_mv``).
+     - Rows ``comparator_offset_sigma`` and ``comparator_offset_low_sigma`` take the
+       sigma of ``comparator.offset_mv`` and ``comparator.offset_low_cm_mv`` over 30
+       mismatch samples, and ``code_error_mismatch`` runs the converter under mismatch.
+       The offset is above the budget today, so the rows are open.

@@ -9,6 +9,8 @@ CODES = 1 << BITS
 MID = CODES // 2
 # differential LSB of the drawn DAC: 1 unit of 65 moves one side by VREF/65, which is 8 LSB
 LSB_PER_VREF = 1.0 / 520.0
+# the specification's input range, differential
+FULL_SCALE_V = 2.0
 DECISIONS = 11
 WEIGHTS = (512, 256, 128, 64, 32, 16, 16, 8, 4, 2, 1)
 
@@ -127,6 +129,13 @@ def code_errors(codes, vin, lsb, gain=None):
         gain = fit_gain(codes, vin, lsb)
     ideal = ideal_codes(np.asarray(vin) * gain, lsb)
     return np.asarray(codes) - ideal, gain
+
+
+def full_scale(lsb, gain):
+    """Peak-to-peak differential input that spans all codes, from the fitted gain."""
+    if gain <= 0:
+        raise MeasureError(f"gain {gain} gives no full scale")
+    return CODES * lsb / gain
 
 
 def worst(values):

@@ -33,10 +33,18 @@ def main():
 
     lsb = vref * m.LSB_PER_VREF
     errors, gain = m.code_errors(result["codes"], result["vin"], lsb)
-    for index, (vin, code, error) in enumerate(zip(result["vin"], result["codes"], errors)):
-        print(f"conversion {index:2d}: vin {vin * 1e3:9.3f} mV code {code:4d} error {error:+d}")
+
+    # against the 2 Vpp range itself, no gain fitted
+    fixed, _ = m.code_errors(result["codes"], result["vin"], m.FULL_SCALE_V / m.CODES, gain=1.0)
+
+    for index, (vin, code, error, error_fixed) in enumerate(
+            zip(result["vin"], result["codes"], errors, fixed)):
+        print(f"conversion {index:2d}: vin {vin * 1e3:9.3f} mV code {code:4d} "
+              f"error {error:+d} against 2 Vpp {error_fixed:+d}")
     print(f"gain = {gain:.5f}")
+    print(f"full_scale_vpp = {m.full_scale(lsb, gain):.4f}")
     print(f"code_error_lsb = {abs(m.worst(errors)):.0f}")
+    print(f"code_error_fixed_lsb = {abs(m.worst(fixed)):.0f}")
 
     margins = result["margins"]
     print(f"decision_margin_ns = {margins.min() * 1e9:.3f}")

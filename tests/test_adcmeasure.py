@@ -126,6 +126,26 @@ def test_fixed_gain_sees_a_wrong_startup_code():
     assert abs(m.worst(errors)) > 100
 
 
+def test_fixed_scale_sees_a_short_full_scale():
+    # a converter whose full scale is 1.87 Vpp reads +0.90 V near code 1005, not 972
+    lsb = m.FULL_SCALE_V / m.CODES
+    vin = np.array([-0.9, -0.3, 0.3, 0.9])
+    codes = m.ideal_codes(vin * 2.0 / 1.87, lsb)
+    errors, _ = m.code_errors(codes, vin, lsb, gain=1.0)
+    assert errors[-1] == pytest.approx(33, abs=1)
+    assert errors[0] == pytest.approx(-33, abs=1)
+    fitted, _ = m.code_errors(codes, vin, lsb)
+    assert abs(m.worst(fitted)) <= 1
+
+
+def test_full_scale_from_gain():
+    # a converter with 5.5% too much gain spans 1.866 Vpp of a 1.969 Vpp drawn scale
+    assert m.full_scale(LSB, 1.055) == pytest.approx(1.8663, abs=1e-3)
+    assert m.full_scale(LSB, 0.5) == pytest.approx(3.9385, abs=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.full_scale(LSB, -1.0)
+
+
 def test_clipped_inputs_read_the_ends():
     vin = np.array([-1.02, -0.5, 0.5, 1.02])
     errors, _ = m.code_errors(np.array([0, 252, 772, 1023]), vin, LSB)
