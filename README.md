@@ -67,7 +67,7 @@ COMPARATOR_ROWS
 
 The offset stays in every code error, untrimmed. The switch gate sees up to 2.2 V against the substrate while its channel is inverted, the one stated exception to the 1.5 V device limit. The record's code error of 3 LSB is mostly the input's tracking lag of about 1.6 ns at the record's fastest slope (see doc/converter_notes.md). The SNDR rows of the specification are judged on the model, which is not written yet.
 
-Run times, one ngspice thread each: the conversions bench took 344 s alone on the machine and 512 to 556 s with eight runs sharing 8 cores, and the 64-sample record took 13.7 minutes with the machine loaded in the same way. The budgets are 8 and 15 minutes. A whole `signoff run` took 22 minutes on 8 cores.
+Run times, one ngspice thread each: the conversions bench took 344 s alone on the machine and 512 to 556 s with eight runs sharing 8 cores, and the 64-sample record took 13.9 minutes alone (`make`) and 13.7 minutes with the machine loaded. The budgets are 8 and 15 minutes. A whole `signoff run` took 22 minutes on 8 cores.
 
 ## Running it
 
