@@ -1,5 +1,5 @@
 * comparator: offset, drift, decision time and kickback
-.param vcm=0.55 vd=0 vramp=20m tramp=1u tstop=1.004u feed=1
+.param vcm=0.55 vd=0 vramp=40m tramp=2u tstop=2.004u feed=1
 
 * supplies and clock, 5 ns period
 VDD vdd 0 {vdd}
@@ -30,20 +30,24 @@ XLN outn 0 cparasitic c=5f
 
 .control
 * Offset is v(INP) - v(INN) at the first decision that goes to OUTP on a rising ramp,
-* read on the top plates at that clock edge (0.1 mV steps over +-10 mV).
+* read on the top plates at that clock edge (0.1 mV steps over +-20 mV).
+* A flip on the first edge means the offset lies below the range, so the run is voided.
 set worst_ns = 0
 set worst_kick = 0
 foreach cm -0.06 0.55
   alterparam vcm=$cm
-  alterparam vd=-10m
-  alterparam vramp=20m
-  alterparam tstop=1.004u
+  alterparam vd=-20m
+  alterparam vramp=40m
+  alterparam tstop=2.004u
   alterparam feed=1
   reset
   run
   let vh = v(vdd)[0]/2
   meas tran tflip when v(outp)=$&vh rise=1
   let tedge = 2n + 5n*floor((tflip-2n)/5n)
+  if tedge < 7n
+    echo "Error: offset below the search range at vcm = $cm"
+  end
   meas tran vpe find v(inp) at=$&tedge
   meas tran vne find v(inn) at=$&tedge
   let off = (vpe-vne)*1e3
@@ -78,9 +82,14 @@ foreach cm -0.06 0.55
 end
 
 let drift = abs($off_low - $off_high)
+let worst_off = abs($off_low)
+if abs($off_high) > worst_off
+  let worst_off = abs($off_high)
+end
 echo "offset_mv = $off_high"
 echo "offset_low_cm_mv = $off_low"
 echo "offset_drift_mv = $&drift"
+echo "offset_abs_mv = $&worst_off"
 echo "decision_ns = $worst_ns"
 echo "kickback_lsb = $worst_kick"
 .endc

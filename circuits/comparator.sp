@@ -2,24 +2,30 @@
 
 .subckt comparator INP INN CLKC OUTP OUTN VDD VSS
 
-* clock inverter
-XCKP CLKB CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the tail and all reset gates
-XCKN CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tail turn-off is not timing critical
+* clock inverters
+* DP and DN are released about 100 ps after the tail turns on. The pair pulls its channel
+* charge from the reset switches, not from DP and DN, and the integration starts sooner.
+XCKP CLKB CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u $ tail turn-off is not timing critical
+XCKN CLKB CLKC VSS VSS sg13_lv_nmos w=2u l=0.13u $ fast tail turn-on, the evaluation starts here
+XCDP CLKD CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ first stage of the reset delay
+XCDN CLKD CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on CLKB
+XCRP CLKR CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u $ quick reset of DP and DN after a decision
+XCRN CLKR CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ slow fall sets the hold of DP and DN
 
 * preamplifier
 * The nwell of the pair goes to VDD, not to TAIL. With the well on TAIL its swing couples
 * through the gate-to-well capacitance onto the floating top plates and costs energy.
-XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ wide switch, keeps headroom for 0.55 V at ss_cold
+XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ limits the pair current at -0.06 V, still 0.1 V drop at 0.55 V
 XINP DP INP TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ 19 um2 for offset, W/L 30 stays near weak inversion at 0.55 V
 XINN DN INN TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ matched to XINP
-XRSP DP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears DP well inside the shortest reset
-XRSN DN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XRSP
+XRSP DP CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears DP well inside the shortest reset
+XRSN DN CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XRSP
 
 * latch
 XLIP SP DN VSS VSS sg13_lv_nmos w=4u l=0.5u $ long, its mismatch is divided only by the preamplifier gain
 XLIN SN DP VSS VSS sg13_lv_nmos w=4u l=0.5u $ matched to XLIP
-XLNP XP XN SP VSS sg13_lv_nmos w=2u l=0.2u $ regeneration speed against offset
-XLNN XN XP SN VSS sg13_lv_nmos w=2u l=0.2u $ matched to XLNP
+XLNP XP XN SP VSS sg13_lv_nmos w=2u l=0.3u $ 0.6 um2 for offset at the low end, 15 ps slower
+XLNN XN XP SN VSS sg13_lv_nmos w=2u l=0.3u $ matched to XLNP
 XLPP XP XN VDD VDD sg13_lv_pmos w=2u l=0.2u $ same area as the NMOS of the pair
 XLPN XN XP VDD VDD sg13_lv_pmos w=2u l=0.2u $ matched to XLPP
 
