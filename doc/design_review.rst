@@ -140,4 +140,7 @@ Second review
      - Rows ``comparator_offset_sigma`` and ``comparator_offset_low_sigma`` take the
        sigma of ``comparator.offset_mv`` and ``comparator.offset_low_cm_mv`` over 30
        mismatch samples, and ``code_error_mismatch`` runs the converter under mismatch.
-       The offset is above the budget today, so the rows are open.
+       The case holds: after four recorded attempts the sigma is 1.32 mV at 0.55 V
+       and 3.55 mV at -0.06 V (30 samples, tt, schematic), so the rows are open.
+       One of the four mismatch samples of ``code_error_mismatch`` already reads
+       5 LSB, every code shifted by the comparator offset of its draw.

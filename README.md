@@ -40,34 +40,39 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with the kit's pre-layout junction areas and estimated wire loads. The converter and block figures come from `signoff run signoff/meredecap.toml` of 2026-12-24 unless the Run column says otherwise. The model is not written, so no figure comes from it yet.
+Every figure below is from the schematic (no block is drawn yet), with the kit's pre-layout junction areas and estimated wire loads. All come from one `signoff run signoff/meredecap.toml` on 2026-12-24 (19 minutes on 8 cores). The model is not written, so no figure comes from it yet. Rows marked open are on the pending list.
 
-| Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Run |
+| Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 1 | 1 | conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1, 2, 2, 1 | | | | conversions |
-| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 32 | 30 | 34 | 36 | conversions, open |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 1 | 2 | conversions |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 2, 1, 1, 5 | | | | conversions, open |
 | Fitted gain | | 1.055 | 1.052 | 1.062 | 1.065 | conversions |
-| Decision margin (ns) | at least 10 | 49.9 | 33.9 | 76.7 | 58.7 | conversions |
-| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.6 | 15.2 | 63.9 | 43.5 | longest_wait |
-| Power (uW) | at most 200 | 154.1 | | | | conversions (core 89.6, reference 3.4, logic 61.1) |
+| Full scale from the fitted gain (Vpp) | at least 2 | 1.866 | 1.872 | 1.854 | 1.848 | conversions, open |
+| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 32 | 30 | 35 | 36 | conversions, open |
+| Decision margin (ns) | at least 10 | 49.5 | 33.5 | 76.5 | 58.4 | conversions |
+| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.0 | 14.8 | 63.7 | 43.2 | longest_wait |
+| Power (uW) | at most 200 | 152.9 | | | | conversions (core 88.5, reference 3.4, logic 61.1) |
 | Record code error, 64 samples (LSB) | at most 3 | 3 | | | | record |
-| Record SNDR, 64 samples (dB) | | 60.02 | | | | record |
+| Record SNDR and SFDR, 64 samples (dB) | | 58.7, 66.9 | | | | record |
 | Start-up code error (LSB) | at most 3 | 1 | 1 | 0 | 0 | startup |
-| Comparator noise, .noise estimate (uV rms) | at most 500 | 146 | 119 | 124 | 171 | comparator_noise |
+| Comparator noise, .noise estimate (uV rms) | at most 500 | 156 | 124 | 136 | 191 | comparator_noise |
+| Comparator offset sigma at 0.55 V, 30 samples (mV) | at most 0.5 | 1.32 | | | | comparator, open |
+| Comparator offset sigma at -0.06 V, 30 samples (mV) | at most 0.5 | 3.55 | | | | comparator, open |
+| Comparator offset drift, worst of 30 samples (mV) | at most 4 | 4.63 | | | | comparator, open |
+| Comparator decision, 1 LSB (ns) | at most 0.8 | 0.817 | | | | comparator, open |
+| Comparator kickback (LSB) | at most 0.25 | 0.031 | 0.030 | 0.035 | 0.031 | comparator |
+| Loop cycle, mean (ns) | at least 4.5 | 5.59 | 6.57 | 4.30 | 5.16 | loop, open at ff_cold |
+| Loop cycle, longest (ns) | at most 6.6 | 5.67 | 6.71 | 4.35 | 5.21 | loop, open at ss_cold |
 | DAC capacitance per side (pF) | at least 1.0 | 1.187 | 1.302 | 1.072 | 1.073 | capacitance |
 | Decoupling over DAC capacitance | at most 8 | 7.649 | 7.667 | 7.627 | 7.627 | capacitance |
-| Loop cycle, mean (ns) | 4.5 to 6.6 | 5.55 | 6.50 | 4.27 | 5.13 | loop (`signoff sim`), open at ff_cold |
-| Loop cycle, longest (ns) | at most 6.6 | 5.62 | 6.61 | 4.32 | 5.17 | loop (`signoff sim`), open at ss_cold |
-COMPARATOR_ROWS
-| Switch settling (LSB) | at most 0.25 | 0.0003 | 0.013 | 0.002 | 0.008 | switch (`signoff sim`) |
-| Switch hold droop (LSB) | at most 0.25 | 0.007 | 0.002 | 0.001 | 0.016 | switch (`signoff sim`) |
-| Switch distortion, 500 kHz (dBc) | below -70 | -78.5 | -77.7 | -78.3 | -82.1 | switch (`signoff sim`) |
-| Largest device voltage (V) | at most 1.5 | 1.32 | 1.30 | 1.38 | 1.37 | switch (`signoff sim`) |
+| Switch settling (LSB) | at most 0.25 | 0.0003 | 0.013 | 0.002 | 0.008 | switch |
+| Switch hold droop (LSB) | at most 0.25 | 0.007 | 0.002 | 0.001 | 0.016 | switch |
+| Switch distortion, 500 kHz (dBc) | below -70 | -78.5 | -77.7 | -78.3 | -82.1 | switch |
+| Largest device voltage (V) | at most 1.5 | 1.32 | 1.30 | 1.38 | 1.37 | switch |
 
-The offset stays in every code error, untrimmed. The switch gate sees up to 2.2 V against the substrate while its channel is inverted, the one stated exception to the 1.5 V device limit. The record's code error of 3 LSB is mostly the input's tracking lag of about 1.6 ns at the record's fastest slope (see doc/converter_notes.md). The SNDR rows of the specification are judged on the model, which is not written yet.
+The offset stays in every code error, untrimmed. The mismatch sample that reads 5 LSB is off by +3 to +5 LSB at every code, which is the comparator offset of that draw, so it is the same open item as the offset sigma. The switch gate sees up to 2.2 V against the substrate while its channel is inverted, the one stated exception to the 1.5 V device limit. The record's code error of 3 LSB is mostly the input's tracking lag of about 1.5 ns at the record's fastest slope (see doc/converter_notes.md). The SNDR rows of the specification are judged on the model, which is not written yet.
 
-Run times, one ngspice thread each: the conversions bench took 344 s alone on the machine and 512 to 556 s with eight runs sharing 8 cores, and the 64-sample record took 13.9 minutes alone (`make`) and 13.7 minutes with the machine loaded. The budgets are 8 and 15 minutes. A whole `signoff run` took 22 minutes on 8 cores.
+Run times, one ngspice thread each: the conversions bench took 344 s alone on the machine and 512 to 556 s with eight runs sharing 8 cores, and the 64-sample record took 13.9 minutes alone (`make`), both measured before the last comparator change. The budgets are 8 and 15 minutes.
 
 ## Running it
 

@@ -12,7 +12,7 @@ The fitted gain runs from 1.052 (ss_cold) to 1.065 (ff_hot), so the converter sp
 
 ## The record's code error
 
-The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record run of `signoff run`, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.36 LSB rms. The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
+The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record run of `signoff run`, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.42 LSB rms (0.36 LSB with the first-cut comparator). The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
 
 ## Simulator settings
 
@@ -25,3 +25,4 @@ The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On 
 | The conversions post script stopped on a 33rd sampling edge | The clock runs on past the last conversion, so the record holds one falling edge more than it has conversions | Only the first N sampling edges are scored, and each must end in exactly one DONE |
 | Fitted gain of 1.055, full scale about 1.87 Vpp | Top-plate parasitics (comparator pair gates, switch junctions and the wire estimates) add to the 65 units, which shrinks every DAC step against the sampled charge | Not fixed yet. The range is held by full_scale_error and stays on the pending list until the sampled charge is attenuated to match |
 | Conversions run over its time budget at reltol 1e-4 | The converter has thousands of edges in 6.4 us, and every one is resolved to the tight tolerance | reltol 1e-3 in the whole-converter decks, checked against 1e-4 on the same inputs |
+| code_error_mismatch at 5 LSB on one of four samples | Every code of that draw reads 3 to 5 LSB high, the comparator offset at the low common-mode end (sigma 3.55 mV, 1.8 LSB) | Not fixed yet. The comparator offset budget of 0.5 mV is the cure, and the row stays on the pending list until it is met |
