@@ -91,7 +91,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE |
+| circuits/ | one SPICE subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks, the converter's stimulus and the d_cosim wrapper |
 | rtl/ | the SAR logic and its make targets |
 | scripts/ | measurement code and the record bench (Python) |
