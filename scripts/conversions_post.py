@@ -54,7 +54,7 @@ def main():
     workdir = folder / "logic_power"
     workdir.mkdir(exist_ok=True)
     start = result["rises"][0]
-    stop = start + result["samples"].size * 200e-9
+    stop = start + result["samples"].size * run.PERIOD
     core, reference = run.supply_power(result, vdd, vref, start, stop)
     logic = logic_power.logic_power_uw(
         folder / args.activity, logic_power.DEFAULT_NETLIST, LIBERTY, CELLS, workdir,

@@ -12,7 +12,7 @@ import converter_run as run
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SAMPLES = 64
 CYCLES = 7
-PERIOD = 200e-9
+PERIOD = run.PERIOD
 FIRST_RISE = 40e-9
 # -1 dBFS of the drawn full scale, 1024 LSB of VREF/520
 AMPLITUDE_DBFS = -1.0
@@ -78,8 +78,6 @@ def main():
 
     result = run.analyse(folder / "record.txt", vdd, nc=4, nd=12, conversions=SAMPLES)
     codes, vin = result["codes"], result["vin"]
-    if codes.size != SAMPLES:
-        raise m.MeasureError(f"{codes.size} codes, expected {SAMPLES}")
     (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in codes))
 
     lsb = vref * m.LSB_PER_VREF

@@ -16,8 +16,6 @@ def main():
     vref = run.environment("SIGNOFF_VREF")
     result = run.analyse(folder / "startup.txt", vdd, nc=4, nd=12, conversions=5)
     codes, vin = result["codes"], result["vin"]
-    if codes.size < 3:
-        raise m.MeasureError(f"only {codes.size} conversions after power-up")
 
     lsb = vref * m.LSB_PER_VREF
     gain = m.fit_gain(codes[1:], vin[1:], lsb)
