@@ -8,15 +8,15 @@ code_error_lsb compares each code with a 10-bit mid-rise quantizer whose gain is
 
 ## Input range
 
-The fitted gain runs from 1.052 (ss_cold) to 1.065 (ff_hot), so the converter spans only 1.849 to 1.871 Vpp (conversions bench, schematic). The drawn DAC alone would span 1.969 Vpp. The rest is lost to the capacitance on the top plate that no step drives: the comparator pair's gates, the switch junctions and the wire estimates. Every one of these shrinks the steps against the sampled charge. The 2 Vpp range therefore needs the sampled charge attenuated by about 8%. Letting the bottom plates of k units follow the input while CLK is high does this by a factor of 1 - k Cu / Ctot, where Ctot is about 68.6 units. Five units give 0.927 and a full scale of 1.995 to 2.02 Vpp, just short at ff_hot. Six units give 2.03 to 2.05 Vpp, and the inputs 2% beyond the range would then no longer clip. The window is narrower than one unit, so half a unit more (one LSB-array bit behind the bridge) is the likely choice. This is not built yet, so input_range and full_scale_error stay open.
+The fitted gain runs from 1.052 (ss_cold) to 1.065 (ff_hot), so the converter spans only 1.849 to 1.871 Vpp (conversions bench of the whole `signoff run` of 2026-12-24, schematic). The drawn DAC alone would span 1.969 Vpp. The rest is lost to the capacitance on the top plate that no step drives: the comparator pair's gates, the switch junctions and the wire estimates. Every one of these shrinks the steps against the sampled charge. The 2 Vpp range therefore needs the sampled charge attenuated by about 8%. Letting the bottom plates of k units follow the input while CLK is high does this by a factor of 1 - k Cu / Ctot, where Ctot is about 68.6 units. Five units give 0.927 and a full scale of 1.995 to 2.02 Vpp, just short at ff_hot. Six units give 2.03 to 2.05 Vpp, and the inputs 2% beyond the range would then no longer clip. The window is narrower than one unit, so half a unit more (one LSB-array bit behind the bridge) is the likely choice. This is not built yet, so input_range and full_scale_error stay open.
 
 ## The record's code error
 
-The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record run of `signoff run`, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.42 LSB rms (0.36 LSB with the first-cut comparator). The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
+The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record bench of the whole `signoff run` of 2026-12-24, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.42 LSB rms (0.36 LSB with the first-cut comparator). The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
 
 ## Simulator settings
 
-The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On the conversions bench at tt both settings gave the same 32 codes, and the run took 344 s against 666 s on one thread, so only the looser setting fits the 8-minute budget. Block benches keep 1e-4.
+The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On the conversions bench at tt (`signoff sim`, once with each setting, schematic, first-cut comparator) both settings gave the same 32 codes, and the run took 344 s against 666 s on one thread, so only the looser setting fits the 8-minute budget. Block benches keep 1e-4.
 
 ## Failures met
 
