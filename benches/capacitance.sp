@@ -10,7 +10,9 @@ vclk clk 0 {vdd}
 vlow low 0 0
 vtopn topn 0 0.5
 vtopp topp 0 dc 0.5 ac 1
-xdac topp topn low low low low low low low low low low low low low low low low low low low low clk vref vdd vss cdac
+vinp inp 0 0.5
+vinn inn 0 0.5
+xdac topp topn low low low low low low low low low low low low low low low low low low low low clk inp inn vref vdd vss cdac
 
 * decoupling array alone
 vdecap decap_node 0 dc {vref} ac 1

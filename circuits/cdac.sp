@@ -1,9 +1,31 @@
 * differential capacitive DAC, top-plate sampling, downward switching
-.subckt cdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK VREF VDD VSS
+.subckt cdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK INP INN VREF VDD VSS
 
 * LSB node reset clock
 xreset_inv_p clock_bar CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives two small reset gates
 xreset_inv_n clock_bar CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
+
+* attenuation clocks
+* The bottom plates of bits 6 and 5 follow the input while CLK is high and go to VREF after
+* the sampling edge. They must not reach VREF before the top plates float, or those units
+* sample like the others and the range shrinks, so VREF waits for a delayed copy of CLK.
+* The input gate opens only after VREF is off, and closes at once on the falling edge.
+xlate_inv_p clock_late clock_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, forms the delay with the load below
+xlate_inv_n clock_late clock_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak, forms the delay with the load below
+xlate_load_n VSS clock_late VSS VSS sg13_lv_nmos w=1u l=1u $ gate load, a few hundred ps with the weak inverter
+xlate_load_p VDD clock_late VDD VDD sg13_lv_pmos w=1u l=1u $ gate load for the other polarity
+xref_nor_p1 ref_nor_a CLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ series pair, twice the inverter PMOS
+xref_nor_p2 ref_nor clock_late ref_nor_a VDD sg13_lv_pmos w=1u l=0.13u $ series pair, twice the inverter PMOS
+xref_nor_n1 ref_nor CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, light load
+xref_nor_n2 ref_nor clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, light load
+xref_inv_p ref_off ref_nor VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the four VREF gates, about 10 fF
+xref_inv_n ref_off ref_nor VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS
+xtrack_nand_p1 track_bar CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+xtrack_nand_p2 track_bar clock_late VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+xtrack_nand_n1 track_bar CLK track_nand_a VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter NMOS
+xtrack_nand_n2 track_nand_a clock_late VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter NMOS
+xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the four input-gate NMOS
+xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS
 
 * TOPP side
 xwire_top_p TOPP VSS cparasitic c=15f $ top-plate route across the array
@@ -79,19 +101,25 @@ xc7_p_06 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xc7_p_07 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xc7_p_08 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 
-* bit 6, 4 units
-xdrive6_p_p bottom6_p DP6 VREF VDD sg13_lv_pmos w=1.5u l=0.13u $ scaled by weight
+* bit 6, 4 units, attenuating
+xdrive6_p_p bottom6_p DP6 ref6_p VDD sg13_lv_pmos w=3u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate6_p ref6_p ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plates follow the input
 xdrive6_p_n bottom6_p DP6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
-xwire6_p bottom6_p VSS cparasitic c=2f
+xfollow6_p_n bottom6_p track INP VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
+xfollow6_p_p bottom6_p track_bar INP VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
+xwire6_p bottom6_p VSS cparasitic c=3f
 xc6_p_01 TOPP bottom6_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_p_02 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_03 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_04 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 
-* bit 5, 2 units
-xdrive5_p_p bottom5_p DP5 VREF VDD sg13_lv_pmos w=0.8u l=0.13u $ near minimum, light load
-xdrive5_p_n bottom5_p DP5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire5_p bottom5_p VSS cparasitic c=1f
+* bit 5, 2 units, attenuating
+xdrive5_p_p bottom5_p DP5 ref5_p VDD sg13_lv_pmos w=1.6u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate5_p ref5_p ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the plates follow the input
+xdrive5_p_n bottom5_p DP5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
+xfollow5_p_n bottom5_p track INP VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
+xfollow5_p_p bottom5_p track_bar INP VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
+xwire5_p bottom5_p VSS cparasitic c=2f
 xc5_p_01 TOPP bottom5_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_p_02 TOPP bottom5_p cap_cmim w=3.41u l=3.41u
 
@@ -206,19 +234,25 @@ xc7_n_06 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xc7_n_07 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xc7_n_08 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 
-* bit 6, 4 units
-xdrive6_n_p bottom6_n DN6 VREF VDD sg13_lv_pmos w=1.5u l=0.13u $ scaled by weight
+* bit 6, 4 units, attenuating
+xdrive6_n_p bottom6_n DN6 ref6_n VDD sg13_lv_pmos w=3u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate6_n ref6_n ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plates follow the input
 xdrive6_n_n bottom6_n DN6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
-xwire6_n bottom6_n VSS cparasitic c=2f
+xfollow6_n_n bottom6_n track INN VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
+xfollow6_n_p bottom6_n track_bar INN VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
+xwire6_n bottom6_n VSS cparasitic c=3f
 xc6_n_01 TOPN bottom6_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_n_02 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_03 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_04 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 
-* bit 5, 2 units
-xdrive5_n_p bottom5_n DN5 VREF VDD sg13_lv_pmos w=0.8u l=0.13u $ near minimum, light load
-xdrive5_n_n bottom5_n DN5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire5_n bottom5_n VSS cparasitic c=1f
+* bit 5, 2 units, attenuating
+xdrive5_n_p bottom5_n DN5 ref5_n VDD sg13_lv_pmos w=1.6u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate5_n ref5_n ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the plates follow the input
+xdrive5_n_n bottom5_n DN5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
+xfollow5_n_n bottom5_n track INN VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
+xfollow5_n_p bottom5_n track_bar INN VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
+xwire5_n bottom5_n VSS cparasitic c=2f
 xc5_n_01 TOPN bottom5_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_n_02 TOPN bottom5_n cap_cmim w=3.41u l=3.41u
 

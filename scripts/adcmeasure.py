@@ -7,10 +7,10 @@ import numpy as np
 BITS = 10
 CODES = 1 << BITS
 MID = CODES // 2
-# differential LSB of the drawn DAC: 1 unit of 65 moves one side by VREF/65, which is 8 LSB
-LSB_PER_VREF = 1.0 / 520.0
-# the specification's input range, differential
+# the specification's input range, differential, from a 1.0 V reference
 FULL_SCALE_V = 2.0
+# the attenuating units scale the input to this range, so the LSB follows VREF
+LSB_PER_VREF = FULL_SCALE_V / CODES
 DECISIONS = 11
 WEIGHTS = (512, 256, 128, 64, 32, 16, 16, 8, 4, 2, 1)
 

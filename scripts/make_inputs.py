@@ -5,7 +5,7 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VREF = 1.0
-LSB = VREF / 520.0
+LSB = 2.0 * VREF / 1024
 PERIOD = 200e-9
 FIRST_RISE = 40e-9
 EDGE = 1e-9
@@ -16,9 +16,9 @@ CONVERSIONS = [
     902, 200, 514, 960, 256, 515, 767, 300, 830, 384, 700, 450, 600, 640,
     "over", "under",
 ]
-# the longest wait; 937 and 573 put the residue of decision 4, the one that waits, near zero
-# for the drawn gain of about 1.055, so that all 16 of its comparisons are slow
-LONGEST_WAIT = [512, 890, 134, 900, 937, 573]
+# the longest wait; 937 and 573 put the residue of decision 4, the one that waits, near zero,
+# so that all 16 of its comparisons are slow
+LONGEST_WAIT = [512, 890, 134, 900, 970, 577]
 # first conversion scored; the rest give the gain at the same corner
 STARTUP = [767, 128, 896, 320, 704]
 

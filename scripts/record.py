@@ -14,7 +14,7 @@ SAMPLES = 64
 CYCLES = 7
 PERIOD = run.PERIOD
 FIRST_RISE = 40e-9
-# -1 dBFS of the drawn full scale, 1024 LSB of VREF/520
+# -1 dBFS of the 2 Vpp range
 AMPLITUDE_DBFS = -1.0
 
 SPICEINIT = """set num_threads=1
