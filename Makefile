@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/meredecap.toml
+CONFIGS := signoff/meredecap.toml signoff/cdac.toml signoff/decap.toml
 RECORD := build/signoff/meredecap.sim.record/spec/record/tt
 
 .PHONY: all record inputs test pytest signoff clean
@@ -9,6 +10,8 @@ RECORD := build/signoff/meredecap.sim.record/spec/record/tt
 all: record
 
 include rtl/rtl.mk
+include layout/layout.mk
+include benches/crossings.mk
 
 # 64-sample coherent record on transistors at typical
 # signoff sim exits non-zero while model_agreement has no model to measure, so the
@@ -26,8 +29,9 @@ inputs:
 pytest: logic synth
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic synth
-	signoff run $(CONFIG)
+# every configuration runs, and any that fails fails the target
+signoff: logic synth layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -22,7 +22,7 @@ xswitch_n in_n topn clk vdd vss bootstrap_switch
 vbit bit_source 0 pwl(0 0 335n 0 335.15n {vdd})
 rbit bit_source dp9 200
 xdac topp topn dp9 vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss clk vref vdd vss cdac
++ vss vss vss vss vss vss vss vss vss vss clk in_p in_n vref vdd vss cdac
 * comparator input pair stand-in, same size as its PMOS input devices
 xinput_p vdd topp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
 xinput_n vdd topn vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12

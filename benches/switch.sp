@@ -10,8 +10,8 @@ xdecap vref vss decap
 * inputs behind 100 ohm
 * Full-scale steps at 200 and 400 ns, the droop case at 0.45 V common mode from 600 ns,
 * and a 500 kHz full-scale sine at 0.55 V common mode from 1000 ns.
-vstep_p step_p 0 pwl(0 0 20n 1.0 200n 1.0 200.15n 0 400n 0 400.15n 1.0 600n 1.0 600.15n 0.735 940n 0.735 940.15n 0.55)
-vstep_n step_n 0 pwl(0 0 20n 0 200n 0 200.15n 1.0 400n 1.0 400.15n 0 600n 0 600.15n 0.165 940n 0.165 940.15n 0.55)
+vstep_p step_p 0 pwl(0 0 20n 1.0 200n 1.0 200.15n 0 400n 0 400.15n 1.0 600n 1.0 600.15n 0.722 940n 0.722 940.15n 0.55)
+vstep_n step_n 0 pwl(0 0 20n 0 200n 0 200.15n 1.0 400n 1.0 400.15n 0 600n 0 600.15n 0.178 940n 0.178 940.15n 0.55)
 vsine_p source_p step_p sin(0 0.5 500k 1000n)
 vsine_n source_n step_n sin(0 -0.5 500k 1000n)
 rin_p source_p in_p 100
@@ -29,8 +29,11 @@ vclock_sine clock_sine clock_source pulse(0 {vdd} 1020n 0.15n 0.15n 29.85n 125n)
 rclock clock_sine clk 100
 
 * DAC bits for the droop case
-* 64 units switch on P and 18 on N. With the input at 0.735 and 0.165 V this leaves both
-* top plates near -0.06 V at ff_hot, where the comparator input adds about 0.3 pF.
+* 64 units switch on P (DP9 to DP3) and 24 on N (DN8, DN7). With the input at 0.722 and
+* 0.178 V this leaves both top plates near -0.06 V at ff_hot, where the comparator input adds
+* about 0.3 pF. The attenuating units of bits 6 and 5 lift each plate by their share of
+* VREF minus the input. The droop depends steeply on the plate voltages, so the plates
+* must land within a few mV of each other (printed below).
 vbits bits_source 0 pwl(0 0 735n 0 735.15n {vdd} 930n {vdd} 930.15n 0)
 rbits_p bits_source bits_p 200
 rbits_n bits_source bits_n 200
@@ -39,7 +42,7 @@ rbits_n bits_source bits_n 200
 xswitch_p in_p topp clk vdd vss bootstrap_switch
 xswitch_n in_n topn clk vdd vss bootstrap_switch
 xdac topp topn bits_p bits_p bits_p bits_p bits_p bits_p bits_p vss vss vss
-+ vss bits_n vss vss bits_n vss vss vss vss vss clk vref vdd vss cdac
++ vss bits_n bits_n vss vss vss vss vss vss vss clk in_p in_n vref vdd vss cdac
 * comparator input pair stand-in, same size as its PMOS input devices
 xinput_p vdd topp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
 xinput_n vdd topn vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
@@ -143,6 +146,17 @@ let droop_lsb = abs(held[floor(920n/step + 0.5)] - held[floor(760n/step + 0.5)])
 let top_p = v(topp)[floor(760n/step + 0.5)]
 let top_n = v(topn)[floor(760n/step + 0.5)]
 
+* tracking lag of the plates behind the input
+* Taken just before the sampling edges at 1050 and 2050 ns, where the sine is near its
+* steepest and the slopes have opposite signs, so a static offset cancels.
+let before_1 = floor(1049.5n/step + 0.5)
+let before_2 = floor(2049.5n/step + 0.5)
+let slope_1 = (input[before_1 + 1] - input[before_1 - 1])/(2*step)
+let slope_2 = (input[before_2 + 1] - input[before_2 - 1])/(2*step)
+let lag_1 = (input[before_1] - held[before_1])/slope_1
+let lag_2 = (input[before_2] - held[before_2])/slope_2
+let lag_ns = (lag_1 + lag_2)/2*1e9
+
 * distortion from 16 held samples, 10 ns after each sampling edge
 let samples = vector(16)
 let k = 0
@@ -177,6 +191,7 @@ let thd_db = 10*log10(harmonic_power/fundamental)
 echo "settle_lsb = $&settle_lsb"
 echo "droop_lsb = $&droop_lsb"
 echo "thd_db = $&thd_db"
+echo "lag_ns = $&lag_ns"
 echo "top plates in the droop case: $&top_p V and $&top_n V"
 .endc
 .end

@@ -12,8 +12,8 @@ xdelay_n VSS clamp_gate VSS VSS sg13_lv_nmos w=1u l=1u $ with its PMOS about 30 
 xdelay_p VDD clamp_gate VDD VDD sg13_lv_pmos w=1u l=1u $ keeps the node stiff when it sits low
 
 * main switch, two halves
-xmain_in VIN gate middle VSS sg13_lv_nmos w=3u l=0.13u $ carries most of the settling, its charge goes to the input
-xmain_out middle gate VOUT VSS sg13_lv_nmos w=1u l=0.13u $ small, its leakage and charge land on the top plate
+xmain_in VIN gate middle VSS sg13_lv_nmos w=9u l=0.13u $ wide, its charge and leakage go to the input or the clamp
+xmain_out middle gate VOUT VSS sg13_lv_nmos w=2u l=0.13u $ sets most of the on-resistance, its leakage lands on the top plate, so no wider
 
 * hold clamp
 * In hold the middle node is pulled to VSS, so the output half sees the same small Vds on both
@@ -21,7 +21,7 @@ xmain_out middle gate VOUT VSS sg13_lv_nmos w=1u l=0.13u $ small, its leakage an
 xclamp middle clamp_gate VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ only sinks input-half leakage
 
 * boost capacitor
-xboost boost_top boost_bottom cap_cmim w=14u l=14u $ about 300 fF, ten times the gate load
+xboost boost_top boost_bottom cap_cmim w=20u l=20u $ about 600 fF, ten times the gate load
 xwire_top boost_top VSS cparasitic c=3f
 xwire_gate gate VSS cparasitic c=3f
 

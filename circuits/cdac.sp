@@ -28,12 +28,10 @@ xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the fo
 xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS
 
 * TOPP side
-xwire_top_p TOPP VSS cparasitic c=15f $ top-plate route across the array
 
 * bit 9, 32 units
 xdrive9_p_p bottom9_p DP9 VREF VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ three times the NMOS, restores the plates a neighbour step pulls down
 xdrive9_p_n bottom9_p DP9 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ 0.125 um a unit, the 256-LSB step settles in under 1 ns at ss_cold
-xwire9_p bottom9_p VSS cparasitic c=12f
 xc9_p_01 TOPP bottom9_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc9_p_02 TOPP bottom9_p cap_cmim w=3.41u l=3.41u
 xc9_p_03 TOPP bottom9_p cap_cmim w=3.41u l=3.41u
@@ -70,7 +68,6 @@ xc9_p_32 TOPP bottom9_p cap_cmim w=3.41u l=3.41u
 * bit 8, 16 units
 xdrive8_p_p bottom8_p DP8 VREF VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ scaled by weight
 xdrive8_p_n bottom8_p DP8 VSS VSS sg13_lv_nmos w=2u l=0.13u $ scaled by weight
-xwire8_p bottom8_p VSS cparasitic c=6f
 xc8_p_01 TOPP bottom8_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc8_p_02 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 xc8_p_03 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
@@ -91,7 +88,6 @@ xc8_p_16 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 * bit 7, 8 units
 xdrive7_p_p bottom7_p DP7 VREF VDD sg13_lv_pmos w=3u l=0.13u $ scaled by weight
 xdrive7_p_n bottom7_p DP7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
-xwire7_p bottom7_p VSS cparasitic c=3f
 xc7_p_01 TOPP bottom7_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_p_02 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xc7_p_03 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
@@ -107,7 +103,6 @@ xgate6_p ref6_p ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plate
 xdrive6_p_n bottom6_p DP6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
 xfollow6_p_n bottom6_p track INP VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
 xfollow6_p_p bottom6_p track_bar INP VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
-xwire6_p bottom6_p VSS cparasitic c=3f
 xc6_p_01 TOPP bottom6_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_p_02 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_03 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
@@ -119,20 +114,17 @@ xgate5_p ref5_p ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the pla
 xdrive5_p_n bottom5_p DP5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
 xfollow5_p_n bottom5_p track INP VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
 xfollow5_p_p bottom5_p track_bar INP VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
-xwire5_p bottom5_p VSS cparasitic c=2f
 xc5_p_01 TOPP bottom5_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_p_02 TOPP bottom5_p cap_cmim w=3.41u l=3.41u
 
 * bit 4, 1 unit
 xdrive4_p_p bottom4_p DP4 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive4_p_n bottom4_p DP4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire4_p bottom4_p VSS cparasitic c=1f
 xc4_p_01 TOPP bottom4_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * bit 3, 1 unit, redundant
 xdrive3_p_p bottom3_p DP3 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive3_p_n bottom3_p DP3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire3_p bottom3_p VSS cparasitic c=1f
 xc3_p_01 TOPP bottom3_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * LSB array behind the bridge
@@ -140,33 +132,27 @@ xc3_p_01 TOPP bottom3_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 * takes the node down to about 0.1 V at worst, so it stays inside the rails and no junction
 * on it forward-biases. A reset to VSS would push it about 0.8 V below ground.
 xbridge_p TOPP lsb_p cap_cmim w=3.71u l=3.71u $ 8/7 unit plus 1/7 of the 5 fF LSB node parasitic
-xwire_lsb_p lsb_p VSS cparasitic c=4f
 xreset_p lsb_p clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_p_p bottom2_p DP2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_p_n bottom2_p DP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire2_p bottom2_p VSS cparasitic c=1f
 xc2_p_1 lsb_p bottom2_p cap_cmim w=3.41u l=3.41u
 xc2_p_2 lsb_p bottom2_p cap_cmim w=3.41u l=3.41u
 xc2_p_3 lsb_p bottom2_p cap_cmim w=3.41u l=3.41u
 xc2_p_4 lsb_p bottom2_p cap_cmim w=3.41u l=3.41u
 xdrive1_p_p bottom1_p DP1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive1_p_n bottom1_p DP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire1_p bottom1_p VSS cparasitic c=1f
 xc1_p_1 lsb_p bottom1_p cap_cmim w=3.41u l=3.41u
 xc1_p_2 lsb_p bottom1_p cap_cmim w=3.41u l=3.41u
 xdrive0_p_p bottom0_p DP0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive0_p_n bottom0_p DP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire0_p bottom0_p VSS cparasitic c=1f
 xc0_p_1 lsb_p bottom0_p cap_cmim w=3.41u l=3.41u
 xterm_p lsb_p VSS cap_cmim w=3.41u l=3.41u $ termination, bottom plate fixed
 
 * TOPN side
-xwire_top_n TOPN VSS cparasitic c=15f $ top-plate route across the array
 
 * bit 9, 32 units
 xdrive9_n_p bottom9_n DN9 VREF VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ three times the NMOS, restores the plates a neighbour step pulls down
 xdrive9_n_n bottom9_n DN9 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ 0.125 um a unit, the 256-LSB step settles in under 1 ns at ss_cold
-xwire9_n bottom9_n VSS cparasitic c=12f
 xc9_n_01 TOPN bottom9_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc9_n_02 TOPN bottom9_n cap_cmim w=3.41u l=3.41u
 xc9_n_03 TOPN bottom9_n cap_cmim w=3.41u l=3.41u
@@ -203,7 +189,6 @@ xc9_n_32 TOPN bottom9_n cap_cmim w=3.41u l=3.41u
 * bit 8, 16 units
 xdrive8_n_p bottom8_n DN8 VREF VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ scaled by weight
 xdrive8_n_n bottom8_n DN8 VSS VSS sg13_lv_nmos w=2u l=0.13u $ scaled by weight
-xwire8_n bottom8_n VSS cparasitic c=6f
 xc8_n_01 TOPN bottom8_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc8_n_02 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 xc8_n_03 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
@@ -224,7 +209,6 @@ xc8_n_16 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 * bit 7, 8 units
 xdrive7_n_p bottom7_n DN7 VREF VDD sg13_lv_pmos w=3u l=0.13u $ scaled by weight
 xdrive7_n_n bottom7_n DN7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
-xwire7_n bottom7_n VSS cparasitic c=3f
 xc7_n_01 TOPN bottom7_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_n_02 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xc7_n_03 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
@@ -240,7 +224,6 @@ xgate6_n ref6_n ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plate
 xdrive6_n_n bottom6_n DN6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
 xfollow6_n_n bottom6_n track INN VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
 xfollow6_n_p bottom6_n track_bar INN VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
-xwire6_n bottom6_n VSS cparasitic c=3f
 xc6_n_01 TOPN bottom6_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_n_02 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_03 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
@@ -252,41 +235,34 @@ xgate5_n ref5_n ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the pla
 xdrive5_n_n bottom5_n DN5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
 xfollow5_n_n bottom5_n track INN VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
 xfollow5_n_p bottom5_n track_bar INN VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
-xwire5_n bottom5_n VSS cparasitic c=2f
 xc5_n_01 TOPN bottom5_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_n_02 TOPN bottom5_n cap_cmim w=3.41u l=3.41u
 
 * bit 4, 1 unit
 xdrive4_n_p bottom4_n DN4 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive4_n_n bottom4_n DN4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire4_n bottom4_n VSS cparasitic c=1f
 xc4_n_01 TOPN bottom4_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * bit 3, 1 unit, redundant
 xdrive3_n_p bottom3_n DN3 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive3_n_n bottom3_n DN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire3_n bottom3_n VSS cparasitic c=1f
 xc3_n_01 TOPN bottom3_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * LSB array behind the bridge
 xbridge_n TOPN lsb_n cap_cmim w=3.71u l=3.71u $ 8/7 unit plus 1/7 of the 5 fF LSB node parasitic
-xwire_lsb_n lsb_n VSS cparasitic c=4f
 xreset_n lsb_n clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_n_p bottom2_n DN2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_n_n bottom2_n DN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire2_n bottom2_n VSS cparasitic c=1f
 xc2_n_1 lsb_n bottom2_n cap_cmim w=3.41u l=3.41u
 xc2_n_2 lsb_n bottom2_n cap_cmim w=3.41u l=3.41u
 xc2_n_3 lsb_n bottom2_n cap_cmim w=3.41u l=3.41u
 xc2_n_4 lsb_n bottom2_n cap_cmim w=3.41u l=3.41u
 xdrive1_n_p bottom1_n DN1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive1_n_n bottom1_n DN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire1_n bottom1_n VSS cparasitic c=1f
 xc1_n_1 lsb_n bottom1_n cap_cmim w=3.41u l=3.41u
 xc1_n_2 lsb_n bottom1_n cap_cmim w=3.41u l=3.41u
 xdrive0_n_p bottom0_n DN0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive0_n_n bottom0_n DN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
-xwire0_n bottom0_n VSS cparasitic c=1f
 xc0_n_1 lsb_n bottom0_n cap_cmim w=3.41u l=3.41u
 xterm_n lsb_n VSS cap_cmim w=3.41u l=3.41u $ termination, bottom plate fixed
 .ends cdac

@@ -10,7 +10,7 @@ XCKN CLKB CLKC VSS VSS sg13_lv_nmos w=2u l=0.13u $ fast tail turn-on, the evalua
 XCDP CLKD CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ first stage of the reset delay
 XCDN CLKD CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on CLKB
 XCRP CLKR CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u $ quick reset of DP and DN after a decision
-XCRN CLKR CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ slow fall sets the hold of DP and DN
+XCRN CLKR CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.6u $ slow fall holds DP and DN until TAIL is nearly up
 
 * preamplifier
 * The nwell of the pair goes to VDD, not to TAIL. With the well on TAIL its swing couples
@@ -22,12 +22,12 @@ XRSP DP CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears DP well inside the short
 XRSN DN CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XRSP
 
 * latch
-XLIP SP DN VSS VSS sg13_lv_nmos w=4u l=0.5u $ long, its mismatch is divided only by the preamplifier gain
-XLIN SN DP VSS VSS sg13_lv_nmos w=4u l=0.5u $ matched to XLIP
+XLIP SP DN VSS VSS sg13_lv_nmos w=8u l=0.5u $ 4 um2, largest share at the low end, where the preamplifier gain is near 2
+XLIN SN DP VSS VSS sg13_lv_nmos w=8u l=0.5u $ matched to XLIP
 XLNP XP XN SP VSS sg13_lv_nmos w=2u l=0.3u $ 0.6 um2 for offset at the low end, 15 ps slower
 XLNN XN XP SN VSS sg13_lv_nmos w=2u l=0.3u $ matched to XLNP
-XLPP XP XN VDD VDD sg13_lv_pmos w=2u l=0.2u $ same area as the NMOS of the pair
-XLPN XN XP VDD VDD sg13_lv_pmos w=2u l=0.2u $ matched to XLPP
+XLPP XP XN VDD VDD sg13_lv_pmos w=2u l=0.15u $ shorter for regeneration, PMOS mismatch is small here
+XLPN XN XP VDD VDD sg13_lv_pmos w=2u l=0.15u $ matched to XLPP
 
 * latch reset
 * SP and SN are reset too. Left to charge through the latch NMOS they end a few mV apart
@@ -40,9 +40,9 @@ XRSN2 SN CLKC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XRSP2
 * output inverters
 * The weak PMOS puts the trip point low, so both latch nodes sagging together in the
 * first part of the evaluation never lifts an output.
-XOPP OUTP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ weak pull-up puts the trip low
+XOPP OUTP XP VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ weak pull-up puts the trip low, the losing output stays under 0.1 V
 XOPN OUTP XP VSS VSS sg13_lv_nmos w=1u l=0.13u $ fast reset of OUTP
-XONP OUTN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XOPP
+XONP OUTN XN VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ matched to XOPP
 XONN OUTN XN VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XOPN
 
 .ends comparator

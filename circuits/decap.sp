@@ -1,6 +1,5 @@
 * reference decoupling array
 .subckt decap VREF VSS
-xwire VREF VSS cparasitic c=40f $ VREF route around the array
 xc01 VREF VSS cap_cmim w=24.5u l=24.5u $ 900 fF unit, ten give about 7.7 times the DAC side
 xc02 VREF VSS cap_cmim w=24.5u l=24.5u
 xc03 VREF VSS cap_cmim w=24.5u l=24.5u

@@ -1,0 +1,600 @@
+#!/usr/bin/env python3
+"""Draws the differential DAC (cell cdac) and the reference decoupling array (cell decap) on SG13G2.
+
+The unit capacitors of both sides and the bridges sit in one common-centroid array inside a ring
+of dummy units. Each row carries one side's top plate on a TopMetal1 strap, and two TopMetal2 spines
+beside the centre column join the rows of each side. The bottom plates reach their drivers on
+Metal4 tracks that run under the plates of their row, below a Metal5 ground grid in the gaps.
+"""
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, KIT)
+sys.path.insert(0, os.path.join(KIT, "pycell4klayout-api", "source", "python"))
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+# devices, one band of the driver column a list: (name, type, w, l, ng, drain, gate, source)
+# n bodies are on VSS, p bodies on VDD
+def plain(bit, side, wp, wn, ngp=1, ngn=1):
+    pin = ("DP" if side == "p" else "DN") + str(bit)
+    bottom = f"bottom{bit}_{side}"
+    return [(f"drive{bit}_{side}_n", "n", wn, 0.13, ngn, bottom, pin, "VSS"),
+            (f"drive{bit}_{side}_p", "p", wp, 0.13, ngp, bottom, pin, "VREF")]
+
+
+def attenuating(bit, side, wp, wn, wfn, wfp):
+    pin = ("DP" if side == "p" else "DN") + str(bit)
+    bottom = f"bottom{bit}_{side}"
+    ref = f"ref{bit}_{side}"
+    source = "INP" if side == "p" else "INN"
+    return [(f"drive{bit}_{side}_n", "n", wn, 0.13, 1, bottom, pin, "VSS"),
+            (f"follow{bit}_{side}_n", "n", wfn, 0.13, 1, bottom, "track", source),
+            (f"drive{bit}_{side}_p", "p", wp, 0.13, 1, bottom, pin, ref),
+            (f"gate{bit}_{side}", "p", wp, 0.13, 1, ref, "ref_off", "VREF"),
+            (f"follow{bit}_{side}_p", "p", wfp, 0.13, 1, bottom, "track_bar", source)]
+
+
+def side_bands(side):
+    return [plain(9, side, 12, 4, 4, 2),
+            plain(8, side, 6, 2, 2),
+            plain(7, side, 3, 1),
+            attenuating(6, side, 3, 0.5, 1, 2),
+            attenuating(5, side, 1.6, 0.3, 0.5, 1),
+            plain(4, side, 0.5, 0.3),
+            plain(3, side, 0.5, 0.3),
+            plain(2, side, 0.5, 0.3),
+            plain(1, side, 0.5, 0.3),
+            plain(0, side, 0.5, 0.3),
+            [(f"reset_{side}", "p", 0.5, 0.13, 1, f"lsb_{side}", "clock_bar", "VREF")]]
+
+
+CLOCKS_P = [
+    [("reset_inv_n", "n", 0.3, 0.13, 1, "clock_bar", "CLK", "VSS"),
+     ("reset_inv_p", "p", 0.6, 0.13, 1, "clock_bar", "CLK", "VDD")],
+    [("late_inv_n", "n", 0.15, 0.13, 1, "clock_late", "clock_bar", "VSS"),
+     ("late_load_n", "n", 1.0, 1.0, 1, "VSS", "clock_late", "VSS"),
+     ("late_inv_p", "p", 0.3, 0.13, 1, "clock_late", "clock_bar", "VDD"),
+     ("late_load_p", "p", 1.0, 1.0, 1, "VDD", "clock_late", "VDD")],
+]
+CLOCKS_N = [
+    [("ref_nor_n1", "n", 0.3, 0.13, 1, "ref_nor", "CLK", "VSS"),
+     ("ref_nor_n2", "n", 0.3, 0.13, 1, "ref_nor", "clock_late", "VSS"),
+     ("ref_nor_p1", "p", 1.0, 0.13, 1, "ref_nor_a", "CLK", "VDD"),
+     ("ref_nor_p2", "p", 1.0, 0.13, 1, "ref_nor", "clock_late", "ref_nor_a")],
+    [("ref_inv_n", "n", 0.6, 0.13, 1, "ref_off", "ref_nor", "VSS"),
+     ("ref_inv_p", "p", 1.2, 0.13, 1, "ref_off", "ref_nor", "VDD")],
+    [("track_nand_n1", "n", 0.6, 0.13, 1, "track_bar", "CLK", "track_nand_a"),
+     ("track_nand_n2", "n", 0.6, 0.13, 1, "track_nand_a", "clock_late", "VSS"),
+     ("track_nand_p1", "p", 0.6, 0.13, 1, "track_bar", "CLK", "VDD"),
+     ("track_nand_p2", "p", 0.6, 0.13, 1, "track_bar", "clock_late", "VDD")],
+    [("track_inv_n", "n", 0.6, 0.13, 1, "track", "track_bar", "VSS"),
+     ("track_inv_p", "p", 1.2, 0.13, 1, "track", "track_bar", "VDD")],
+]
+
+# capacitor array
+UNIT = 3.41
+BRIDGE = 3.71
+DECAP_UNIT = 24.5
+PITCH = 6.0
+COLUMNS = 19
+ROWS_P = [1, 3, 4, 6]
+ROWS_N = [0, 2, 5, 7]
+ROWS = 8
+
+# Outer rows of a side hold bits 9 to 5, the inner rows bit 9, the singles and the LSB array.
+# B is the bridge, S a spare slot (no capacitor), T the termination, digits are bits.
+OUTER = "8789868795978689878"
+INNER_A = ["2", "1", "B"] + ["9"] * 6 + ["4"] + ["9"] * 6 + ["S", "0", "2"]
+PARTNER = {"2": "2", "1": "1", "0": "T", "B": "S", "S": "S", "9": "9", "4": "3", "8": "8",
+           "7": "7", "6": "6", "5": "5"}
+INNER_B = [PARTNER[INNER_A[COLUMNS - 1 - c]] for c in range(COLUMNS)]
+LSB_ITEMS = "210T"
+
+# layers
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
+          "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+          "m3_label": (30, 25), "m5_label": (67, 25), "tm1_label": (126, 25),
+          "tm2_label": (134, 25)}
+
+# routing
+LEVEL = 0.6
+LINE = 0.3
+TRACK = 0.3
+TRACK_PITCH = 0.55
+SHIELD = 0.6
+STRAP = 2.0
+SPINE = 2.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(pya.DText(text, snap(x), snap(y)))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+    def via(self, layer, x, y):
+        self.square(layer, x, y, 0.19)
+
+    def m2_line(self, x0, x1, y):
+        self.box("m2", x0, y - LINE / 2, x1, y + LINE / 2)
+
+
+def shapes_of(layout, cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return [polygon.bbox() for polygon in region.merged().each()]
+
+
+# driver column
+
+def band_nets(band):
+    gates, terminals = [], []
+    for _, kind, _, _, _, drain, gate, source in band:
+        if gate not in gates:
+            gates.append(gate)
+        for net in (drain, source):
+            if net not in terminals:
+                terminals.append(net)
+    for kind, body in (("n", "VSS"), ("p", "VDD")):
+        if any(device[1] == kind for device in band) and body not in terminals:
+            terminals.append(body)
+    return gates, terminals
+
+
+def draw_column(draw, bands):
+    """Stacks the bands upwards from y = 0; each terminal reaches its track on a Metal2 line."""
+    layout = draw.layout
+    dbu = layout.dbu
+    lines = []
+    y = 0.0
+    for band in bands:
+        gates, terminals = band_nets(band)
+        devices = []
+        for name, kind, w, l, ng, drain, gate, source in band:
+            cell = draw.pcell("nmos" if kind == "n" else "pmos",
+                              {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
+            active = cell.bbox_per_layer(layout.layer(*LAYERS["activ"])).to_dtype(dbu)
+            devices.append((kind, cell, active, drain, gate, source))
+        depth = max(active.height() for _, _, active, _, _, _ in devices)
+        top = y + depth + LEVEL + LEVEL * len(terminals)
+        gate_level = {net: top + 1.0 + LEVEL * k for k, net in enumerate(gates)}
+        terminal_level = {net: top - depth - LEVEL * (k + 1) for k, net in enumerate(terminals)}
+        vias = {}
+
+        # ground tie
+        if any(device[0] == "n" for device in devices):
+            tie_y = terminal_level["VSS"]
+            draw.box("activ", 0.1, tie_y - 0.3, 0.7, tie_y + 0.3)
+            draw.box("psd", 0.05, tie_y - 0.35, 0.75, tie_y + 0.35)
+            draw.square("cont", 0.4, tie_y, 0.16)
+            draw.box("m1", 0.2, tie_y - 0.2, 0.6, tie_y + 0.2)
+            draw.via("via1", 0.4, tie_y)
+            vias.setdefault(("t", "VSS"), []).append(0.4)
+
+        # transistors, n first, then p in one well
+        x = 1.4
+        well_start = None
+        for kind, cell, active, drain, gate, source in sorted(devices, key=lambda d: d[0]):
+            if kind == "p" and well_start is None:
+                x += 0.5
+                well_start = x - 0.6
+            dx = x - active.left
+            dy = top - active.top
+            draw.place(cell, dx, dy)
+            fingers = sorted(shapes_of(layout, cell, "poly"), key=lambda b: b.left)
+            fingers = [b.to_dtype(dbu).moved(pya.DVector(dx, dy)) for b in fingers]
+            strips = sorted(shapes_of(layout, cell, "m1"), key=lambda b: b.left)
+            strips = [b.to_dtype(dbu).moved(pya.DVector(dx, dy)) for b in strips]
+
+            # gate bar, contact and riser
+            for finger in fingers:
+                draw.box("poly", finger.left, top - 0.01, finger.right, top + 0.2)
+            middle = (fingers[0].left + fingers[-1].right) / 2
+            draw.box("poly", min(fingers[0].left, middle - 0.15), top + 0.18,
+                     max(fingers[-1].right, middle + 0.15), top + 0.48)
+            draw.square("cont", middle, top + 0.33, 0.16)
+            draw.box("m1", middle - 0.25, top + 0.2, middle + 0.25, top + 0.46)
+            level = gate_level[gate]
+            draw.box("m1", middle - 0.13, top + 0.2, middle + 0.13, level + 0.145)
+            draw.via("via1", middle, level)
+            vias.setdefault(("g", gate), []).append(middle)
+
+            # source and drain risers
+            for k, strip in enumerate(strips):
+                net = source if k % 2 == 0 else drain
+                level = terminal_level[net]
+                centre = strip.center().x
+                draw.box("m1", strip.left, level - 0.145, strip.right, strip.bottom + 0.01)
+                draw.box("m1", centre - 0.11, level - 0.145, centre + 0.11, level + 0.145)
+                draw.via("via1", centre, level)
+                vias.setdefault(("t", net), []).append(centre)
+            x += active.width() + 1.0
+
+        # well tie
+        if well_start is not None:
+            tie_y = terminal_level["VDD"]
+            x += -0.2
+            draw.box("activ", x, tie_y - 0.3, x + 0.6, tie_y + 0.3)
+            draw.square("cont", x + 0.3, tie_y, 0.16)
+            draw.box("m1", x + 0.1, tie_y - 0.2, x + 0.5, tie_y + 0.2)
+            draw.via("via1", x + 0.3, tie_y)
+            vias.setdefault(("t", "VDD"), []).append(x + 0.3)
+            draw.box("nwell", well_start, min(terminal_level.values()) - 0.6, x + 1.1, top + 0.7)
+            x += 1.1
+
+        # lines to the channel
+        for (kind, net), xs in vias.items():
+            level = gate_level[net] if kind == "g" else terminal_level[net]
+            lines.append((net, min(xs) - 0.2, level))
+        y = max(gate_level.values()) + 0.45 + 0.6
+    return lines, y
+
+
+def split_bands(bands):
+    """Two stacks of about equal height, the first bands in the outer one."""
+    def height(band):
+        gates, terminals = band_nets(band)
+        depth = max(max(w / ng, 0.3) for _, _, w, _, ng, _, _, _ in band)
+        return depth + LEVEL * (len(terminals) + len(gates)) + 2.65
+
+    total = sum(height(band) for band in bands)
+    outer, filled = [], 0.0
+    for band in bands:
+        if filled + height(band) / 2 > total / 2:
+            break
+        outer.append(band)
+        filled += height(band)
+    return outer, bands[len(outer):]
+
+
+def column_width(bands):
+    width = 0.0
+    layout = pya.Layout()
+    for band in bands:
+        x = 1.4
+        kinds = [device[1] for device in band]
+        for _, kind, w, l, ng, _, _, _ in sorted(band, key=lambda d: d[1]):
+            cell = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                                      {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
+            x += cell.dbbox_per_layer(layout.layer(1, 0)).width() + 1.0
+        if "p" in kinds:
+            x += 0.5 + 0.9
+        width = max(width, x)
+    return width
+
+
+# capacitor array
+
+def array_items():
+    """Slot contents per (row, column): (item, side)."""
+    slots = {}
+    for rows, side in ((ROWS_P, "p"), (ROWS_N, "n")):
+        patterns = [list(OUTER), INNER_A, INNER_B, list(OUTER)]
+        for row, pattern in zip(rows, patterns):
+            if side == "n":
+                pattern = pattern[::-1]
+            for column, item in enumerate(pattern):
+                slots[(row, column)] = (item, side)
+    return slots
+
+
+def slot_nets(item, side):
+    """Top net, bottom net, size; None for a spare slot."""
+    top = "TOPP" if side == "p" else "TOPN"
+    lsb = f"lsb_{side}"
+    if item == "S":
+        return None
+    if item == "B":
+        return top, lsb, BRIDGE
+    if item == "T":
+        return lsb, "VSS", UNIT
+    if item in "210":
+        return lsb, f"bottom{item}_{side}", UNIT
+    return top, f"bottom{item}_{side}", UNIT
+
+
+def draw_array(draw, row_track_sink):
+    slots = array_items()
+    unit = draw.pcell("cmim", {"w": UNIT * 1e-6, "l": UNIT * 1e-6})
+    bridge = draw.pcell("cmim", {"w": BRIDGE * 1e-6, "l": BRIDGE * 1e-6})
+    x_of = lambda c: c * PITCH  # noqa: E731
+    y_of = lambda r: r * PITCH  # noqa: E731
+    left, right = x_of(-1.5), x_of(COLUMNS + 0.5)
+    bottom, top = y_of(-1.5), y_of(ROWS + 0.5)
+
+    # ground grid in the gaps, cut where an LSB top plate drops to Metal4
+    drops = [(row, column) for (row, column), (item, _) in slots.items()
+             if column in (0, COLUMNS - 2) and item in LSB_ITEMS]
+    for c in range(-2, COLUMNS + 1):
+        xg = x_of(c + 0.5)
+        cuts = sorted(y_of(row) for row, column in drops if column == c)
+        start = bottom - SHIELD / 2
+        for yc in cuts:
+            draw.box("m5", xg - SHIELD / 2, start, xg + SHIELD / 2, yc - PITCH / 2)
+            start = yc + PITCH / 2
+        draw.box("m5", xg - SHIELD / 2, start, xg + SHIELD / 2, top + SHIELD / 2)
+    for r in range(-2, ROWS + 1):
+        yg = y_of(r + 0.5)
+        draw.box("m5", left - SHIELD / 2, yg - SHIELD / 2, right + SHIELD / 2, yg + SHIELD / 2)
+
+    # dummy ring, top plates on a TopMetal1 ring tied to the grid
+    ring = [(r, c) for r in range(-1, ROWS + 1) for c in range(-1, COLUMNS + 1)
+            if r in (-1, ROWS) or c in (-1, COLUMNS)]
+    for r, c in ring:
+        draw.place(unit, x_of(c) - UNIT / 2, y_of(r) - UNIT / 2)
+        draw.box("m5", x_of(c) + 2.0, y_of(r) - 0.5, x_of(c) + PITCH / 2, y_of(r) + 0.5)
+    for r in (-1, ROWS):
+        draw.box("tm1", x_of(-1) - STRAP / 2, y_of(r) - STRAP / 2, x_of(COLUMNS) + STRAP / 2, y_of(r) + STRAP / 2)
+        for c in range(-1, COLUMNS, 4):
+            draw.square("m5", x_of(c + 0.5), y_of(r), 0.8)
+            draw.square("tv1", x_of(c + 0.5), y_of(r), 0.42)
+    for c in (-1, COLUMNS):
+        draw.box("tm1", x_of(c) - STRAP / 2, y_of(-1), x_of(c) + STRAP / 2, y_of(ROWS))
+
+    # active slots
+    row_nets = {}
+    for (row, column), (item, side) in sorted(slots.items()):
+        x, y = x_of(column), y_of(row)
+        nets = slot_nets(item, side)
+        if nets is None or nets[1] == "VSS":
+            if nets is None:
+                draw.box("m5", x - 2.305, y - 2.305, x + 2.305, y + 2.305)
+            # the tab goes left where the right-hand gap carries an LSB drop
+            if (row, column) in drops:
+                draw.box("m5", x - PITCH / 2, y - 0.5, x - 2.0, y + 0.5)
+            else:
+                draw.box("m5", x + 2.0, y - 0.5, x + PITCH / 2, y + 0.5)
+        if nets is not None:
+            size = nets[2]
+            draw.place(bridge if size == BRIDGE else unit, x - size / 2, y - size / 2)
+            if nets[1] != "VSS":
+                row_nets.setdefault(row, [])
+                if nets[1] not in row_nets[row]:
+                    row_nets[row].append(nets[1])
+        if item in LSB_ITEMS and (row, column) in drops:
+            row_nets.setdefault(row, [])
+            if nets[0] not in row_nets[row]:
+                row_nets[row].append(nets[0])
+
+    # top-plate straps, one per run of equal top nets
+    for row in range(ROWS):
+        runs = []
+        for column in range(COLUMNS):
+            item, side = slots[(row, column)]
+            net = slot_nets(item, side)
+            net = ("TOPP" if side == "p" else "TOPN") if net is None else net[0]
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = column
+            else:
+                runs.append([net, column, column])
+        for net, first, last in runs:
+            draw.box("tm1", x_of(first) - STRAP / 2, y_of(row) - STRAP / 2,
+                     x_of(last) + STRAP / 2, y_of(row) + STRAP / 2)
+
+    # bottom-plate tracks under each row
+    track_y = {}
+    for row, nets in row_nets.items():
+        nets.sort(key=lambda n: (n.startswith("lsb"), n))
+        for k, net in enumerate(nets):
+            track_y[(row, net)] = y_of(row) + (k - (len(nets) - 1) / 2) * LEVEL
+    for (row, column), (item, side) in slots.items():
+        nets = slot_nets(item, side)
+        if nets is None:
+            continue
+        x, y = x_of(column), y_of(row)
+        if nets[1] != "VSS":
+            for dx in (-0.4, 0.4):
+                draw.via("via4", x + dx, track_y[(row, nets[1])])
+        if (row, column) in drops:
+            xg = x_of(column + 0.5)
+            draw.box("m5", xg - 0.4, y - 2.0, xg + 0.4, y + 2.0)
+            draw.square("tv1", xg, y, 0.42)
+            draw.via("via4", xg, track_y[(row, nets[0])])
+    for (row, net), ty in track_y.items():
+        side = "p" if row in ROWS_P else "n"
+        row_track_sink(side, net, ty, x_of(0) - 0.5, x_of(COLUMNS - 1) + 0.5)
+
+    # top-plate spines beside the centre column
+    centre = x_of((COLUMNS - 1) / 2)
+    spine_top = top + 6.0
+    for side, offset, rows in (("p", -PITCH / 2, ROWS_P), ("n", PITCH / 2, ROWS_N)):
+        xs = centre + offset
+        draw.box("tm2", xs - SPINE / 2, y_of(0) - 1.5, xs + SPINE / 2, spine_top)
+        for row in rows:
+            draw.square("tv2", xs, y_of(row), 0.9)
+        draw.label("tm2_label", "TOPP" if side == "p" else "TOPN", xs, spine_top - 1.0)
+    return (left - SHIELD / 2, bottom - SHIELD / 2, right + SHIELD / 2, top + SHIELD / 2), spine_top
+
+
+def build_cdac(layout):
+    top_cell = layout.create_cell("cdac")
+    draw = Drawing(layout, top_cell)
+    columns = {"p": side_bands("p") + CLOCKS_P, "n": side_bands("n") + CLOCKS_N}
+
+    row_tracks = {"p": [], "n": []}
+    (ax0, ay0, ax1, ay1), spine_top = draw_array(
+        draw, lambda side, net, y, x0, x1: row_tracks[side].append((net, y, x0, x1)))
+
+    # Each side has two driver stacks with the channel between them, the inner stack mirrored
+    # so that both reach the channel. Positions are measured outwards from the array edge (u).
+    stacks = {side: split_bands(columns[side]) for side in ("p", "n")}
+    widths = {(side, k): column_width(stacks[side][k]) for side in ("p", "n") for k in (0, 1)}
+    def stack_nets(bands):
+        nets = []
+        for band in bands:
+            gates, terminals = band_nets(band)
+            nets += [n for n in gates + terminals if n not in nets]
+        return nets
+
+    # Nets of the inner stack get tracks next to it and nets of the outer stack tracks beyond,
+    # so no Metal2 line crosses one from the other stack. A net in both stacks has two tracks
+    # joined above the array.
+    gap = 2.0
+    inner = max(widths[("p", 1)], widths[("n", 1)])
+    track_u, both = {}, {}
+    for side in ("p", "n"):
+        inner_nets = stack_nets(stacks[side][1])
+        outer_nets = stack_nets(stacks[side][0])
+        for net, _, _, _ in row_tracks[side]:
+            if net not in inner_nets and net not in outer_nets:
+                outer_nets.append(net)
+        sets = []
+        u = gap + inner + 1.0
+        for nets in (inner_nets, outer_nets):
+            positions = {}
+            for net in sorted(nets, key=lambda n: (not n.startswith(("bottom", "lsb")), n)):
+                positions[net] = u
+                u += TRACK_PITCH
+            sets.append(positions)
+        track_u[side] = sets
+        both[side] = [n for n in inner_nets if n in outer_nets]
+    shared = sorted(set(n for t in track_u["p"] for n in t) & set(n for t in track_u["n"] for n in t))
+    channel_end = max(u for side in track_u for t in track_u[side] for u in t.values()) + 1.0
+    outer_start = channel_end + max(widths[("p", 0)], widths[("n", 0)])
+
+    def track_of(side, net):
+        inner_tracks, outer_tracks = track_u[side]
+        return inner_tracks[net] if net in inner_tracks else outer_tracks[net]
+
+    def to_top(side, u):
+        return ax0 - u if side == "p" else ax1 + u
+
+    heights = []
+    placements = []
+    for side in ("p", "n"):
+        for k, (origin_u, local) in enumerate(((outer_start, lambda u: outer_start - u),
+                                               (gap, lambda u: u - gap))):
+            cell = layout.create_cell(f"cdac_drivers_{side}{k}")
+            col = Drawing(layout, cell)
+            lines, height = draw_column(col, stacks[side][k])
+            heights.append(height)
+            for net, x0, y in lines:
+                tx = local(track_u[side][1 - k][net])
+                col.m2_line(x0, tx + 0.2, y)
+                col.via("via2", tx, y)
+            # local x grows towards the channel: away from the array for the inner stack
+            grows_outwards = k == 1
+            mirrored = grows_outwards == (side == "p")
+            placements.append((cell, mirrored, to_top(side, origin_u)))
+    column_bottom = ay0
+    cross_bottom = column_bottom - 2.0 - TRACK_PITCH * len(shared)
+    column_top = max(column_bottom + max(heights), ay1)
+    for cell, mirrored, x in placements:
+        trans = pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0,
+                           pya.DVector(snap(x), snap(column_bottom)))
+        top_cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    # channel tracks, drawn in the top cell
+    jumper_bottom = column_top + 1.0
+    for side in ("p", "n"):
+        for k, net in enumerate(both[side]):
+            y = jumper_bottom + TRACK_PITCH * k
+            xs = [to_top(side, t[net]) for t in track_u[side]]
+            draw.box("m4", min(xs) - 0.2, y - LINE / 2, max(xs) + 0.2, y + LINE / 2)
+            for gx in xs:
+                draw.via("via3", gx, y)
+        top_of_tracks = jumper_bottom + TRACK_PITCH * len(both[side]) + 0.2
+        for tracks in track_u[side]:
+            for net, u in tracks.items():
+                gx = to_top(side, u)
+                draw.box("m3", gx - TRACK / 2, cross_bottom - 0.4, gx + TRACK / 2, top_of_tracks)
+        for net, y, x0, x1 in row_tracks[side]:
+            gx = to_top(side, track_of(side, net))
+            far = x1 if side == "p" else x0
+            draw.box("m4", gx, y - LINE / 2, far, y + LINE / 2)
+            draw.box("m4", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2, gx, y + LINE / 2)
+            draw.via("via3", gx, y)
+
+    # nets shared by both columns cross below the array on Metal4
+    for k, net in enumerate(shared):
+        y = cross_bottom + TRACK_PITCH * k
+        xp, xn = to_top("p", track_of("p", net)), to_top("n", track_of("n", net))
+        draw.box("m4", xp - 0.2, y - LINE / 2, xn + 0.2, y + LINE / 2)
+        draw.via("via3", xp, y)
+        draw.via("via3", xn, y)
+
+    # ground grid to the ground track
+    y = -PITCH
+    gx = to_top("p", track_of("p", "VSS"))
+    draw.box("m4", gx - 0.2, y - LINE / 2, ax0 + SHIELD, y + LINE / 2)
+    draw.via("via3", gx, y)
+    draw.via("via4", ax0 + SHIELD / 2, y)
+
+    # port labels at the bottom of the tracks
+    ports = [f"DP{b}" for b in range(10)] + [f"DN{b}" for b in range(10)] + \
+        ["CLK", "INP", "INN", "VREF", "VDD", "VSS"]
+    for net in ports:
+        side = "p" if any(net in t for t in track_u["p"]) else "n"
+        draw.label("m3_label", net, to_top(side, track_of(side, net)), cross_bottom)
+
+    top_cell.flatten(-1, True)
+    return top_cell
+
+
+def build_decap(layout):
+    cell = layout.create_cell("decap")
+    draw = Drawing(layout, cell)
+    cap = draw.pcell("cmim", {"w": DECAP_UNIT * 1e-6, "l": DECAP_UNIT * 1e-6})
+    pitch = DECAP_UNIT + 4.0
+    for row in range(2):
+        for column in range(5):
+            x, y = column * pitch, row * pitch
+            draw.place(cap, x, y)
+            middle = DECAP_UNIT / 2
+            if column < 4:
+                draw.box("m5", x + middle, y + middle - 2.5, x + pitch + middle, y + middle + 2.5)
+                draw.box("tm1", x + middle, y + middle - 2.5, x + pitch + middle, y + middle + 2.5)
+            if row == 0:
+                draw.box("m5", x + middle - 2.5, y + middle, x + middle + 2.5, y + pitch + middle)
+                draw.box("tm1", x + middle - 2.5, y + middle, x + middle + 2.5, y + pitch + middle)
+    draw.label("tm1_label", "VREF", DECAP_UNIT / 2, DECAP_UNIT / 2)
+    draw.label("m5_label", "VSS", -0.3, -0.3)
+    cell.flatten(-1, True)
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(out, exist_ok=True)
+    for name, builder in (("cdac", build_cdac), ("decap", build_decap)):
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        cell = builder(layout)
+        for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+            if other.parent_cells() == 0:
+                other.delete()
+        layout.write(os.path.join(out, f"{name}.gds"))
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()

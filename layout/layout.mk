@@ -1,0 +1,17 @@
+# drawn DAC and decoupling array
+
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_DIR := build/layout
+
+.PHONY: layout layout_png kit_rules
+
+layout: $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds
+
+$(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds &: layout/cdac_layout.py
+	$(KLAYOUT_PYTHON) layout/cdac_layout.py $(LAYOUT_DIR)
+
+layout_png: layout
+	$(KLAYOUT_PYTHON) layout/core_png.py $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds doc/core.png
+
+kit_rules: layout
+	$(KLAYOUT_PYTHON) scripts/kit_rules.py $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds

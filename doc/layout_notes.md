@@ -1,0 +1,57 @@
+# DAC and decoupling array layout
+
+The differential DAC (cell cdac) and the decoupling array (cell decap) are drawn by one klayout.db script, layout/cdac_layout.py, with the kit's cap_cmim, nmos and pmos PCells. `make layout` writes build/layout/cdac.gds and build/layout/decap.gds, `make layout_png` draws doc/core.png and `make kit_rules` runs our own LU.b and wide-metal check (scripts/kit_rules.py) on both cells. The Makefile must include layout/layout.mk for these targets. Until it does, run them with `make -f layout/layout.mk`.
+
+![core](core.png)
+
+## Capacitor array
+
+Both sides share one array of 19 columns by 8 rows at a 6 um pitch, inside a ring of 58 dummy units. Each row belongs to one side (rows 1, 3, 4, 6 are TOPP, rows 0, 2, 5, 7 are TOPN). Every bit with an even unit count is placed point-symmetric about the array centre. The singles (bits 4 and 3), the bridge (B), the termination (T), the three spare slots (S, no capacitor) and the LSB array (bits 2, 1, 0) sit in the inner rows of each side. The N side is the mirror image of the P side.
+
+```
+row 7 N  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
+row 6 P  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
+row 5 N  2 1 S 9 9 9 9 9 9 3 9 9 9 9 9 9 S T 2
+row 4 P  2 T S 9 9 9 9 9 9 3 9 9 9 9 9 9 S 1 2
+row 3 P  2 1 B 9 9 9 9 9 9 4 9 9 9 9 9 9 S 0 2
+row 2 N  2 0 S 9 9 9 9 9 9 4 9 9 9 9 9 9 B 1 2
+row 1 P  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
+row 0 N  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
+```
+
+## Routes
+
+The top plates of a row are joined by a TopMetal1 strap. The LSB units at the row ends have their own strap, which drops through TopVia1 and a Metal5 island to a Metal4 track. Two TopMetal2 spines beside the centre column (TOPP left, TOPN right, equal length) join the straps of their side and carry the TOPP and TOPN pins at the top edge. The bottom plates reach Metal4 tracks that run under the plates of their row and leave the array on its side (P to the left, N to the right). A Metal5 ground grid fills every gap between plates, so the straps and spines are shielded from the Metal4 bottom-plate tracks wherever they cross. The dummy units and the spare slots are tied to this grid.
+
+## Drivers
+
+Each side has two stacks of driver bands beside the array with a channel of vertical Metal3 tracks between them, one track per net. The inner stack is mirrored so that both reach the channel on Metal2. Each band holds the devices of one bit (or one clock gate) with a substrate tie and, for the PMOS, a well tie. Nets used by both stacks have two tracks joined above the array on Metal4. Nets shared by both sides cross below the array on Metal4. The ports are labelled on their Metal3 tracks at the bottom edge.
+
+## Area
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| cdac | 226.98 x 73.65 | 16717 |
+| decap | 139.70 x 54.20 | 7572 |
+
+The two cells alone take 24289 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open.
+
+## Results
+
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` on 2026-12-24, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, LVS match (cdac 218 devices and 28 ports, decap 10 devices and 2 ports), and the planted fault caught.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| capacitance.dac_pf (pF) | 1.252 | 1.365 | 1.138 | at least 1.0 |
+| capacitance.decap_ratio | 7.754 | 7.769 | 7.736 | at most 8 |
+
+The wiring capacitance is 3282 fF in cdac and 112 fF in decap. On the 7 um pitch layout before compaction, TOPP carried 41 fF to VSS and 25 fF to TOPN.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: LSB top plates floating | Via4 of the drop landed outside its Metal5 island | Taller island, grid cut over the whole row |
+| LVS: bit 9 had 34 units and bit 8 had 14 | Typo in the outer-row pattern | Palindromic pattern checked for counts |
+| DRC M2.b, LVS shorts after splitting the driver stacks | Metal2 lines from both stacks crossed in the channel | Separate track sets for each stack, joined on Metal4 |
+| Fault not caught | The clean run also printed "LU.b" | The fault now matches the finding text |
