@@ -144,3 +144,73 @@ Second review
        and 3.55 mV at -0.06 V (30 samples, tt, schematic), so the rows are open.
        One of the four mismatch samples of ``code_error_mismatch`` already reads
        5 LSB, every code shifted by the comparator offset of its draw.
+
+Review of the first cut
+-----------------------
+
+The whole converter of the first landing was read as at a design review, with one run of
+four conversions near codes 890, 134 and 900 and the 64-sample record in three modes.
+"Open" below means the finding's fix or its cover is not complete, and the item is on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Full scale 1.85 to 1.87 Vpp against 2 Vpp, codes near the ends 30 to 36 LSB off.
+     - Serious
+     - The bottom plates of bits 6 and 5 (six units a side) follow the input while CLK
+       is high and go to VREF after the top plates float.
+     - ``conversions.full_scale_vpp`` (row ``input_range``) at every corner: 2.025 to
+       2.054 Vpp. ``full_scale_error`` stays open, because 3 LSB needs the full scale
+       inside 2.000 to 2.012 Vpp and the corners spread it by 1.4%.
+   * - R2
+     - Comparator offset sigma 3.55 mV at the low common-mode end, one mismatch sample
+       of the converter 5 LSB off.
+     - Serious
+     - Larger latch input and a longer reset hold: 2.62 mV. Three other topologies and
+       sizes are recorded in the comparator notes. Open.
+     - ``code_error_mismatch`` on four samples and the offset rows.
+   * - R3
+     - Each evaluation kicks the top plates by about 80 mV in common mode and rings VREF.
+     - Minor
+     - Measured near code 900 at decisions 7 to 11 under four mismatch samples
+       (benches/kickback.sp): about 2 LSB of differential shift during the decision,
+       0.42 LSB left one loop cycle later, 14 mV of VREF ripple. Near code 512 the
+       shift is 0.2 LSB, so it acts mostly as gain. Not reduced yet.
+     - The kickback run in the comparator notes; ``code_error_mismatch``.
+   * - R4
+     - Record code error at its limit, from a 1.5 ns tracking lag.
+     - Minor
+     - Switch halves 9 and 2 um, boost capacitor 600 fF: lag 0.78 ns at tt.
+     - ``switch.lag_ns`` and ``record_code_error``.
+   * - R5
+     - Loop cycle 4.30 ns at ff_cold and 6.71 ns at ss_cold.
+     - Serious
+     - The delay capacitance is mostly a PMOS gate, which follows the transistor corner
+       against the rppd corner: 4.74 to 6.42 ns over the corners, 5.46 to 6.44 ns at the
+       crossings.
+     - ``loop.cycle_ns`` and ``loop.cycle_max_ns`` at every corner, and ``make crossings``.
+   * - R6
+     - A reset test on the RTL could not see an unreset flop.
+     - Serious
+     - The reset test runs on the synthesised netlist. Open, not built yet.
+     - ``logic_reset``.
+   * - R7
+     - Headline margin under 1 dB at ff_cold.
+     - Serious
+     - Loop cycle at ff_cold raised from 4.30 to 4.74 ns. The record at ff_cold after the
+       changes was not run. Open.
+     - The record at ff_cold outside CI, and the model's ``sndr_relaxed``.
+   * - R8
+     - The comparator noise estimate left out the latch and the integration nodes' kT/C.
+     - Serious
+     - Both are now in the estimate, divided by the preamplifier gain that the transient
+       copy measures: 523 uV at tt, over the 500 uV row. Open.
+     - ``comparator_noise.noise_uv``.

@@ -2,7 +2,7 @@
 
 meredecap is a 10-bit, 5 MS/s asynchronous SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices. It takes its 1.0 V reference from a weak shared buffer through one pin and holds it inside the macro with a small MIM decoupling array (at most 8 times the DAC capacitance per side). In one chosen bit-cycle (NC) the converter waits ND extra loop cycles so that the decoupling array can recover through the reference's source resistance, and an 8-LSB redundant capacitor absorbs the droop that is left. The aim is 56 dB SNDR with the reference behind 2 kOhm.
 
-Every analog block is first-cut transistors today. The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, but nothing is drawn yet, the real-number model is not written, and several figures are still open (listed in signoff/pending).
+The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array. The drawn DAC does not yet hold the schematic's accuracy, the real-number model is not written, and several figures are open (listed in signoff/pending).
 
 ## Block diagram
 
@@ -40,49 +40,48 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with the kit's pre-layout junction areas and estimated wire loads. All come from one `signoff run signoff/meredecap.toml` on 2026-12-24 (19 minutes on 8 cores). The model is not written, so no figure comes from it yet. Rows marked open are on the pending list.
+The figures below come from one `signoff run signoff/meredecap.toml` on 2026-12-24 in a clean clone, with the DAC and the decoupling array extracted from the drawn layout (capacitance only) and every other block as a schematic with its estimated wire loads. The model is not written, so no figure comes from it yet. Rows marked open are on the pending list.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 1 | 2 | conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 2, 1, 1, 5 | | | | conversions, open |
-| Fitted gain | | 1.055 | 1.052 | 1.062 | 1.065 | conversions |
-| Full scale from the fitted gain (Vpp) | at least 2 | 1.866 | 1.872 | 1.854 | 1.848 | conversions, open |
-| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 32 | 30 | 35 | 36 | conversions, open |
-| Decision margin (ns) | at least 10 | 49.5 | 33.5 | 76.5 | 58.4 | conversions |
-| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.0 | 14.8 | 63.7 | 43.2 | longest_wait |
-| Power (uW) | at most 200 | 152.9 | | | | conversions (core 88.5, reference 3.4, logic 61.1) |
-| Record code error, 64 samples (LSB) | at most 3 | 3 | | | | record |
-| Record SNDR and SFDR, 64 samples (dB) | | 58.7, 66.9 | | | | record |
-| Start-up code error (LSB) | at most 3 | 1 | 1 | 0 | 0 | startup |
-| Comparator noise, .noise estimate (uV rms) | at most 500 | 156 | 124 | 136 | 191 | comparator_noise |
-| Comparator offset sigma at 0.55 V, 30 samples (mV) | at most 0.5 | 1.32 | | | | comparator, open |
-| Comparator offset sigma at -0.06 V, 30 samples (mV) | at most 0.5 | 3.55 | | | | comparator, open |
-| Comparator offset drift, worst of 30 samples (mV) | at most 4 | 4.63 | | | | comparator, open |
-| Comparator decision, 1 LSB (ns) | at most 0.8 | 0.817 | | | | comparator, open |
-| Comparator kickback (LSB) | at most 0.25 | 0.031 | 0.030 | 0.035 | 0.031 | comparator |
-| Loop cycle, mean (ns) | at least 4.5 | 5.59 | 6.57 | 4.30 | 5.16 | loop, open at ff_cold |
-| Loop cycle, longest (ns) | at most 6.6 | 5.67 | 6.71 | 4.35 | 5.21 | loop, open at ss_cold |
-| DAC capacitance per side (pF) | at least 1.0 | 1.187 | 1.302 | 1.072 | 1.073 | capacitance |
-| Decoupling over DAC capacitance | at most 8 | 7.649 | 7.667 | 7.627 | 7.627 | capacitance |
-| Switch settling (LSB) | at most 0.25 | 0.0003 | 0.013 | 0.002 | 0.008 | switch |
-| Switch hold droop (LSB) | at most 0.25 | 0.007 | 0.002 | 0.001 | 0.016 | switch |
-| Switch distortion, 500 kHz (dBc) | below -70 | -78.5 | -77.7 | -78.3 | -82.1 | switch |
-| Largest device voltage (V) | at most 1.5 | 1.32 | 1.30 | 1.38 | 1.37 | switch |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 5 | 4 | 6 | 6 | conversions, open |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 4 to 5 | | | | conversions, open |
+| Full scale from the fitted gain (Vpp) | at least 2 | 1.900 | 1.919 | 1.869 | 1.866 | conversions, open |
+| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 27 | 20 | 32 | 33 | conversions, open |
+| Decision margin (ns) | at least 10 | 49.8 | 41.5 | 67.5 | 52.5 | conversions |
+| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.4 | 23.0 | 53.3 | 36.2 | longest_wait |
+| Power (uW) | at most 200 | 177.3 | | | | conversions (core 105.8, reference 10.4, logic 61.2) |
+| Start-up code error (LSB) | at most 3 | 5 | 3 | 0 | 1 | startup, open at tt |
+| DAC step error, stiff reference (LSB) | at most 0.25 | 1.27 | 1.19 | 1.35 | 1.33 | dac_steps, open |
+| DAC capacitance per side (pF) | at least 1.0 | 1.252 | 1.365 | 1.138 | 1.138 | capacitance |
+| Decoupling over DAC capacitance | at most 8 | 7.26 | 7.32 | 7.20 | 7.20 | capacitance |
+| Comparator noise, .noise estimate (uV rms) | at most 500 | 523 | 391 | 494 | 719 | comparator_noise, open |
+| Comparator decision, 1 LSB (ns) | at most 0.8 | 0.830 | | | | comparator, open |
+| Comparator kickback (LSB) | at most 0.25 | 0.032 | 0.031 | 0.036 | 0.031 | comparator |
+| Loop cycle, mean (ns) | at least 4.5 | 5.64 | 6.42 | 4.74 | 5.39 | loop |
+| Loop cycle, longest (ns) | at most 6.6 | 5.66 | 6.43 | 4.75 | 5.41 | loop |
+| Switch settling (LSB) | at most 0.25 | 0.003 | 0.002 | 0.003 | 0.008 | switch |
+| Switch hold droop (LSB) | at most 0.25 | 0.008 | 0.006 | 0.021 | 0.310 | switch, open at ff_hot |
+| Switch distortion, 500 kHz (dBc) | below -70 | -63.2 | -59.4 | -65.2 | -68.1 | switch, open |
+| Switch tracking lag (ns) | | 0.86 | 1.00 | 0.70 | 0.81 | switch |
+| Largest device voltage (V) | at most 1.5 | 1.41 | 1.40 | 1.45 | 1.45 | switch |
 
-The offset stays in every code error, untrimmed. The mismatch sample that reads 5 LSB is off by +3 to +5 LSB at every code, which is the comparator offset of that draw, so it is the same open item as the offset sigma. The switch gate sees up to 2.2 V against the substrate while its channel is inverted, the one stated exception to the 1.5 V device limit. The record's code error of 3 LSB is mostly the input's tracking lag of about 1.5 ns at the record's fastest slope (see doc/converter_notes.md). The SNDR rows of the specification are judged on the model, which is not written yet.
+The same run's 30 comparator mismatch samples at tt give an offset sigma of 1.23 mV at 0.55 V and 2.62 mV at -0.06 V (both open, 0.5 mV budget) and a worst drift of 2.62 mV (met). The offset stays in every code error, untrimmed. The drawn DAC and decoupling array pass `signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` (DRC, LVS, extraction and their rows at tt, ss_cold and ff_hot, see doc/layout_notes.md).
 
-Run times, one ngspice thread each: the conversions bench took 344 s alone on the machine and 512 to 556 s with eight runs sharing 8 cores, and the 64-sample record took 13.9 minutes alone (`make`), both measured before the last comparator change. The budgets are 8 and 15 minutes.
+On the schematic DAC before it was drawn, the same conversions bench gave a code error of 1 LSB and a full scale of 2.025 to 2.054 Vpp at tt, ss_cold and ff_hot (first-cut comparator, loop and switch, doc/converter_notes.md). The drawn array adds about 80 fF of wiring to each top plate and couples its bottom-plate routes unequally into the top plates, which costs both the range and the step ratios. Mending the array's routing is the next step. The crossings are in doc/crossings.md, the comparator in doc/comparator_notes.md, the loop in doc/loop_notes.md.
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with numpy and scipy (pytest for the tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with numpy, scipy and the klayout module (pytest for the tests), KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and converts the 64-sample record at tt, then prints the code error, the SNDR and the codes |
-| `make test` | builds the logic, runs pytest, then `signoff run signoff/meredecap.toml` |
+| `make test` | builds the logic and the layout, runs pytest, then `signoff run` on signoff/meredecap.toml, signoff/cdac.toml and signoff/decap.toml |
 | `make logic_smoke` | a short d_cosim run of the logic alone |
+| `make layout` | draws build/layout/cdac.gds and build/layout/decap.gds |
+| `make kit_rules` | the project's own LU.b and wide-metal spacing checks on the drawn GDS |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `signoff sim signoff/meredecap.toml BENCH --corner tt` | one bench at one corner while designing |
 
 .ci/run installs what the tests use and runs `make test`.
@@ -96,5 +95,6 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | rtl/ | the SAR logic and its make targets |
 | scripts/ | measurement code and the record bench (Python) |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws the DAC and the decoupling array |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design notes, failures met and the design review table |

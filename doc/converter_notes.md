@@ -8,7 +8,11 @@ code_error_lsb compares each code with a 10-bit mid-rise quantizer whose gain is
 
 ## Input range
 
-The fitted gain runs from 1.052 (ss_cold) to 1.065 (ff_hot), so the converter spans only 1.849 to 1.871 Vpp (conversions bench of the whole `signoff run` of 2026-12-24, schematic). The drawn DAC alone would span 1.969 Vpp. The rest is lost to the capacitance on the top plate that no step drives: the comparator pair's gates, the switch junctions and the wire estimates. Every one of these shrinks the steps against the sampled charge. The 2 Vpp range therefore needs the sampled charge attenuated by about 8%. Letting the bottom plates of k units follow the input while CLK is high does this by a factor of 1 - k Cu / Ctot, where Ctot is about 68.6 units. Five units give 0.927 and a full scale of 1.995 to 2.02 Vpp, just short at ff_hot. Six units give 2.03 to 2.05 Vpp, and the inputs 2% beyond the range would then no longer clip. The window is narrower than one unit, so half a unit more (one LSB-array bit behind the bridge) is the likely choice. This is not built yet, so input_range and full_scale_error stay open.
+The sampled difference is attenuated so that the converter spans the 2 Vpp range. The bottom plates of bits 6 and 5 (six units a side) follow the input of their own side through a transmission gate while CLK is high. After the falling edge the gate opens and, once a delayed copy of CLK has fallen too, the plates go to VREF through a PMOS in series with the bit's driver. The sampled difference is then scaled by 1 - 6 Cu / Ctot while the steps keep their size, and the top plates start about 44 mV higher in common mode. The conversions bench (`signoff sim ... conversions --corner X --samples 0`, 2026-12-24, schematic DAC with its wire estimates, first-cut comparator, loop and switch) gave a full scale of 2.0458 Vpp at tt, 2.0542 Vpp at ss_cold and 2.0246 Vpp at ff_hot, with the code error at 1 LSB at all three.
+
+full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6%, while the top-plate parasitics spread it by 1.4% over the corners. The row stays open with its best figure.
+
+The attenuating units add two costs. At every sampling edge they draw about 108 fC from the internal VREF (11.6 mV of droop before decision 1, common to both sides). Their charge also redistributes through the voltage-dependent parasitics of the top plates (comparator gates and switch junctions), which brings the switch bench's distortion to -62 dBc at tt against -70 dBc. With the units tied to VREF the same switch gives -81.5 dBc.
 
 ## The record's code error
 
@@ -23,6 +27,7 @@ The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On 
 | Failure | Cause | Fix |
 |---|---|---|
 | The conversions post script stopped on a 33rd sampling edge | The clock runs on past the last conversion, so the record holds one falling edge more than it has conversions | Only the first N sampling edges are scored, and each must end in exactly one DONE |
-| Fitted gain of 1.055, full scale about 1.87 Vpp | Top-plate parasitics (comparator pair gates, switch junctions and the wire estimates) add to the 65 units, which shrinks every DAC step against the sampled charge | Not fixed yet. The range is held by full_scale_error and stays on the pending list until the sampled charge is attenuated to match |
+| Fitted gain of 1.055, full scale about 1.87 Vpp | Top-plate parasitics (comparator pair gates, switch junctions and the wire estimates) add to the 65 units, which shrinks every DAC step against the sampled charge | Six attenuating units a side (bits 6 and 5), full scale 2.025 to 2.054 Vpp |
 | Conversions run over its time budget at reltol 1e-4 | The converter has thousands of edges in 6.4 us, and every one is resolved to the tight tolerance | reltol 1e-3 in the whole-converter decks, checked against 1e-4 on the same inputs |
 | code_error_mismatch at 5 LSB on one of four samples | Every code of that draw reads 3 to 5 LSB high, the comparator offset at the low common-mode end (sigma 3.55 mV, 1.8 LSB) | Not fixed yet. The comparator offset budget of 0.5 mV is the cure, and the row stays on the pending list until it is met |
+| Switch distortion -62 dBc after the attenuating units came in | Their charge redistributes at the sampling edge through the voltage-dependent top-plate parasitics | Not fixed. switch_distortion is on the pending list |
