@@ -51,6 +51,7 @@ The figures below come from one `signoff run signoff/meredecap.toml` on 2026-12-
 | Decision margin (ns) | at least 10 | 49.8 | 41.5 | 67.5 | 52.5 | conversions |
 | Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.4 | 23.0 | 53.3 | 36.2 | longest_wait |
 | Power (uW) | at most 200 | 177.3 | | | | conversions (core 105.8, reference 10.4, logic 61.2) |
+| Record code error, 64 samples (LSB) | at most 3 | 13 | | | | record, open |
 | Start-up code error (LSB) | at most 3 | 5 | 3 | 0 | 1 | startup, open at tt |
 | DAC step error, stiff reference (LSB) | at most 0.25 | 1.27 | 1.19 | 1.35 | 1.33 | dac_steps, open |
 | DAC capacitance per side (pF) | at least 1.0 | 1.252 | 1.365 | 1.138 | 1.138 | capacitance |
