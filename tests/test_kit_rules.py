@@ -7,9 +7,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import kit_rules  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
 def write(path, shapes):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -115,8 +112,11 @@ def test_missing_file_fails(tmp_path):
     assert kit_rules.main([str(tmp_path / "absent.gds")]) == 1
 
 
-def test_garbled_file_fails():
-    assert kit_rules.main([os.path.join(CASES, "kit_rules_garbled.gds")]) == 1
+def test_garbled_file_fails(tmp_path):
+    # written here, so that no file named .gds is kept in the project
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"GDSII? no, a text file that only pretends to be one\n")
+    assert kit_rules.main([str(garbled)]) == 1
 
 
 def test_missing_file_raises(tmp_path):
