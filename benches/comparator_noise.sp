@@ -9,7 +9,7 @@
 *    ends, integrated over the next window (until XP, the winning node, reaches VDD/2), divided
 *    by the preamplifier gain.
 * The preamplifier gain is (DN - DP)/(INP - INN) at the end of its window in the transient copy.
-* At the low common-mode end it is about 2, so the last two parts do not shrink there.
+* At the low common-mode end it is only 1.2 to 2, so the last two parts hardly shrink there.
 .param vcm=0.55 vhold=0.2 vlatchd=0.4 vlatchs=0.6 vlatchx=1.08
 
 * supplies and clock

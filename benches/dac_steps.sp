@@ -39,8 +39,13 @@ rdp1 dp1s dp1 200
 rdp0 dp0s dp0 200
 vlow low 0 0
 
+* DN7 high from just after sampling, as after decision 3 of a conversion, so that the bottom
+* plates of bits 7 and 6 sit on VREF while the P side steps
+vdn7 dn7s 0 pwl(0 0 {tfall+5n} 0 {tfall+5.1n} {vdd})
+rdn7 dn7s dn7 200
+
 xdac topp topn dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ low low low low low low low low low low clk inp inn vref vdd 0 cdac
++ low low dn7 low low low low low low low clk inp inn vref vdd 0 cdac
 
 .save v(topp)
 .tran 50p 260n

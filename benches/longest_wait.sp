@@ -12,6 +12,11 @@ vvref vrefsrc 0 {vref}
 * as at 1e-4 in half the time (344 s against 666 s).
 .option reltol=1e-3
 
+* The top plates float during the conversion. A 1 TOhm shunt on every node keeps the matrix
+* well conditioned (at ff_hot the drawn DAC stopped at a timestep of 2.5e-22 s without it)
+* and leaks under 1 uV from a plate in a conversion.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

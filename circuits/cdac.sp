@@ -6,26 +6,24 @@ xreset_inv_p clock_bar CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives two smal
 xreset_inv_n clock_bar CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
 
 * attenuation clocks
-* The bottom plates of bits 6 and 5 follow the input while CLK is high and go to VREF after
-* the sampling edge. They must not reach VREF before the top plates float, or those units
-* sample like the others and the range shrinks, so VREF waits for a delayed copy of CLK.
-* The input gate opens only after VREF is off, and closes at once on the falling edge.
+* The bottom plates of bits 7 and 6 follow the input while CLK is high, float from the
+* sampling edge on, and go to VREF once decision 3 has set DP7 or DN7. The plate charge is
+* the same as if they had gone to VREF at the sampling edge, but the 220 fC that they draw
+* now falls at the start of the wait, so decisions 1 to 3 no longer see it.
 xlate_inv_p clock_late clock_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, forms the delay with the load below
 xlate_inv_n clock_late clock_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak, forms the delay with the load below
 xlate_load_n VSS clock_late VSS VSS sg13_lv_nmos w=1u l=1u $ gate load, a few hundred ps with the weak inverter
 xlate_load_p VDD clock_late VDD VDD sg13_lv_pmos w=1u l=1u $ gate load for the other polarity
-xref_nor_p1 ref_nor_a CLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ series pair, twice the inverter PMOS
-xref_nor_p2 ref_nor clock_late ref_nor_a VDD sg13_lv_pmos w=1u l=0.13u $ series pair, twice the inverter PMOS
-xref_nor_n1 ref_nor CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, light load
-xref_nor_n2 ref_nor clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, light load
-xref_inv_p ref_off ref_nor VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the four VREF gates, about 10 fF
-xref_inv_n ref_off ref_nor VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS
-xtrack_nand_p1 track_bar CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-xtrack_nand_p2 track_bar clock_late VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-xtrack_nand_n1 track_bar CLK track_nand_a VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter NMOS
-xtrack_nand_n2 track_nand_a clock_late VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair, twice the inverter NMOS
-xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the four input-gate NMOS
-xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS
+xref_nor_p1 ref_nor_a DP7 VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ series pair, turns the VREF gates off after the conversion
+xref_nor_p2 ref_off DN7 ref_nor_a VDD sg13_lv_pmos w=2.4u l=0.13u $ series pair
+xref_nor_n1 ref_off DP7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turns the four VREF gates on, about 25 fF, in about 100 ps
+xref_nor_n2 ref_off DN7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as n1
+xtrack_nand_p1 track_bar CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+xtrack_nand_p2 track_bar clock_late VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
+xtrack_nand_n1 track_bar CLK track_nand_a VSS sg13_lv_nmos w=1.2u l=0.13u $ series pair, twice the inverter NMOS
+xtrack_nand_n2 track_nand_a clock_late VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ series pair, twice the inverter NMOS
+xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ drives the four input-gate NMOS, 6 um in all
+xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ half the PMOS
 
 * TOPP side
 
@@ -85,9 +83,12 @@ xc8_p_14 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 xc8_p_15 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 xc8_p_16 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 
-* bit 7, 8 units
-xdrive7_p_p bottom7_p DP7 VREF VDD sg13_lv_pmos w=3u l=0.13u $ scaled by weight
+* bit 7, 8 units, attenuating
+xdrive7_p_p bottom7_p DP7 ref7_p VDD sg13_lv_pmos w=6u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate7_p ref7_p ref_off VREF VDD sg13_lv_pmos w=6u l=0.13u $ off while the plates follow the input
 xdrive7_p_n bottom7_p DP7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
+xfollow7_p_n bottom7_p track INP VSS sg13_lv_nmos w=2u l=0.13u $ input gate, low end of the range
+xfollow7_p_p bottom7_p track_bar INP VDD sg13_lv_pmos w=4u l=0.13u $ input gate, high end of the range
 xc7_p_01 TOPP bottom7_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_p_02 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xc7_p_03 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
@@ -108,12 +109,9 @@ xc6_p_02 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_03 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_04 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 
-* bit 5, 2 units, attenuating
-xdrive5_p_p bottom5_p DP5 ref5_p VDD sg13_lv_pmos w=1.6u l=0.13u $ twice the plain driver, in series with the VREF gate
-xgate5_p ref5_p ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the plates follow the input
+* bit 5, 2 units
+xdrive5_p_p bottom5_p DP5 VREF VDD sg13_lv_pmos w=0.8u l=0.13u $ scaled by weight
 xdrive5_p_n bottom5_p DP5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
-xfollow5_p_n bottom5_p track INP VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
-xfollow5_p_p bottom5_p track_bar INP VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
 xc5_p_01 TOPP bottom5_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_p_02 TOPP bottom5_p cap_cmim w=3.41u l=3.41u
 
@@ -131,7 +129,7 @@ xc3_p_01 TOPP bottom3_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 * The LSB node is reset to VREF. Its bottom plates can only fall during a conversion, which
 * takes the node down to about 0.1 V at worst, so it stays inside the rails and no junction
 * on it forward-biases. A reset to VSS would push it about 0.8 V below ground.
-xbridge_p TOPP lsb_p cap_cmim w=3.71u l=3.71u $ 8/7 unit plus 1/7 of the 5 fF LSB node parasitic
+xbridge_p TOPP lsb_p cap_cmim w=4.25u l=4.25u $ 8/7 unit plus 1/7 of the drawn LSB node parasitic, about 56 fF to ground
 xreset_p lsb_p clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_p_p bottom2_p DP2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_p_n bottom2_p DP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
@@ -206,9 +204,12 @@ xc8_n_14 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 xc8_n_15 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 xc8_n_16 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 
-* bit 7, 8 units
-xdrive7_n_p bottom7_n DN7 VREF VDD sg13_lv_pmos w=3u l=0.13u $ scaled by weight
+* bit 7, 8 units, attenuating
+xdrive7_n_p bottom7_n DN7 ref7_n VDD sg13_lv_pmos w=6u l=0.13u $ twice the plain driver, in series with the VREF gate
+xgate7_n ref7_n ref_off VREF VDD sg13_lv_pmos w=6u l=0.13u $ off while the plates follow the input
 xdrive7_n_n bottom7_n DN7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
+xfollow7_n_n bottom7_n track INN VSS sg13_lv_nmos w=2u l=0.13u $ input gate, low end of the range
+xfollow7_n_p bottom7_n track_bar INN VDD sg13_lv_pmos w=4u l=0.13u $ input gate, high end of the range
 xc7_n_01 TOPN bottom7_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_n_02 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xc7_n_03 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
@@ -229,12 +230,9 @@ xc6_n_02 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_03 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_04 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 
-* bit 5, 2 units, attenuating
-xdrive5_n_p bottom5_n DN5 ref5_n VDD sg13_lv_pmos w=1.6u l=0.13u $ twice the plain driver, in series with the VREF gate
-xgate5_n ref5_n ref_off VREF VDD sg13_lv_pmos w=1.6u l=0.13u $ off while the plates follow the input
+* bit 5, 2 units
+xdrive5_n_p bottom5_n DN5 VREF VDD sg13_lv_pmos w=0.8u l=0.13u $ scaled by weight
 xdrive5_n_n bottom5_n DN5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled by weight
-xfollow5_n_n bottom5_n track INN VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, low end of the range
-xfollow5_n_p bottom5_n track_bar INN VDD sg13_lv_pmos w=1u l=0.13u $ input gate, high end of the range
 xc5_n_01 TOPN bottom5_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc5_n_02 TOPN bottom5_n cap_cmim w=3.41u l=3.41u
 
@@ -249,7 +247,7 @@ xdrive3_n_n bottom3_n DN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, li
 xc3_n_01 TOPN bottom3_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * LSB array behind the bridge
-xbridge_n TOPN lsb_n cap_cmim w=3.71u l=3.71u $ 8/7 unit plus 1/7 of the 5 fF LSB node parasitic
+xbridge_n TOPN lsb_n cap_cmim w=4.25u l=4.25u $ as on the P side
 xreset_n lsb_n clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_n_p bottom2_n DN2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_n_n bottom2_n DN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load

@@ -15,14 +15,21 @@ XCRN CLKR CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.6u $ slow fall holds DP and DN un
 * preamplifier
 * The nwell of the pair goes to VDD, not to TAIL. With the well on TAIL its swing couples
 * through the gate-to-well capacitance onto the floating top plates and costs energy.
-XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ limits the pair current at -0.06 V, still 0.1 V drop at 0.55 V
-XINP DP INP TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ 19 um2 for offset, W/L 30 stays near weak inversion at 0.55 V
-XINN DN INN TAIL VDD sg13_lv_pmos w=24u l=0.8u ng=12 $ matched to XINP
+XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=2 $ limits the pair current at -0.06 V, 56 mV drop at 0.55 V and ss_cold
+XINP DP INP TAIL VDD sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 um2 for offset, W/L 80 charges the added node capacitance in time at 0.55 V
+XINN DN INN TAIL VDD sg13_lv_pmos w=40u l=0.5u ng=20 $ matched to XINP
 XRSP DP CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears DP well inside the shortest reset
 XRSN DN CLKR VSS VSS sg13_lv_nmos w=1u l=0.13u $ matched to XRSP
 
+* integration capacitors
+* The latch input gates add about as much again to DP and DN once they invert, on the leading
+* node first, which compresses DN - DP just before the latch fires. A linear capacitor dilutes
+* that and lowers the kT/C that the low-end gain of about 1.6 hardly divides.
+XCIP DP VSS cap_cmim w=4u l=4u $ about 25 fF, doubles the node at reset, 0.79 ns decision at tt
+XCIN DN VSS cap_cmim w=4u l=4u $ matched to XCIP
+
 * latch
-XLIP SP DN VSS VSS sg13_lv_nmos w=8u l=0.5u $ 4 um2, largest share at the low end, where the preamplifier gain is near 2
+XLIP SP DN VSS VSS sg13_lv_nmos w=8u l=0.5u $ 4 um2, largest share at the low end, where the preamplifier gain is under 2
 XLIN SN DP VSS VSS sg13_lv_nmos w=8u l=0.5u $ matched to XLIP
 XLNP XP XN SP VSS sg13_lv_nmos w=2u l=0.3u $ 0.6 um2 for offset at the low end, 15 ps slower
 XLNN XN XP SN VSS sg13_lv_nmos w=2u l=0.3u $ matched to XLNP

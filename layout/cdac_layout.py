@@ -41,9 +41,9 @@ def attenuating(bit, side, wp, wn, wfn, wfp):
 def side_bands(side):
     return [plain(9, side, 12, 4, 4, 2),
             plain(8, side, 6, 2, 2),
-            plain(7, side, 3, 1),
+            attenuating(7, side, 6, 1, 2, 4),
             attenuating(6, side, 3, 0.5, 1, 2),
-            attenuating(5, side, 1.6, 0.3, 0.5, 1),
+            plain(5, side, 0.8, 0.3),
             plain(4, side, 0.5, 0.3),
             plain(3, side, 0.5, 0.3),
             plain(2, side, 0.5, 0.3),
@@ -61,23 +61,21 @@ CLOCKS_P = [
      ("late_load_p", "p", 1.0, 1.0, 1, "VDD", "clock_late", "VDD")],
 ]
 CLOCKS_N = [
-    [("ref_nor_n1", "n", 0.3, 0.13, 1, "ref_nor", "CLK", "VSS"),
-     ("ref_nor_n2", "n", 0.3, 0.13, 1, "ref_nor", "clock_late", "VSS"),
-     ("ref_nor_p1", "p", 1.0, 0.13, 1, "ref_nor_a", "CLK", "VDD"),
-     ("ref_nor_p2", "p", 1.0, 0.13, 1, "ref_nor", "clock_late", "ref_nor_a")],
-    [("ref_inv_n", "n", 0.6, 0.13, 1, "ref_off", "ref_nor", "VSS"),
-     ("ref_inv_p", "p", 1.2, 0.13, 1, "ref_off", "ref_nor", "VDD")],
-    [("track_nand_n1", "n", 0.6, 0.13, 1, "track_bar", "CLK", "track_nand_a"),
-     ("track_nand_n2", "n", 0.6, 0.13, 1, "track_nand_a", "clock_late", "VSS"),
-     ("track_nand_p1", "p", 0.6, 0.13, 1, "track_bar", "CLK", "VDD"),
-     ("track_nand_p2", "p", 0.6, 0.13, 1, "track_bar", "clock_late", "VDD")],
-    [("track_inv_n", "n", 0.6, 0.13, 1, "track", "track_bar", "VSS"),
-     ("track_inv_p", "p", 1.2, 0.13, 1, "track", "track_bar", "VDD")],
+    [("ref_nor_n1", "n", 0.6, 0.13, 1, "ref_off", "DP7", "VSS"),
+     ("ref_nor_n2", "n", 0.6, 0.13, 1, "ref_off", "DN7", "VSS"),
+     ("ref_nor_p1", "p", 2.4, 0.13, 1, "ref_nor_a", "DP7", "VDD"),
+     ("ref_nor_p2", "p", 2.4, 0.13, 1, "ref_off", "DN7", "ref_nor_a")],
+    [("track_nand_n1", "n", 1.2, 0.13, 1, "track_bar", "CLK", "track_nand_a"),
+     ("track_nand_n2", "n", 1.2, 0.13, 1, "track_nand_a", "clock_late", "VSS"),
+     ("track_nand_p1", "p", 1.2, 0.13, 1, "track_bar", "CLK", "VDD"),
+     ("track_nand_p2", "p", 1.2, 0.13, 1, "track_bar", "clock_late", "VDD")],
+    [("track_inv_n", "n", 1.2, 0.13, 1, "track", "track_bar", "VSS"),
+     ("track_inv_p", "p", 2.4, 0.13, 1, "track", "track_bar", "VDD")],
 ]
 
 # capacitor array
 UNIT = 3.41
-BRIDGE = 3.71
+BRIDGE = 4.25
 DECAP_UNIT = 24.5
 PITCH = 6.0
 COLUMNS = 19
@@ -93,6 +91,7 @@ PARTNER = {"2": "2", "1": "1", "0": "T", "B": "S", "S": "S", "9": "9", "4": "3",
            "7": "7", "6": "6", "5": "5"}
 INNER_B = [PARTNER[INNER_A[COLUMNS - 1 - c]] for c in range(COLUMNS)]
 LSB_ITEMS = "210T"
+LSB_GAP = {2: 1.5, 3: 2.5, 4: 4.5, 5: 5.5}
 
 # layers
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -108,12 +107,18 @@ LINE = 0.3
 TRACK = 0.3
 TRACK_PITCH = 0.55
 SHIELD = 0.6
+GAP_SHIELD = 0.9
+GUARD = 1.2
 STRAP = 2.0
 SPINE = 2.0
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def dbox(x0, y0, x1, y1):
+    return pya.Box(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(0.001))
 
 
 class Drawing:
@@ -331,20 +336,61 @@ def draw_array(draw, row_track_sink):
     left, right = x_of(-1.5), x_of(COLUMNS + 0.5)
     bottom, top = y_of(-1.5), y_of(ROWS + 0.5)
 
-    # ground grid in the gaps, cut where an LSB top plate drops to Metal4
+    # The LSB top plates drop through TopVia1 to Metal5 islands in the column gaps, and the
+    # islands and the bridge tabs run to a Metal4 line in a row gap, guarded by ground lines on
+    # both sides. Run along the rows, the LSB node picked up the bottom-plate tracks of bit 9
+    # and moved the bit 9 step by about 1 %.
     drops = [(row, column) for (row, column), (item, _) in slots.items()
              if column in (0, COLUMNS - 2) and item in LSB_ITEMS]
+    bridges = [(row, column) for (row, column), (item, _) in slots.items() if item == "B"]
+    islands, cuts = [], []
+    for row, column in drops:
+        xg, yc, yl = x_of(column + 0.5), y_of(row), y_of(LSB_GAP[row])
+        ya, yb = min(yc - 2.0, yl - 0.4), max(yc + 2.0, yl + 0.4)
+        islands.append((xg - 0.4, ya, xg + 0.4, yb))
+        cuts.append((xg - 0.6, ya - 0.6, xg + 0.6, yb + 0.6))
+        cuts.append((xg - 1.0, yl - 0.5, xg + 1.0, yl + 0.5))
+    for row, column in bridges:
+        xb, yc, yl = x_of(column), y_of(row), y_of(LSB_GAP[row])
+        edge = yc + BRIDGE / 2 + 0.5 if yl > yc else yc - BRIDGE / 2 - 0.5
+        islands.append((xb - 0.4, min(edge, yl - 0.4), xb + 0.4, max(edge, yl + 0.4)))
+        cuts.append((xb - 1.0, yl - 0.5, xb + 1.0, yl + 0.5))
+
+    # Ground grid in the gaps, as wide as the plate spacing allows. It also shields the bottom
+    # plates from the top plates of the neighbouring rows, which belong to either side.
+    grid = pya.Region()
     for c in range(-2, COLUMNS + 1):
         xg = x_of(c + 0.5)
-        cuts = sorted(y_of(row) for row, column in drops if column == c)
-        start = bottom - SHIELD / 2
-        for yc in cuts:
-            draw.box("m5", xg - SHIELD / 2, start, xg + SHIELD / 2, yc - PITCH / 2)
-            start = yc + PITCH / 2
-        draw.box("m5", xg - SHIELD / 2, start, xg + SHIELD / 2, top + SHIELD / 2)
+        width = GAP_SHIELD if -1 <= c < COLUMNS else SHIELD
+        grid.insert(dbox(xg - width / 2, bottom - SHIELD / 2, xg + width / 2, top + SHIELD / 2))
     for r in range(-2, ROWS + 1):
         yg = y_of(r + 0.5)
-        draw.box("m5", left - SHIELD / 2, yg - SHIELD / 2, right + SHIELD / 2, yg + SHIELD / 2)
+        width = GAP_SHIELD if -1 <= r < ROWS else SHIELD
+        grid.insert(dbox(left - SHIELD / 2, yg - width / 2, right + SHIELD / 2, yg + width / 2))
+    for cut in cuts:
+        grid -= pya.Region(dbox(*cut))
+    for row, column in bridges:
+        half = BRIDGE / 2 + 0.6 + 0.25
+        grid -= pya.Region(dbox(x_of(column) - half, y_of(row) - half, x_of(column) + half, y_of(row) + half))
+    draw.cell.shapes(draw.index["m5"]).insert(grid)
+    for island in islands:
+        draw.box("m5", *island)
+
+    # LSB lines and their guards
+    lines = sorted(set((slots[key][1], LSB_GAP[key[0]]) for key in drops))
+    for side, gap in lines:
+        yl = y_of(gap)
+        for offset in (-GUARD, GUARD):
+            draw.box("m4", left, yl + offset - LINE / 2, right, yl + offset + LINE / 2)
+            for c in range(-1, COLUMNS):
+                xv, yv = x_of(c + 0.5), yl + offset
+                if (pya.Region(dbox(xv - 0.2, yv - 0.2, xv + 0.2, yv + 0.2)) - grid).is_empty():
+                    draw.via("via4", xv, yv)
+    for xg0, ya, xg1, yb in islands:
+        xc = (xg0 + xg1) / 2
+        for side, gap in lines:
+            if ya <= y_of(gap) <= yb:
+                draw.via("via4", xc, y_of(gap))
 
     # dummy ring, top plates on a TopMetal1 ring tied to the grid
     ring = [(r, c) for r in range(-1, ROWS + 1) for c in range(-1, COLUMNS + 1)
@@ -376,14 +422,10 @@ def draw_array(draw, row_track_sink):
         if nets is not None:
             size = nets[2]
             draw.place(bridge if size == BRIDGE else unit, x - size / 2, y - size / 2)
-            if nets[1] != "VSS":
+            if nets[1] != "VSS" and not nets[1].startswith("lsb"):
                 row_nets.setdefault(row, [])
                 if nets[1] not in row_nets[row]:
                     row_nets[row].append(nets[1])
-        if item in LSB_ITEMS and (row, column) in drops:
-            row_nets.setdefault(row, [])
-            if nets[0] not in row_nets[row]:
-                row_nets[row].append(nets[0])
 
     # top-plate straps, one per run of equal top nets
     for row in range(ROWS):
@@ -396,14 +438,20 @@ def draw_array(draw, row_track_sink):
                 runs[-1][2] = column
             else:
                 runs.append([net, column, column])
+        # At the row ends the strap runs on over the plate edge, as it does between two
+        # units, so that an end unit couples to its top net like any other.
         for net, first, last in runs:
-            draw.box("tm1", x_of(first) - STRAP / 2, y_of(row) - STRAP / 2,
-                     x_of(last) + STRAP / 2, y_of(row) + STRAP / 2)
+            x0 = x_of(first) - (PITCH / 2 if first == 0 else STRAP / 2)
+            x1 = x_of(last) + (PITCH / 2 if last == COLUMNS - 1 else STRAP / 2)
+            draw.box("tm1", x0, y_of(row) - STRAP / 2, x1, y_of(row) + STRAP / 2)
 
     # bottom-plate tracks under each row
     track_y = {}
     for row, nets in row_nets.items():
-        nets.sort(key=lambda n: (n.startswith("lsb"), n))
+        # bit 9 in the middle, away from the LSB lines
+        nets.sort(key=lambda n: n.endswith("9"))
+        if nets[-1].endswith("9"):
+            nets.insert(len(nets) // 2, nets.pop())
         for k, net in enumerate(nets):
             track_y[(row, net)] = y_of(row) + (k - (len(nets) - 1) / 2) * LEVEL
     for (row, column), (item, side) in slots.items():
@@ -411,17 +459,16 @@ def draw_array(draw, row_track_sink):
         if nets is None:
             continue
         x, y = x_of(column), y_of(row)
-        if nets[1] != "VSS":
+        if nets[1] != "VSS" and not nets[1].startswith("lsb"):
             for dx in (-0.4, 0.4):
                 draw.via("via4", x + dx, track_y[(row, nets[1])])
         if (row, column) in drops:
-            xg = x_of(column + 0.5)
-            draw.box("m5", xg - 0.4, y - 2.0, xg + 0.4, y + 2.0)
-            draw.square("tv1", xg, y, 0.42)
-            draw.via("via4", xg, track_y[(row, nets[0])])
+            draw.square("tv1", x_of(column + 0.5), y, 0.42)
     for (row, net), ty in track_y.items():
         side = "p" if row in ROWS_P else "n"
         row_track_sink(side, net, ty, x_of(0) - 0.5, x_of(COLUMNS - 1) + 0.5)
+    for side, gap in lines:
+        row_track_sink(side, f"lsb_{side}", y_of(gap), x_of(0.5) - 0.5, x_of(COLUMNS - 1.5) + 0.5)
 
     # top-plate spines beside the centre column
     centre = x_of((COLUMNS - 1) / 2)
@@ -433,6 +480,15 @@ def draw_array(draw, row_track_sink):
             draw.square("tv2", xs, y_of(row), 0.9)
         draw.label("tm2_label", "TOPP" if side == "p" else "TOPN", xs, spine_top - 1.0)
     return (left - SHIELD / 2, bottom - SHIELD / 2, right + SHIELD / 2, top + SHIELD / 2), spine_top
+
+
+def channel_rank(net):
+    """The LSB node's track comes first with the ground track beside it, then the bottom plates."""
+    if net.startswith("lsb"):
+        return (0, net)
+    if net == "VSS":
+        return (1, net)
+    return (2 if net.startswith("bottom") else 3, net)
 
 
 def build_cdac(layout):
@@ -471,11 +527,15 @@ def build_cdac(layout):
         u = gap + inner + 1.0
         for nets in (inner_nets, outer_nets):
             positions = {}
-            for net in sorted(nets, key=lambda n: (not n.startswith(("bottom", "lsb")), n)):
+            for net in sorted(nets, key=channel_rank):
                 positions[net] = u
                 u += TRACK_PITCH
             sets.append(positions)
+            # one spare pitch, so the Metal2 ends of the two stacks never meet
+            u += TRACK_PITCH
         track_u[side] = sets
+        if os.environ.get("CDAC_TRACKS"):
+            print(side, [sorted(t, key=t.get) for t in sets])
         both[side] = [n for n in inner_nets if n in outer_nets]
     shared = sorted(set(n for t in track_u["p"] for n in t) & set(n for t in track_u["n"] for n in t))
     channel_end = max(u for side in track_u for t in track_u[side] for u in t.values()) + 1.0
@@ -490,6 +550,7 @@ def build_cdac(layout):
 
     heights = []
     placements = []
+    reach = {}
     for side in ("p", "n"):
         for k, (origin_u, local) in enumerate(((outer_start, lambda u: outer_start - u),
                                                (gap, lambda u: u - gap))):
@@ -501,6 +562,7 @@ def build_cdac(layout):
                 tx = local(track_u[side][1 - k][net])
                 col.m2_line(x0, tx + 0.2, y)
                 col.via("via2", tx, y)
+                reach.setdefault((side, 1 - k, net), []).append(("column", y))
             # local x grows towards the channel: away from the array for the inner stack
             grows_outwards = k == 1
             mirrored = grows_outwards == (side == "p")
@@ -512,8 +574,30 @@ def build_cdac(layout):
         trans = pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0,
                            pya.DVector(snap(x), snap(column_bottom)))
         top_cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    # channel tracks, drawn in the top cell
+    def set_of(side, net):
+        return 0 if net in track_u[side][0] else 1
+
+    # channel track ends, from every line that lands on a track
+    ports = [f"DP{b}" for b in range(10)] + [f"DN{b}" for b in range(10)] + \
+        ["CLK", "INP", "INN", "VREF", "VDD", "VSS"]
     jumper_bottom = column_top + 1.0
+    for key, ends in reach.items():
+        reach[key] = [y + column_bottom for _, y in ends]
+    for side in ("p", "n"):
+        for k, net in enumerate(both[side]):
+            for index in (0, 1):
+                reach[(side, index, net)].append(jumper_bottom + TRACK_PITCH * k)
+        for net, y, _, _ in row_tracks[side]:
+            reach.setdefault((side, set_of(side, net), net), []).append(y)
+    for k, net in enumerate(shared):
+        for side in ("p", "n"):
+            reach.setdefault((side, set_of(side, net), net), []).append(cross_bottom + TRACK_PITCH * k)
+    reach[("p", set_of("p", "VSS"), "VSS")].append(-PITCH)
+    for net in ports:
+        side = "p" if any(net in t for t in track_u["p"]) else "n"
+        reach.setdefault((side, set_of(side, net), net), []).append(cross_bottom)
+
+    # channel tracks, drawn in the top cell
     for side in ("p", "n"):
         for k, net in enumerate(both[side]):
             y = jumper_bottom + TRACK_PITCH * k
@@ -521,11 +605,11 @@ def build_cdac(layout):
             draw.box("m4", min(xs) - 0.2, y - LINE / 2, max(xs) + 0.2, y + LINE / 2)
             for gx in xs:
                 draw.via("via3", gx, y)
-        top_of_tracks = jumper_bottom + TRACK_PITCH * len(both[side]) + 0.2
-        for tracks in track_u[side]:
+        for index, tracks in enumerate(track_u[side]):
             for net, u in tracks.items():
                 gx = to_top(side, u)
-                draw.box("m3", gx - TRACK / 2, cross_bottom - 0.4, gx + TRACK / 2, top_of_tracks)
+                ends = reach[(side, index, net)]
+                draw.box("m3", gx - TRACK / 2, min(ends) - 0.4, gx + TRACK / 2, max(ends) + 0.4)
         for net, y, x0, x1 in row_tracks[side]:
             gx = to_top(side, track_of(side, net))
             far = x1 if side == "p" else x0
@@ -549,8 +633,6 @@ def build_cdac(layout):
     draw.via("via4", ax0 + SHIELD / 2, y)
 
     # port labels at the bottom of the tracks
-    ports = [f"DP{b}" for b in range(10)] + [f"DN{b}" for b in range(10)] + \
-        ["CLK", "INP", "INN", "VREF", "VDD", "VSS"]
     for net in ports:
         side = "p" if any(net in t for t in track_u["p"]) else "n"
         draw.label("m3_label", net, to_top(side, track_of(side, net)), cross_bottom)

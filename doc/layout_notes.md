@@ -21,7 +21,11 @@ row 0 N  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
 
 ## Routes
 
-The top plates of a row are joined by a TopMetal1 strap. The LSB units at the row ends have their own strap, which drops through TopVia1 and a Metal5 island to a Metal4 track. Two TopMetal2 spines beside the centre column (TOPP left, TOPN right, equal length) join the straps of their side and carry the TOPP and TOPN pins at the top edge. The bottom plates reach Metal4 tracks that run under the plates of their row and leave the array on its side (P to the left, N to the right). A Metal5 ground grid fills every gap between plates, so the straps and spines are shielded from the Metal4 bottom-plate tracks wherever they cross. The dummy units and the spare slots are tied to this grid.
+The top plates of a row are joined by a TopMetal1 strap, which runs on over the plate edge at the row ends so that an end unit sees the same strap as any other. Two TopMetal2 spines beside the centre column (TOPP left, TOPN right, equal length) join the straps of their side and carry the TOPP and TOPN pins at the top edge. The bottom plates reach Metal4 tracks that run under the plates of their row and leave the array on its side (P to the left, N to the right). A Metal5 ground grid fills every gap between plates, as wide as the plate spacing allows (0.9 um between two plates), so the straps and spines are shielded from the Metal4 tracks wherever they cross. The dummy units and the spare slots are tied to this grid.
+
+The LSB node needs more care, because every femtofarad from a bottom plate to it moves the step of that bit by about a ninth of a femtofarad at the top plate. The LSB units at the row ends have their own strap, which drops through TopVia1 to a Metal5 island in the column gap. The island runs to a Metal4 line in the row gap next to the other side's row, and the bridge reaches the same line with a Metal5 tab. Each side has two such lines, one a row, with a grounded Metal4 guard 1.2 um away on either side, and bit 9's track lies in the middle of every row so that it is far from them. In the channel the LSB track comes first, next to the ground track, and every channel track ends where its last line lands.
+
+The extracted LSB node carries about 50 fF to ground, mostly the two lines and their guards, and under 1.3 fF to any main-array bottom plate. The bridge (4.25 um square, about 27.8 fF) is sized for that load, so the drawn bridge is larger than the 8/7 unit of an ideal array. The same size stands in the schematic for LVS, which makes the schematic's LSB steps about a third too large on their own.
 
 ## Drivers
 
@@ -55,3 +59,6 @@ The wiring capacitance is 3282 fF in cdac and 112 fF in decap. On the 7 um pitch
 | LVS: bit 9 had 34 units and bit 8 had 14 | Typo in the outer-row pattern | Palindromic pattern checked for counts |
 | DRC M2.b, LVS shorts after splitting the driver stacks | Metal2 lines from both stacks crossed in the channel | Separate track sets for each stack, joined on Metal4 |
 | Fault not caught | The clean run also printed "LU.b" | The fault now matches the finding text |
+| Extracted converter 4 to 6 LSB off, bit 2 step 1.27 LSB short, bit 8 1.14 LSB short | The LSB node ran as a Metal4 track along the inner rows, 51 fF beside bit 9's track, and its channel track lay between bit 4's and CLK's (13 fF each), so the node carried about 100 fF of coupling | LSB lines in the row gaps with ground guards, LSB track next to the ground track, channel tracks cut to length, bridge resized for the node's ground load |
+| Bit 8 step 0.25 LSB short after that | The row strap stopped at the centre of the end units, four of bit 8's sixteen | Strap runs on over the plate edge at the row ends |
+| DRC M2.b after the attenuating bit moved to bit 7 | The Metal2 ends of the two driver stacks met on neighbouring tracks | One spare track pitch between the two track sets |
