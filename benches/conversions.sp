@@ -12,10 +12,11 @@ vvref vrefsrc 0 {vref}
 * as at 1e-4 in half the time (344 s against 666 s).
 .option reltol=1e-3
 
-* The top plates float during the conversion. A 1 TOhm shunt on every node keeps the matrix
-* well conditioned (at ff_hot the drawn DAC stopped at a timestep of 2.5e-22 s without it)
-* and leaks under 1 uV from a plate in a conversion.
-.option rshunt=1e12
+* The top plates float during the conversion. A 10 GOhm shunt on every node keeps the matrix
+* well conditioned (at ff_hot the drawn DAC stopped at a timestep of 2.5e-22 s with none, and
+* one mismatch sample at ff_cold stopped the same way with 1 TOhm). It leaks at most 100 pA
+* from a plate, about 14 uV (0.007 LSB) over a conversion.
+.option rshunt=1e10
 
 .control
 set wr_singlescale

@@ -25,6 +25,29 @@ xtrack_nand_n2 track_nand_a clock_late VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ ser
 xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ drives the four input-gate NMOS, 6 um in all
 xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ half the PMOS
 
+* While they float, the bottom plates of bits 7 and 6 are joined across the sides, from
+* just after the sampling edge until decision 3. A floating plate alone leaves its wiring and
+* junctions (about 65 fF a side, extracted) in series with the units on the top plate, so
+* decisions 2 and 3 saw steps about 5% short of the ones after decision 3 and read 10 to
+* 14 LSB early near codes 890 and 134. Joined, the two plates form one node that moves only
+* in common mode, so the differential steps are those of the driven array from decision 1
+* on. The join waits until the input gates are off (track low), which is after the top plates
+* float, and opens on the rising CLK edge before the plates follow the input again.
+xshort_on_p1 short_on_x CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series four of a NOR, the turn-on is not critical
+xshort_on_p2 short_on_y track short_on_x VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
+xshort_on_p3 short_on_z DP7 short_on_y VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
+xshort_on_p4 short_on DN7 short_on_z VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
+xshort_on_n1 short_on CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ opens the join at the rising CLK edge
+xshort_on_n2 short_on track VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds it open while the input gates are on
+xshort_on_n3 short_on DP7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ decision 3 opens the join one gate after it sets a driver
+xshort_on_n4 short_on DN7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as n3
+xshort_off_p short_off short_on VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ gate of the PMOS halves
+xshort_off_n short_off short_on VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
+xjoin7_n bottom7_n short_on bottom7_p VSS sg13_lv_nmos w=2u l=0.13u $ the plates sit near mid-supply, where both halves are weak; settles before decision 2
+xjoin7_p bottom7_n short_off bottom7_p VDD sg13_lv_pmos w=4u l=0.13u $ carries the join where the plates sit above mid-supply
+xjoin6_n bottom6_n short_on bottom6_p VSS sg13_lv_nmos w=1u l=0.13u $ half of bit 7's, half the load
+xjoin6_p bottom6_n short_off bottom6_p VDD sg13_lv_pmos w=2u l=0.13u $ half of bit 7's
+
 * TOPP side
 
 * bit 9, 32 units
@@ -108,6 +131,12 @@ xc6_p_01 TOPP bottom6_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_p_02 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_03 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_04 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
+
+* top-plate balance
+* The N top plate has two rows beside the dummy ring, so the drawn TOPN carries about 7 fF
+* more to ground than TOPP (extracted). Through the common-mode fall of the plates in a
+* conversion that gave an offset of about -2 LSB (conversions bench at tt).
+xtrim_p TOPP VSS cap_cmim w=2.1u l=2.1u $ about 7 fF, evens the drawn plates
 
 * bit 5, 2 units
 xdrive5_p_p bottom5_p DP5 VREF VDD sg13_lv_pmos w=0.8u l=0.13u $ scaled by weight

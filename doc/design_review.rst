@@ -63,7 +63,8 @@ First review
      - Drawn blocks had no configuration that runs DRC, LVS and extraction.
      - Serious
      - The DAC and the decoupling array get configurations of kind analog once drawn.
-     - Open: the layouts are not drawn yet.
+     - ``signoff run signoff/cdac.toml`` and ``signoff run signoff/decap.toml``: DRC, LVS,
+       extraction and their rows at tt, ss_cold and ff_hot, both SIGNOFF PASS.
    * - 7
      - With the input common mode at 0.45 V the top plates end at -0.06 V, outside the
        old comparator range of 0 to 0.55 V.
@@ -112,9 +113,9 @@ Second review
      - ``conversions.full_scale_vpp`` (row ``input_range``) and
        ``conversions.code_error_fixed_lsb`` (row ``full_scale_error``, every corner
        against the 2 Vpp range with no gain fit);
-       ``tests/test_adcmeasure.py::test_fixed_scale_sees_a_short_full_scale``. The case
-       holds, and worse than read: the top-plate parasitics give a fitted gain of 1.055
-       at tt. The attenuation is not built, so the row is open.
+       ``tests/test_adcmeasure.py::test_fixed_scale_sees_a_short_full_scale``. The
+       attenuation is built (R1): 2.002 to 2.065 Vpp over the corners in the ``signoff run signoff/meredecap.toml`` of 2026-12-24 from 20:09 UTC (extracted DAC and decoupling array).
+       ``full_scale_error`` stays open (3 to 16 LSB).
    * - 12
      - A startup row that fits the gain to its single conversion passes almost any
        wrong code: 640 in place of 767 fits a gain of 0.5.
@@ -130,8 +131,7 @@ Second review
      - Run Nd = 15 at every corner, with inputs that make decision 4 slow, and require
        the conversion to finish before CLK rises.
      - ``longest_wait.decision_margin_ns`` (row ``longest_wait_margin``). The drawn loop
-       is faster than the plan's 6.6 ns at ss_cold, so the longest wait ends 14.9 ns
-       before the rising CLK edge there (schematic, ``signoff sim`` at ss_cold).
+       ends 23.99 ns before the rising CLK edge at ss_cold, its worst corner, in the ``signoff run signoff/meredecap.toml`` of 2026-12-24 from 20:09 UTC (extracted DAC and decoupling array).
    * - 14
      - A 1 mV offset sigma leaves only 1.56 sigma beside 2.2 LSB of droop, so about
        12% of parts exceed 3 LSB.
@@ -140,10 +140,11 @@ Second review
      - Rows ``comparator_offset_sigma`` and ``comparator_offset_low_sigma`` take the
        sigma of ``comparator.offset_mv`` and ``comparator.offset_low_cm_mv`` over 30
        mismatch samples, and ``code_error_mismatch`` runs the converter under mismatch.
-       The case holds: after four recorded attempts the sigma is 1.32 mV at 0.55 V
-       and 3.55 mV at -0.06 V (30 samples, tt, schematic), so the rows are open.
-       One of the four mismatch samples of ``code_error_mismatch`` already reads
-       5 LSB, every code shifted by the comparator offset of its draw.
+       The case holds for the offset rows: after the attempts recorded in the comparator
+       notes the sigma is 1.14 mV at 0.55 V and 2.17 mV at -0.06 V (30 samples, tt,
+       schematic), so those rows are open. ``code_error_mismatch`` is met, 2 to 3 LSB over
+       its four samples in the ``signoff run signoff/meredecap.toml`` of 2026-12-24 from 20:09 UTC (extracted DAC and decoupling array), once the converter's own offset of about
+       -2 LSB was trimmed out (R2).
 
 Review of the first cut
 -----------------------
@@ -151,7 +152,7 @@ Review of the first cut
 The whole converter of the first landing was read as at a design review, with one run of
 four conversions near codes 890, 134 and 900 and the 64-sample record in three modes.
 "Open" below means the finding's fix or its cover is not complete, and the item is on the
-pending list.
+pending list. Figures named "the full run" come from the ``signoff run signoff/meredecap.toml`` of 2026-12-24 from 20:09 UTC (extracted DAC and decoupling array).
 
 .. list-table::
    :header-rows: 1
@@ -165,52 +166,67 @@ pending list.
    * - R1
      - Full scale 1.85 to 1.87 Vpp against 2 Vpp, codes near the ends 30 to 36 LSB off.
      - Serious
-     - The bottom plates of bits 6 and 5 (six units a side) follow the input while CLK
-       is high and go to VREF after the top plates float.
-     - ``conversions.full_scale_vpp`` (row ``input_range``) at every corner: 2.025 to
-       2.054 Vpp. ``full_scale_error`` stays open, because 3 LSB needs the full scale
-       inside 2.000 to 2.012 Vpp and the corners spread it by 1.4%.
+     - The bottom plates of bits 7 and 6 (twelve units a side) follow the input while CLK
+       is high, are joined across the sides while they float, and are driven at decision 3
+       (converter notes, Input range).
+     - ``conversions.full_scale_vpp`` (row ``input_range``) at every corner: 2.002 to
+       2.065 Vpp in the full run. ``full_scale_error`` stays open (3 to 16 LSB), because
+       3 LSB needs the full scale inside 2.000 to 2.012 Vpp and the corners spread it by
+       about 3 %.
    * - R2
      - Comparator offset sigma 3.55 mV at the low common-mode end, one mismatch sample
        of the converter 5 LSB off.
      - Serious
-     - Larger latch input and a longer reset hold: 2.62 mV. Three other topologies and
-       sizes are recorded in the comparator notes. Open.
-     - ``code_error_mismatch`` on four samples and the offset rows.
+     - Integration capacitors on the comparator's DP and DN, a shorter and wider pair: 1.14
+       and 2.17 mV (30 samples, tt). The converter's own offset of about -2 LSB, from TOPN
+       carrying 7 fF more wiring than TOPP, is trimmed by a 7 fF capacitor on TOPP. The
+       offset rows stay open after the attempts in the comparator notes.
+     - ``code_error_mismatch``: 2 to 3 LSB over four samples at tt in the full run (met).
+       ``comparator_offset_sigma`` and ``comparator_offset_low_sigma`` (open).
    * - R3
      - Each evaluation kicks the top plates by about 80 mV in common mode and rings VREF.
      - Minor
-     - Measured near code 900 at decisions 7 to 11 under four mismatch samples
-       (benches/kickback.sp): about 2 LSB of differential shift during the decision,
-       0.42 LSB left one loop cycle later, 14 mV of VREF ripple. Near code 512 the
-       shift is 0.2 LSB, so it acts mostly as gain. Not reduced yet.
-     - The kickback run in the comparator notes; ``code_error_mismatch``.
+     - Measured near code 900 at decisions 7 and 11 under four mismatch samples
+       (benches/kickback.sp, comparator notes): about -2.4 LSB of differential shift while
+       the latch decides, 0.42 LSB left one loop cycle later, 14.9 mV of VREF ripple.
+       Near code 512 the shift is under 0.3 LSB, so it acts mostly as a gain error.
+       Neutralization was tried and not kept (20 uW). Not reduced.
+     - The kickback run in the comparator notes, outside signoff; ``code_error`` and
+       ``code_error_mismatch`` (met at 3 LSB and under).
    * - R4
      - Record code error at its limit, from a 1.5 ns tracking lag.
      - Minor
-     - Switch halves 9 and 2 um, boost capacitor 600 fF: lag 0.78 ns at tt.
-     - ``switch.lag_ns`` and ``record_code_error``.
+     - Switch halves 9 and 2 um, boost capacitor 600 fF: lag 0.69 to 0.96 ns over the
+       corners in the full run.
+     - ``switch.lag_ns``; ``record_code_error`` 3 LSB at tt in the full run (met, no
+       margin).
    * - R5
      - Loop cycle 4.30 ns at ff_cold and 6.71 ns at ss_cold.
      - Serious
      - The delay capacitance is mostly a PMOS gate, which follows the transistor corner
-       against the rppd corner: 4.74 to 6.42 ns over the corners, 5.46 to 6.44 ns at the
-       crossings.
-     - ``loop.cycle_ns`` and ``loop.cycle_max_ns`` at every corner, and ``make crossings``.
+       against the rppd corner: 4.70 to 6.44 ns over the corners in the full run, 5.40 to
+       6.44 ns at the crossings.
+     - ``loop.cycle_ns`` and ``loop.cycle_max_ns`` at every corner, and ``make crossings``
+       (doc/crossings.md).
    * - R6
      - A reset test on the RTL could not see an unreset flop.
      - Serious
      - The reset test runs on the synthesised netlist. Open, not built yet.
-     - ``logic_reset``.
+     - ``logic_reset`` (open).
    * - R7
      - Headline margin under 1 dB at ff_cold.
      - Serious
-     - Loop cycle at ff_cold raised from 4.30 to 4.74 ns. The record at ff_cold after the
-       changes was not run. Open.
-     - The record at ff_cold outside CI, and the model's ``sndr_relaxed``.
+     - Loop cycle at ff_cold raised from 4.30 to 4.70 ns. The record after the changes
+       gives 51.41 dB at tt (full run) and 50.81 dB at ff_cold (``signoff sim
+       signoff/meredecap.toml record --corner ff_cold``, the same evening), both on the
+       extracted DAC with comparator noise off, so the margin is now negative. The codes
+       show no harmonic above -62 dBc, and the residual of about 0.85 LSB rms is not yet
+       broken down. Open.
+     - The record at ff_cold outside CI, and the model's ``sndr_relaxed`` (open).
    * - R8
      - The comparator noise estimate left out the latch and the integration nodes' kT/C.
      - Serious
-     - Both are now in the estimate, divided by the preamplifier gain that the transient
-       copy measures: 523 uV at tt, over the 500 uV row. Open.
-     - ``comparator_noise.noise_uv``.
+     - Both are in the estimate, divided by the preamplifier gain that the transient copy
+       measures, and the integration capacitors lower the kT/C: 203 to 420 uV over the
+       corners in the full run.
+     - ``comparator_noise.noise_uv`` (met at every corner).

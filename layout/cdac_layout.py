@@ -59,6 +59,14 @@ CLOCKS_P = [
      ("late_load_n", "n", 1.0, 1.0, 1, "VSS", "clock_late", "VSS"),
      ("late_inv_p", "p", 0.3, 0.13, 1, "clock_late", "clock_bar", "VDD"),
      ("late_load_p", "p", 1.0, 1.0, 1, "VDD", "clock_late", "VDD")],
+    # the join of the floating bottom plates of bits 7 and 6; its gate signals and the N plates
+    # of the two bits cross from the other side
+    [("short_off_n", "n", 0.3, 0.13, 1, "short_off", "short_on", "VSS"),
+     ("short_off_p", "p", 0.6, 0.13, 1, "short_off", "short_on", "VDD")],
+    [("join7_n", "n", 2.0, 0.13, 1, "bottom7_n", "short_on", "bottom7_p"),
+     ("join7_p", "p", 4.0, 0.13, 1, "bottom7_n", "short_off", "bottom7_p")],
+    [("join6_n", "n", 1.0, 0.13, 1, "bottom6_n", "short_on", "bottom6_p"),
+     ("join6_p", "p", 2.0, 0.13, 1, "bottom6_n", "short_off", "bottom6_p")],
 ]
 CLOCKS_N = [
     [("ref_nor_n1", "n", 0.6, 0.13, 1, "ref_off", "DP7", "VSS"),
@@ -71,11 +79,25 @@ CLOCKS_N = [
      ("track_nand_p2", "p", 1.2, 0.13, 1, "track_bar", "clock_late", "VDD")],
     [("track_inv_n", "n", 1.2, 0.13, 1, "track", "track_bar", "VSS"),
      ("track_inv_p", "p", 2.4, 0.13, 1, "track", "track_bar", "VDD")],
+    # the join of the floating bottom plates of bits 7 and 6, from the end of the track to
+    # decision 3
+    [("short_on_n1", "n", 0.3, 0.13, 1, "short_on", "CLK", "VSS"),
+     ("short_on_n2", "n", 0.3, 0.13, 1, "short_on", "track", "VSS"),
+     ("short_on_n3", "n", 0.6, 0.13, 1, "short_on", "DP7", "VSS"),
+     ("short_on_n4", "n", 0.6, 0.13, 1, "short_on", "DN7", "VSS"),
+     ("short_on_p1", "p", 1.2, 0.13, 1, "short_on_x", "CLK", "VDD"),
+     ("short_on_p2", "p", 1.2, 0.13, 1, "short_on_y", "track", "short_on_x"),
+     ("short_on_p3", "p", 1.2, 0.13, 1, "short_on_z", "DP7", "short_on_y"),
+     ("short_on_p4", "p", 1.2, 0.13, 1, "short_on", "DN7", "short_on_z")],
 ]
+
+# joined plates: (P net, N net), the N net crosses to the join
+BALANCED = [("bottom7_p", "bottom7_n"), ("bottom6_p", "bottom6_n")]
 
 # capacitor array
 UNIT = 3.41
 BRIDGE = 4.25
+TRIM = 2.1
 DECAP_UNIT = 24.5
 PITCH = 6.0
 COLUMNS = 19
@@ -84,12 +106,14 @@ ROWS_N = [0, 2, 5, 7]
 ROWS = 8
 
 # Outer rows of a side hold bits 9 to 5, the inner rows bit 9, the singles and the LSB array.
-# B is the bridge, S a spare slot (no capacitor), T the termination, digits are bits.
+# B is the bridge, S a spare slot (no capacitor), T the termination, X the trim capacitor
+# from TOPP to ground (a spare slot on the N side), digits are bits.
 OUTER = "8789868795978689878"
 INNER_A = ["2", "1", "B"] + ["9"] * 6 + ["4"] + ["9"] * 6 + ["S", "0", "2"]
 PARTNER = {"2": "2", "1": "1", "0": "T", "B": "S", "S": "S", "9": "9", "4": "3", "8": "8",
            "7": "7", "6": "6", "5": "5"}
 INNER_B = [PARTNER[INNER_A[COLUMNS - 1 - c]] for c in range(COLUMNS)]
+INNER_B[COLUMNS - 3] = "X"
 LSB_ITEMS = "210T"
 LSB_GAP = {2: 1.5, 3: 2.5, 4: 4.5, 5: 5.5}
 
@@ -322,6 +346,8 @@ def slot_nets(item, side):
         return top, lsb, BRIDGE
     if item == "T":
         return lsb, "VSS", UNIT
+    if item == "X":
+        return (top, "VSS", TRIM) if side == "p" else None
     if item in "210":
         return lsb, f"bottom{item}_{side}", UNIT
     return top, f"bottom{item}_{side}", UNIT
@@ -331,6 +357,7 @@ def draw_array(draw, row_track_sink):
     slots = array_items()
     unit = draw.pcell("cmim", {"w": UNIT * 1e-6, "l": UNIT * 1e-6})
     bridge = draw.pcell("cmim", {"w": BRIDGE * 1e-6, "l": BRIDGE * 1e-6})
+    trim = draw.pcell("cmim", {"w": TRIM * 1e-6, "l": TRIM * 1e-6})
     x_of = lambda c: c * PITCH  # noqa: E731
     y_of = lambda r: r * PITCH  # noqa: E731
     left, right = x_of(-1.5), x_of(COLUMNS + 0.5)
@@ -418,10 +445,11 @@ def draw_array(draw, row_track_sink):
             if (row, column) in drops:
                 draw.box("m5", x - PITCH / 2, y - 0.5, x - 2.0, y + 0.5)
             else:
-                draw.box("m5", x + 2.0, y - 0.5, x + PITCH / 2, y + 0.5)
+                start = TRIM / 2 + 0.45 if nets is not None and nets[2] == TRIM else 2.0
+                draw.box("m5", x + start, y - 0.5, x + PITCH / 2, y + 0.5)
         if nets is not None:
             size = nets[2]
-            draw.place(bridge if size == BRIDGE else unit, x - size / 2, y - size / 2)
+            draw.place({BRIDGE: bridge, TRIM: trim}.get(size, unit), x - size / 2, y - size / 2)
             if nets[1] != "VSS" and not nets[1].startswith("lsb"):
                 row_nets.setdefault(row, [])
                 if nets[1] not in row_nets[row]:
@@ -568,7 +596,18 @@ def build_cdac(layout):
             mirrored = grows_outwards == (side == "p")
             placements.append((cell, mirrored, to_top(side, origin_u)))
     column_bottom = ay0
-    cross_bottom = column_bottom - 2.0 - TRACK_PITCH * len(shared)
+    # Rows of the crossing below the array, from the bottom up. The joined plates and the open
+    # lines that balance them each lie between two ground lines, since 0.25 um from a clock
+    # line over the whole width they picked up 35 to 41 fF from it.
+    joined = [partner for _, partner in BALANCED if partner in shared]
+    crossing = [("guard", "VSS")]
+    for net, partner in BALANCED:
+        if partner in shared:
+            crossing += [("stub", net), ("guard", "VSS")]
+    for net in joined:
+        crossing += [("net", net), ("guard", "VSS")]
+    crossing += [("net", net) for net in shared if net not in joined]
+    cross_bottom = column_bottom - 2.0 - TRACK_PITCH * len(crossing)
     column_top = max(column_bottom + max(heights), ay1)
     for cell, mirrored, x in placements:
         trans = pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0,
@@ -589,8 +628,8 @@ def build_cdac(layout):
                 reach[(side, index, net)].append(jumper_bottom + TRACK_PITCH * k)
         for net, y, _, _ in row_tracks[side]:
             reach.setdefault((side, set_of(side, net), net), []).append(y)
-    for k, net in enumerate(shared):
-        for side in ("p", "n"):
+    for k, (kind, net) in enumerate(crossing):
+        for side in (("p",) if kind == "stub" else ("p", "n")):
             reach.setdefault((side, set_of(side, net), net), []).append(cross_bottom + TRACK_PITCH * k)
     reach[("p", set_of("p", "VSS"), "VSS")].append(-PITCH)
     for net in ports:
@@ -617,13 +656,23 @@ def build_cdac(layout):
             draw.box("m4", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2, gx, y + LINE / 2)
             draw.via("via3", gx, y)
 
-    # nets shared by both columns cross below the array on Metal4
-    for k, net in enumerate(shared):
+    # nets shared by both columns cross below the array on Metal4. The N plates of the joined
+    # bits cross to their join on the P side, and each P plate gets an open line of the same
+    # length, so that both plates of a pair carry the same wiring and the level of the joined
+    # pair does not follow the input.
+    partner_of = dict(BALANCED)
+    for k, (kind, net) in enumerate(crossing):
         y = cross_bottom + TRACK_PITCH * k
-        xp, xn = to_top("p", track_of("p", net)), to_top("n", track_of("n", net))
+        xp = to_top("p", track_of("p", net))
+        xn = to_top("n", track_of("n", partner_of[net] if kind == "stub" else net))
+        if kind == "guard":
+            xp = min(xp, min(to_top("p", track_of("p", n)) for _, n in crossing if n in track_u["p"][0] or n in track_u["p"][1]))
+            xn = max(xn, max(to_top("n", track_of("n", n)) for k2, n in crossing if k2 != "stub"))
         draw.box("m4", xp - 0.2, y - LINE / 2, xn + 0.2, y + LINE / 2)
-        draw.via("via3", xp, y)
-        draw.via("via3", xn, y)
+        draw.via("via3", to_top("p", track_of("p", net)), y)
+        if kind != "stub":
+            draw.via("via3", to_top("n", track_of("n", net)), y)
+
 
     # ground grid to the ground track
     y = -PITCH

@@ -49,7 +49,7 @@ def deck(vref):
         project_file("benches/sar_logic.inc"),
         project_file("circuits/meredecap_core.sp"),
         ".option reltol=1e-3",
-        ".option rshunt=1e12",
+        ".option rshunt=1e10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -2,7 +2,7 @@
 
 meredecap is a 10-bit, 5 MS/s asynchronous SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices. It takes its 1.0 V reference from a weak shared buffer through one pin and holds it inside the macro with a small MIM decoupling array (at most 8 times the DAC capacitance per side). In one chosen bit-cycle (NC) the converter waits ND extra loop cycles so that the decoupling array can recover through the reference's source resistance, and an 8-LSB redundant capacitor absorbs the droop that is left. The aim is 56 dB SNDR with the reference behind 2 kOhm.
 
-The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array. The drawn DAC does not yet hold the schematic's accuracy, the real-number model is not written, and several figures are open (listed in signoff/pending).
+The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array, and meets its code-error rows there and under mismatch. The real-number model, the logic's bench, reset test and flow are not written, and several figures are open (listed in signoff/pending).
 
 ## Block diagram
 
@@ -40,36 +40,36 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-The figures below come from one `signoff run signoff/meredecap.toml` on 2026-12-24 in a clean clone, with the DAC and the decoupling array extracted from the drawn layout (capacitance only) and every other block as a schematic with its estimated wire loads. The model is not written, so no figure comes from it yet. Rows marked open are on the pending list.
+The figures below come from one `signoff run signoff/meredecap.toml` on 2026-12-24 from 20:09 UTC in the working tree, with the DAC and the decoupling array extracted from the drawn layout (capacitance only, "extracted") and every other block a schematic with its estimated wire loads. Rows on comparator, loop and switch benches alone are schematic. The model is not written, so no figure comes from it yet. Rows marked open are on the pending list.
 
-| Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 5 | 4 | 6 | 6 | conversions, open |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 4 to 5 | | | | conversions, open |
-| Full scale from the fitted gain (Vpp) | at least 2 | 1.900 | 1.919 | 1.869 | 1.866 | conversions, open |
-| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 27 | 20 | 32 | 33 | conversions, open |
-| Decision margin (ns) | at least 10 | 49.8 | 41.5 | 67.5 | 52.5 | conversions |
-| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.4 | 23.0 | 53.3 | 36.2 | longest_wait |
-| Power (uW) | at most 200 | 177.3 | | | | conversions (core 105.8, reference 10.4, logic 61.2) |
-| Record code error, 64 samples (LSB) | at most 3 | 13 | | | | record, open |
-| Start-up code error (LSB) | at most 3 | 5 | 3 | 0 | 1 | startup, open at tt |
-| DAC step error, stiff reference (LSB) | at most 0.25 | 1.27 | 1.19 | 1.35 | 1.33 | dac_steps, open |
-| DAC capacitance per side (pF) | at least 1.0 | 1.252 | 1.365 | 1.138 | 1.138 | capacitance |
-| Decoupling over DAC capacitance | at most 8 | 7.26 | 7.32 | 7.20 | 7.20 | capacitance |
-| Comparator noise, .noise estimate (uV rms) | at most 500 | 523 | 391 | 494 | 719 | comparator_noise, open |
-| Comparator decision, 1 LSB (ns) | at most 0.8 | 0.830 | | | | comparator, open |
-| Comparator kickback (LSB) | at most 0.25 | 0.032 | 0.031 | 0.036 | 0.031 | comparator |
-| Loop cycle, mean (ns) | at least 4.5 | 5.64 | 6.42 | 4.74 | 5.39 | loop |
-| Loop cycle, longest (ns) | at most 6.6 | 5.66 | 6.43 | 4.75 | 5.41 | loop |
-| Switch settling (LSB) | at most 0.25 | 0.003 | 0.002 | 0.003 | 0.008 | switch |
-| Switch hold droop (LSB) | at most 0.25 | 0.008 | 0.006 | 0.021 | 0.310 | switch, open at ff_hot |
-| Switch distortion, 500 kHz (dBc) | below -70 | -63.2 | -59.4 | -65.2 | -68.1 | switch, open |
-| Switch tracking lag (ns) | | 0.86 | 1.00 | 0.70 | 0.81 | switch |
-| Largest device voltage (V) | at most 1.5 | 1.41 | 1.40 | 1.45 | 1.45 | switch |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 2 | 2 | 3 | 2 | extracted, conversions |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 2 to 3 | | | | extracted, conversions |
+| Full scale from the fitted gain (Vpp) | at least 2 | 2.036 | 2.065 | 2.002 | 2.003 | extracted, conversions |
+| Code error against 2 Vpp, no gain fit (LSB) | at most 3 | 10 | 16 | 3 | 3 | extracted, conversions, open |
+| Decision margin (ns) | at least 10 | 50.4 | 42.0 | 67.8 | 53.0 | extracted, conversions |
+| Decision margin, Nc 4 with Nd 15 (ns) | at least 0 | 33.6 | 24.0 | 53.6 | 36.6 | extracted, longest_wait |
+| Power (uW) | at most 200 | 191.2 | | | | extracted, conversions (core 118.2, reference 11.8, logic 61.2) |
+| Record code error, 64 samples (LSB) | at most 3 | 3 | | | | extracted, record |
+| Record SNDR, comparator noise off (dB) | no row of its own | 51.41 | | | | extracted, record |
+| Start-up code error (LSB) | at most 3 | 1 | 1 | 1 | 1 | extracted, startup |
+| DAC step error, stiff reference (LSB) | at most 0.25 | 0.127 | 0.117 | 0.140 | 0.131 | extracted, dac_steps |
+| DAC capacitance per side (pF) | at least 1.0 | 1.269 | 1.384 | 1.154 | 1.154 | extracted, capacitance |
+| Decoupling over DAC capacitance | at most 8 | 7.16 | 7.22 | 7.10 | 7.10 | extracted, capacitance |
+| Comparator noise, .noise estimate (uV rms) | at most 500 | 293 | 203 | 283 | 420 | schematic, comparator_noise |
+| Comparator decision, 1 LSB (ns) | at most 0.8 | 0.787 | | | | schematic, comparator |
+| Comparator kickback (LSB) | at most 0.25 | 0.012 | 0.013 | 0.012 | 0.010 | schematic, comparator |
+| Loop cycle, mean (ns) | at least 4.5 | 5.61 | 6.43 | 4.70 | 5.34 | schematic, loop |
+| Loop cycle, longest (ns) | at most 6.6 | 5.62 | 6.44 | 4.72 | 5.35 | schematic, loop |
+| Switch settling (LSB) | at most 0.25 | 0.002 | 0.001 | 0.002 | 0.007 | extracted DAC as load, switch |
+| Switch hold droop (LSB) | at most 0.25 | 0.004 | 0.002 | 0.001 | 0.005 | extracted DAC as load, switch |
+| Switch distortion, 500 kHz (dBc) | below -70 | -51.4 | -39.5 | -48.6 | -53.8 | extracted DAC as load, switch, open |
+| Largest device voltage (V) | at most 1.5 | 1.41 | 1.41 | 1.45 | 1.45 | extracted DAC as load, switch |
 
-The same run's 30 comparator mismatch samples at tt give an offset sigma of 1.23 mV at 0.55 V and 2.62 mV at -0.06 V (both open, 0.5 mV budget) and a worst drift of 2.62 mV (met). The offset stays in every code error, untrimmed. The drawn DAC and decoupling array pass `signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` (DRC, LVS, extraction and their rows at tt, ss_cold and ff_hot, see doc/layout_notes.md).
+The same run's 30 comparator mismatch samples at tt (schematic) give an offset sigma of 1.14 mV at 0.55 V and 2.17 mV at -0.06 V (both open, 0.5 mV budget) and a worst drift of 2.76 mV (met). The offset stays in every code error, untrimmed. The run's planted fault (the bridge drawn as one unit) was caught by dac_step_error. The drawn DAC and decoupling array pass `signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` (DRC, LVS, extraction and their rows at tt, ss_cold and ff_hot, see doc/layout_notes.md).
 
-On the schematic DAC before it was drawn, the same conversions bench gave a code error of 1 LSB and a full scale of 2.025 to 2.054 Vpp at tt, ss_cold and ff_hot (first-cut comparator, loop and switch, doc/converter_notes.md). The drawn array adds about 80 fF of wiring to each top plate and couples its bottom-plate routes unequally into the top plates, which costs both the range and the step ratios. Mending the array's routing is the next step. The crossings are in doc/crossings.md, the comparator in doc/comparator_notes.md, the loop in doc/loop_notes.md.
+The switch bench reads the held voltage 10 ns after the sampling edge, after the joined bottom plates of the attenuating bits have moved, and the plates' nonlinear capacitance bends that voltage. The conversion depends on the sampled charge instead, and the record's codes at tt show a third harmonic of -80.8 dBc (doc/converter_notes.md, Input range). The record's SNDR is 51.41 dB at tt and 50.81 dB at ff_cold (`signoff sim signoff/meredecap.toml record --corner ff_cold`, outside CI), below the 56 dB of the specification; the model's rows are to judge it, and the cause is open (doc/design_review.rst, R7). The crossings are in doc/crossings.md, the comparator in doc/comparator_notes.md, the loop in doc/loop_notes.md.
 
 ## Running it
 

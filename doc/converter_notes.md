@@ -8,17 +8,34 @@ code_error_lsb compares each code with a 10-bit mid-rise quantizer whose gain is
 
 ## Input range
 
-The sampled difference is attenuated so that the converter spans the 2 Vpp range. The bottom plates of bits 6 and 5 (six units a side) follow the input of their own side through a transmission gate while CLK is high. After the falling edge the gate opens and, once a delayed copy of CLK has fallen too, the plates go to VREF through a PMOS in series with the bit's driver. The sampled difference is then scaled by 1 - 6 Cu / Ctot while the steps keep their size, and the top plates start about 44 mV higher in common mode. The conversions bench (`signoff sim ... conversions --corner X --samples 0`, 2026-12-24, schematic DAC with its wire estimates, first-cut comparator, loop and switch) gave a full scale of 2.0458 Vpp at tt, 2.0542 Vpp at ss_cold and 2.0246 Vpp at ff_hot, with the code error at 1 LSB at all three.
+The sampled difference is attenuated so that the converter spans the 2 Vpp range. The drawn top plates carry about 85 fF of wiring each besides the 65 units, the comparator and the switch, so the attenuation now takes all of bits 7 and 6, twelve units a side (circuits/cdac.sp).
 
-full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6%, while the top-plate parasitics spread it by 1.4% over the corners. The row stays open with its best figure.
+1. While CLK is high, the bottom plates of bits 7 and 6 follow the input of their own side through a transmission gate (track high), so those units hold no input charge.
+2. The gate opens shortly after the falling CLK edge, once the top plates float. From then on the two sides' bottom plates of each bit are joined by a transmission gate (short_on, a NOR of CLK, track, DP7 and DN7).
+3. Decision 3 sets DP7 or DN7. The join opens one gate later, and the plates are driven: bit 7 of the side that switched to VSS, every other plate of bits 7 and 6 to VREF through a gate in series with its driver (ref_off, a NOR of DP7 and DN7).
 
-The attenuating units add two costs. At every sampling edge they draw about 108 fC from the internal VREF (11.6 mV of droop before decision 1, common to both sides). Their charge also redistributes through the voltage-dependent parasitics of the top plates (comparator gates and switch junctions), which brings the switch bench's distortion to -62 dBc at tt against -70 dBc. With the units tied to VREF the same switch gives -81.5 dBc.
+From the top plates' side the charge is the same as if the units had gone to VREF at the sampling edge: the sampled difference is scaled by 1 - 12 Cu / Ctot while the steps keep their size. Three things make this order better than driving the plates at the sampling edge:
+
+- The attenuating units draw about 220 fC from the internal VREF when they are driven. At the sampling edge that droop (about 22 mV on the 9.7 pF array behind 2 kOhm) shortened the steps of decisions 1 to 3. At decision 3 it falls just before the wait of the relaxed mode (Nc 4).
+- While the plates float, the joined pair is one node that moves only in common mode, so for the differential signal the units sit on a fixed node, exactly as they do once driven, and decisions 2 and 3 see the same steps as the later ones. Each plate alone carries about 200 fF of extracted wiring to ground (mostly its Metal5 bottom plates and tracks), and floating alone it put that in series with the units: the top plate saw more capacitance before decision 3 than after, decisions 2 and 3 came 10 to 14 LSB early, and codes from about 880 to 895 all read 888 (and 135 on the negative side), which the 8-LSB redundancy cannot take (conversions bench at tt, 7 LSB, and ss_cold, 10 LSB, 2026-12-24, extracted DAC).
+- The join needs no reference charge. Before it was drawn, ideal switches between the plates, closed from decision 1 to decision 3, in the extracted netlist of those runs gave 3 LSB at tt and at ss_cold (ngspice outside signoff).
+
+The join moves the bottom plates after sampling, and the top plates follow through their nonlinear capacitance (comparator gates and switch junctions). The held voltage that the switch bench measures 10 ns after the edge therefore carries a third harmonic of about -52 dBc at tt (the bench's own samples, FFT of the 16 held values from the bench at tt, ngspice outside signoff with the join's nodes saved), against -71.7 dBc when the plates simply floated. The conversion itself does not depend on that path: once the last decision is taken the top plates are near each other, and the charge each one holds is the charge it took at the sampling edge plus what the final bottom-plate voltages move through the units, whatever the plates did in between. The join changes the held voltage in the middle of the conversion, not the sampled charge, so the converter's linearity is that of the sampled charge, as long as the early decisions stay inside the redundancy. The switch bench's held value no longer shows that, and switch_distortion stays on the pending list with its figure. The record's SNDR (below) is the converter-level check.
+
+The full scale lies between 2.002 Vpp (ff_cold) and 2.065 Vpp (ss_cold) over the four corners, against the 2.0 Vpp row and the 2.08 Vpp aim, and the code error is 2 to 3 LSB at every corner and over the four mismatch samples (`signoff run signoff/meredecap.toml` of 2026-12-24 from 20:09 UTC, extracted DAC and decoupling array).
+
+full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6 %, while the top-plate parasitics spread it by about 3 % over the corners here (the MIM corners move the units and not the wiring). The row stays open with its best figure.
 
 ## The record's code error
 
 The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record bench of the whole `signoff run` of 2026-12-24, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.42 LSB rms (0.36 LSB with the first-cut comparator). The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
 
+On the present DAC the record at tt gives 3 LSB of code error and 51.41 dB SNDR (same signoff run), and at ff_cold 3 LSB and 50.81 dB (`signoff sim signoff/meredecap.toml record --corner ff_cold`, outside CI). A sine fitted to the codes leaves about 0.85 LSB rms at tt and 0.93 LSB rms at ff_cold, with no harmonic above -62 dBc, against about 0.3 LSB for quantization alone. Where that residual comes from is not yet broken down; the model's error budget is the tool for it.
+
 ## Simulator settings
+
+The whole-converter decks also set `.option rshunt=1e10` (see the failures below).
+
 
 The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On the conversions bench at tt (`signoff sim`, once with each setting, schematic, first-cut comparator) both settings gave the same 32 codes, and the run took 344 s against 666 s on one thread, so only the looser setting fits the 8-minute budget. Block benches keep 1e-4.
 
@@ -31,3 +48,7 @@ The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On 
 | Conversions run over its time budget at reltol 1e-4 | The converter has thousands of edges in 6.4 us, and every one is resolved to the tight tolerance | reltol 1e-3 in the whole-converter decks, checked against 1e-4 on the same inputs |
 | code_error_mismatch at 5 LSB on one of four samples | Every code of that draw reads 3 to 5 LSB high, the comparator offset at the low common-mode end (sigma 3.55 mV, 1.8 LSB) | Not fixed yet. The comparator offset budget of 0.5 mV is the cure, and the row stays on the pending list until it is met |
 | Switch distortion -62 dBc after the attenuating units came in | Their charge redistributes at the sampling edge through the voltage-dependent top-plate parasitics | Not fixed. switch_distortion is on the pending list |
+| Code error 10 LSB at tt with the attenuating units driven to VREF at the sampling edge | Their 220 fC droop on VREF shortened the steps of decisions 1 to 3 | The units float from the sampling edge and are driven at decision 3 |
+| Codes 880 to 895 all read 888 (7 LSB at tt, 10 LSB at ss_cold) once they floated | Each floating plate kept its extracted wiring in series with the units, so decisions 2 and 3 saw shorter steps than the later ones | The two sides' plates joined while they float |
+| Offset of about -2 LSB at every corner on the extracted DAC | TOPN 7 fF heavier than TOPP (its rows beside the dummy ring) against a common-mode fall of about 0.5 V | 7 fF trim capacitor from TOPP to ground in a spare slot |
+| One mismatch sample at ff_cold stopped at a timestep of 2.5e-22 s | Floating plates under a 1 TOhm shunt | 10 GOhm shunt, which leaks about 14 uV from a plate in a conversion; the same deck then ran past the stop with it and with gmin 1e-10 (ngspice outside signoff) |

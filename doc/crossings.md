@@ -14,39 +14,41 @@ slow_cold is the same as ss_cold and is kept so that the run is complete by itse
 
 ## Results
 
-Run with `make -f benches/crossings.mk crossings` on 2026-12-24 from 11:02 UTC, schematic, no mismatch. The comparator was the one in the tree at that time (reset hold, 3u/0.13u tail, the edits of that morning not yet committed), as were the attenuating DAC and the decoupling array without wire-load estimates on the DAC. Values that miss a limit are marked "miss".
+Run with `make -j6 crossings` on 2026-12-24 in two parts of the same tree: the comparator, comparator_noise and loop benches from 19:00 UTC (`CROSSINGS_BENCHES="comparator comparator_noise loop"`, blocks not changed since), and the switch, dac_settling, dac_steps and capacitance benches from 20:43 UTC on the DAC as committed with these notes. The DAC and the decoupling array are extracted from the drawn layout, as in signoff/meredecap.toml; every other block is a schematic, without mismatch. Values that miss a limit are marked "miss".
 
 | Figure | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|
-| switch.settle_lsb | at most 0.25 | 0.0009 | 0.0043 | 0.0012 | 0.0048 | 0.0005 |
-| switch.droop_lsb | at most 0.25 | 0.001 | 0.024 | 0.012 | 0.346 miss | 0.001 |
-| switch.thd_db | below -70 | -57.5 miss | -62.4 miss | -65.0 miss | -68.0 miss | -56.3 miss |
-| switch.vmax_v | at most 1.5 | 1.406 | 1.323 | 1.453 | 1.449 | 1.380 |
-| switch.vgate_sub_v | stated exception | 2.121 | 2.100 | 2.230 | 2.227 | 2.110 |
-| switch.lag_ns | | 0.92 | 0.81 | 0.72 | 0.84 | 0.80 |
-| dac_settling.settle_ns | about 1.7 | 0.85 | 0.30 | 0.51 | 0.51 | 0.73 |
-| dac_settling.droop_mv | | 23.9 | 23.1 | 23.9 | 23.9 | 23.2 |
-| comparator.offset_mv | | 0.030 | 0.027 | 0.029 | 0.020 | 0.038 |
-| comparator.offset_low_cm_mv | | 0.026 | 0.047 | 0.030 | 0.036 | 0.034 |
-| comparator.offset_drift_mv | at most 4 | 0.004 | 0.020 | 0.001 | 0.016 | 0.004 |
-| comparator.decision_ns | 0.8 at tt only | 1.423 | 0.726 | 0.549 | 0.595 | 1.430 |
-| comparator.kickback_lsb | at most 0.25 | 0.031 | 0.032 | 0.030 | 0.026 | 0.038 |
-| comparator_noise.noise_uv | at most 500 | 391 | 684 miss | 494 | 719 miss | 391 |
-| comparator_noise.noise_low_cm_uv | | 391 | 684 | 494 | 719 | 391 |
-| comparator_noise.noise_high_cm_uv | | 165 | 334 | 232 | 346 | 165 |
-| loop.cycle_ns | at least 4.5 | 6.42 | 5.46 | 5.66 | 6.44 | 5.58 |
-| loop.cycle_max_ns | at most 6.6 | 6.43 | 5.48 | 5.68 | 6.46 | 5.58 |
-| loop.loop_power_uw | | 25.8 | 29.7 | 37.4 | 40.5 | 25.3 |
-| loop.comparator_power_uw | | 34.2 | 46.4 | 57.7 | 64.3 | 33.8 |
-| capacitance.dac_pf | at least 1.0 | 1.286 | 1.059 | 1.286 | 1.287 | 1.059 |
-| capacitance.decap_ratio | at most 8 | 7.731 | 7.691 | 7.731 | 7.731 | 7.691 |
+| switch.settle_lsb | at most 0.25 | 0.0014 | 0.0061 | 0.0017 | 0.0065 | 0.0008 |
+| switch.droop_lsb | at most 0.25 | 0.002 | 0.012 | 0.010 | 0.119 | 0.000 |
+| switch.thd_db | below -70 | -39.5 miss | -51.0 miss | -49.7 miss | -55.0 miss | -40.0 miss |
+| switch.vmax_v | at most 1.5 | 1.408 | 1.322 | 1.453 | 1.450 | 1.384 |
+| switch.vgate_sub_v | stated exception | 2.122 | 2.099 | 2.227 | 2.226 | 2.111 |
+| switch.lag_ns |  | 0.96 | 0.89 | 0.78 | 0.90 | 0.86 |
+| dac_settling.settle_ns | about 1.7 | 3.44 | 0.76 | 0.96 | 0.60 | 3.52 |
+| dac_settling.droop_mv |  | 29.6 | 31.9 | 30.7 | 30.5 | 30.6 |
+| dac_steps.dac_step_error_lsb | at most 0.25 | 0.117 | 0.131 | 0.117 | 0.110 | 0.140 |
+| comparator.offset_mv |  | 0.026 | 0.038 | 0.035 | 0.032 | 0.034 |
+| comparator.offset_low_cm_mv |  | 0.042 | 0.072 | 0.046 | 0.057 | 0.053 |
+| comparator.offset_drift_mv | at most 4 | 0.016 | 0.034 | 0.011 | 0.025 | 0.019 |
+| comparator.decision_ns | 0.8 at tt only | 1.450 | 0.657 | 0.517 | 0.549 | 1.402 |
+| comparator.kickback_lsb | at most 0.25 | 0.013 | 0.011 | 0.010 | 0.008 | 0.015 |
+| comparator_noise.noise_uv | at most 500 | 203 | 405 | 268 | 397 | 216 |
+| comparator_noise.noise_high_cm_uv |  | 101 | 213 | 140 | 212 | 105 |
+| loop.cycle_ns | at least 4.5 | 6.43 | 5.40 | 5.63 | 6.40 | 5.54 |
+| loop.cycle_max_ns | at most 6.6 | 6.44 | 5.42 | 5.66 | 6.42 | 5.55 |
+| loop.loop_power_uw |  | 25.8 | 29.6 | 37.3 | 40.4 | 25.3 |
+| loop.comparator_power_uw |  | 43.2 | 58.7 | 72.3 | 81.6 | 42.2 |
+| capacitance.dac_pf | at least 1.0 | 1.384 | 1.154 | 1.384 | 1.384 | 1.154 |
+| capacitance.decap_ratio | at most 8 | 7.219 | 7.097 | 7.218 | 7.219 | 7.097 |
 
 ## What the crossings found
 
-The loop holds both rows at every crossing. Its widest crossing is ff transistors with wcs passives at 95 C (6.46 ns), about as long as ss_cold. doc/loop_notes.md has the design that made this possible.
+The loop holds both rows at every crossing, from 5.40 to 6.44 ns. Its widest crossing is slow_cold, as at the corners. doc/loop_notes.md has the design.
 
-The switch's droop at ff_wcs_hot (0.346 LSB) misses its limit. The top plates sit lower there than the droop case aims for, and the leakage of the wider output half grows steeply with that. The distortion misses at every crossing, as at every corner, because of the attenuating units' input path in the DAC (doc/switch_dac_notes.md).
+The comparator noise is under 500 uV at every crossing (405 uV at fast_hot_low, the worst), and so is the offset drift. The decision time at the slow crossings (1.45 ns) is the same as at ss_cold, where the plan sets no row.
 
-The comparator noise misses 500 uV at the two hot crossings (684 and 719 uV at the low common-mode end). Its estimate was being reworked in the tree during the run, so these figures come from that work in progress. The comparator and its noise bench are listed here and not mended in these notes.
+The DAC steps hold at every crossing (at most 0.140 LSB), and so do the capacitance rows and the switch's settling, droop and device voltages.
 
-Nothing else missed. The dac_settling and capacitance benches hold at every crossing.
+The switch's distortion misses -70 dBc at every crossing, as at every corner, and most at the slow ones (-39.5 dBc). The bench reads the held voltage 10 ns after the sampling edge, while the joined bottom plates of bits 7 and 6 move and, at the slow crossings, are still moving (doc/converter_notes.md, Input range). switch_distortion is on the pending list.
+
+dac_settling takes 3.4 to 3.5 ns at the two slow crossings against about 1.7 ns in the plan's budget, and 0.6 to 1.0 ns elsewhere. The bench steps DP9 5 ns after the sampling edge. Its waveforms were not examined; the likely cause is the join of the attenuating plates, whose transmission gate sits near mid-supply where both halves are weak at ss transistors and 1.14 V, still settling then (before the join the same bench gave 0.85 ns at slow_cold). The converter took 2 LSB at ss_cold with it (conversions, `signoff run` of 2026-12-24 from 20:09 UTC), so the redundancy covers it, but the join is slower than the step it precedes. A wider join or one that closes earlier is the mend; it is not made yet, and this figure has no locked row.

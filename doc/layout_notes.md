@@ -1,18 +1,18 @@
 # DAC and decoupling array layout
 
-The differential DAC (cell cdac) and the decoupling array (cell decap) are drawn by one klayout.db script, layout/cdac_layout.py, with the kit's cap_cmim, nmos and pmos PCells. `make layout` writes build/layout/cdac.gds and build/layout/decap.gds, `make layout_png` draws doc/core.png and `make kit_rules` runs our own LU.b and wide-metal check (scripts/kit_rules.py) on both cells. The Makefile must include layout/layout.mk for these targets. Until it does, run them with `make -f layout/layout.mk`.
+The differential DAC (cell cdac) and the decoupling array (cell decap) are drawn by one klayout.db script, layout/cdac_layout.py, with the kit's cap_cmim, nmos and pmos PCells. `make layout` writes build/layout/cdac.gds and build/layout/decap.gds, `make layout_png` draws doc/core.png and `make kit_rules` runs our own LU.b and wide-metal check (scripts/kit_rules.py) on both cells. The Makefile includes layout/layout.mk, so these targets run from the project root.
 
 ![core](core.png)
 
 ## Capacitor array
 
-Both sides share one array of 19 columns by 8 rows at a 6 um pitch, inside a ring of 58 dummy units. Each row belongs to one side (rows 1, 3, 4, 6 are TOPP, rows 0, 2, 5, 7 are TOPN). Every bit with an even unit count is placed point-symmetric about the array centre. The singles (bits 4 and 3), the bridge (B), the termination (T), the three spare slots (S, no capacitor) and the LSB array (bits 2, 1, 0) sit in the inner rows of each side. The N side is the mirror image of the P side.
+Both sides share one array of 19 columns by 8 rows at a 6 um pitch, inside a ring of 58 dummy units. Each row belongs to one side (rows 1, 3, 4, 6 are TOPP, rows 0, 2, 5, 7 are TOPN). Every bit with an even unit count is placed point-symmetric about the array centre. The singles (bits 4 and 3), the bridge (B), the termination (T), the spare slots (S, no capacitor) and the LSB array (bits 2, 1, 0) sit in the inner rows of each side. The N side is the mirror image of the P side, except for X, a 2.1 um square capacitor (about 7 fF) from TOPP to ground in one of the P side's spare slots. TOPN has both rows beside the dummy ring (rows 0 and 7), so its strap carries 38.4 fF to ground against 28.8 fF for TOPP (extracted). As the plates fall in common mode during a conversion, that difference gave the converter an offset of about -2 LSB at tt. With X in place it reads about 0 at mid-scale (one conversions run at tt on the extracted DAC with a 7 fF capacitor added to the netlist, ngspice outside signoff, before X was drawn).
 
 ```
 row 7 N  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
 row 6 P  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
 row 5 N  2 1 S 9 9 9 9 9 9 3 9 9 9 9 9 9 S T 2
-row 4 P  2 T S 9 9 9 9 9 9 3 9 9 9 9 9 9 S 1 2
+row 4 P  2 T S 9 9 9 9 9 9 3 9 9 9 9 9 9 X 1 2
 row 3 P  2 1 B 9 9 9 9 9 9 4 9 9 9 9 9 9 S 0 2
 row 2 N  2 0 S 9 9 9 9 9 9 4 9 9 9 9 9 9 B 1 2
 row 1 P  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
@@ -25,31 +25,31 @@ The top plates of a row are joined by a TopMetal1 strap, which runs on over the 
 
 The LSB node needs more care, because every femtofarad from a bottom plate to it moves the step of that bit by about a ninth of a femtofarad at the top plate. The LSB units at the row ends have their own strap, which drops through TopVia1 to a Metal5 island in the column gap. The island runs to a Metal4 line in the row gap next to the other side's row, and the bridge reaches the same line with a Metal5 tab. Each side has two such lines, one a row, with a grounded Metal4 guard 1.2 um away on either side, and bit 9's track lies in the middle of every row so that it is far from them. In the channel the LSB track comes first, next to the ground track, and every channel track ends where its last line lands.
 
-The extracted LSB node carries about 50 fF to ground, mostly the two lines and their guards, and under 1.3 fF to any main-array bottom plate. The bridge (4.25 um square, about 27.8 fF) is sized for that load, so the drawn bridge is larger than the 8/7 unit of an ideal array. The same size stands in the schematic for LVS, which makes the schematic's LSB steps about a third too large on their own.
+The extracted LSB node carries about 52 fF to ground, mostly the two lines and their guards, and under 1.3 fF to any main-array bottom plate. The bridge (4.25 um square, about 27.8 fF) is sized for that load, so the drawn bridge is larger than the 8/7 unit of an ideal array. The same size stands in the schematic for LVS, which makes the schematic's LSB steps about a third too large on their own.
 
 ## Drivers
 
-Each side has two stacks of driver bands beside the array with a channel of vertical Metal3 tracks between them, one track per net. The inner stack is mirrored so that both reach the channel on Metal2. Each band holds the devices of one bit (or one clock gate) with a substrate tie and, for the PMOS, a well tie. Nets used by both stacks have two tracks joined above the array on Metal4. Nets shared by both sides cross below the array on Metal4. The ports are labelled on their Metal3 tracks at the bottom edge.
+Each side has two stacks of driver bands beside the array with a channel of vertical Metal3 tracks between them, one track per net. The join of the attenuating bits' floating bottom plates (doc/converter_notes.md, Input range) sits in the P side's clock stack and its NOR in the N side's, so the join's two gate signals and the N plates of bits 7 and 6 cross below the array. The inner stack is mirrored so that both reach the channel on Metal2. Each band holds the devices of one bit (or one clock gate) with a substrate tie and, for the PMOS, a well tie. Nets used by both stacks have two tracks joined above the array on Metal4. Nets shared by both sides cross below the array on Metal4, 0.25 um apart. The crossing N plates of bits 7 and 6 each lie between two ground lines, and each P plate has an open line of the same length between ground lines below them, so the two plates of a joined pair carry about the same wiring (bottom7 274 and 283 fF, bottom6 249 and 258 fF of extracted wiring in all). Before the guards the N plate of bit 7 ran beside clock_bar over the whole width (35.5 fF) and the balancing line of the P plate beside CLK (41 fF). The ports are labelled on their Metal3 tracks at the bottom edge.
 
 ## Area
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| cdac | 226.98 x 73.65 | 16717 |
+| cdac | 244.46 x 79.70 | 19483 |
 | decap | 139.70 x 54.20 | 7572 |
 
-The two cells alone take 24289 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open.
+The two cells alone take 27055 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open.
 
 ## Results
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` on 2026-12-24, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, LVS match (cdac 218 devices and 28 ports, decap 10 devices and 2 ports), and the planted fault caught.
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` on 2026-12-24 at about 20:00 UTC, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, LVS match (cdac 231 devices and 28 ports, decap 10 devices and 2 ports), and the planted layout fault caught.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| capacitance.dac_pf (pF) | 1.252 | 1.365 | 1.138 | at least 1.0 |
-| capacitance.decap_ratio | 7.754 | 7.769 | 7.736 | at most 8 |
+| capacitance.dac_pf (pF) | 1.269 | 1.384 | 1.154 | at least 1.0 |
+| capacitance.decap_ratio | 7.666 | 7.680 | 7.648 | at most 8 |
 
-The wiring capacitance is 3282 fF in cdac and 112 fF in decap. On the 7 um pitch layout before compaction, TOPP carried 41 fF to VSS and 25 fF to TOPN.
+The extracted wiring is 3658 fF in cdac and 112 fF in decap.
 
 ## Failures met
 
@@ -62,3 +62,6 @@ The wiring capacitance is 3282 fF in cdac and 112 fF in decap. On the 7 um pitch
 | Extracted converter 4 to 6 LSB off, bit 2 step 1.27 LSB short, bit 8 1.14 LSB short | The LSB node ran as a Metal4 track along the inner rows, 51 fF beside bit 9's track, and its channel track lay between bit 4's and CLK's (13 fF each), so the node carried about 100 fF of coupling | LSB lines in the row gaps with ground guards, LSB track next to the ground track, channel tracks cut to length, bridge resized for the node's ground load |
 | Bit 8 step 0.25 LSB short after that | The row strap stopped at the centre of the end units, four of bit 8's sixteen | Strap runs on over the plate edge at the row ends |
 | DRC M2.b after the attenuating bit moved to bit 7 | The Metal2 ends of the two driver stacks met on neighbouring tracks | One spare track pitch between the two track sets |
+| Converter 7 LSB off near codes 888 and 135 on the extracted DAC (decisions 2 and 3 early) | The floating bottom plates of bits 7 and 6 left their extracted wiring (about 200 fF a plate, mostly the Metal5 bottom plates and tracks to ground) in series with the units, so the top plate saw more capacitance before decision 3 than after | The two sides' plates joined while they float (drivers on the P side, guarded crossing) |
+| Offset of about -2 LSB at every corner | TOPN's two rows beside the dummy ring, 7 fF more than TOPP | Trim capacitor X on TOPP |
+| Switch distortion -64 to -51 dBc after the join came in | The N plate's crossing line ran beside clock lines, and the held samples now pass through the plates' nonlinear capacitance as the joined plates move (doc/converter_notes.md) | Guards and balancing lines; the rest is open (switch_distortion) |

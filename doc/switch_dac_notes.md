@@ -64,6 +64,8 @@ The LSB node is reset to VREF by a PMOS while CLK is high. During a conversion t
 
 Wire loads are cparasitic estimates: 15 fF on each top plate, 1 to 12 fF on the bottom-plate nets and 4 fF on each LSB node.
 
+Since then the array has been drawn (doc/layout_notes.md), and every converter bench runs on its extracted netlist. Bits 7 and 6 are now the attenuating units, with their bottom plates joined across the sides while they float, and the bridge is 4.25 um square for the drawn LSB node (doc/converter_notes.md, Input range). The table above and the bridge and wire-load paragraphs describe the first cut.
+
 ## Decoupling array
 
 The array is ten cap_cmim units of 24.5 um square (about 900 fF each) plus a 40 fF wiring estimate, 9.1 pF in total at tt. This is about 7.65 times the DAC side and leaves room for the wiring of the drawn array under the limit of 8.
@@ -101,7 +103,7 @@ In `dac_settling` the reference recovers with a 20 ns time constant and drags bo
 | dac_settling.settle_ns | 0.65 | 0.85 | 0.40 | 0.42 | about 1.7 at ss_cold (2 ns less 0.3 ns logic) |
 | dac_settling.droop_mv | 23.6 | 23.9 | 23.1 | 23.0 | budget in the architecture |
 
-The capacitance rows are from the first cut. The switch and dac_settling rows are from `signoff sim signoff/meredecap.toml switch --corner CORNER` (and dac_settling) on 2026-12-24, schematic, with the attenuating DAC then in the tree. The distortion misses -70 dBc at every corner. It comes from the attenuating units' input path and not from the switch: the same bench with the units' INP and INN tied to VREF gives -81.5 dBc at tt with the present switch, and the first-cut switch gives the same -62.1 dBc with the attenuating DAC.
+These rows describe the first cut and the schematic DAC; the figures on the drawn DAC are in the README's results table and doc/crossings.md. The capacitance rows are from the first cut. The switch and dac_settling rows are from `signoff sim signoff/meredecap.toml switch --corner CORNER` (and dac_settling) on 2026-12-24, schematic, with the attenuating DAC then in the tree. The distortion misses -70 dBc at every corner. It comes from the attenuating units' input path and not from the switch: the same bench with the units' INP and INN tied to VREF gives -81.5 dBc at tt with the present switch, and the first-cut switch gives the same -62.1 dBc with the attenuating DAC.
 
 Each testbench runs in about 10 s a corner. With mismatch, `switch` at ff_hot over 4 samples gives `droop_lsb` from 0.078 to 0.290 with the present 2 um output half (0.016 to 0.159 in the first cut with 1 um, against the first-cut DAC), so one sample misses 0.25, `dac_settling` at ss_cold over 2 samples gives `settle_ns` from 0.85 to 0.90, and `capacitance` at tt over 2 samples gives `dac_pf` from 1.1869 to 1.1879.
 
