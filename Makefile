@@ -12,6 +12,7 @@ all: record
 include rtl/rtl.mk
 include layout/layout.mk
 include benches/crossings.mk
+include flow/flow.mk
 
 # 64-sample coherent record on transistors at typical
 # signoff sim exits non-zero while model_agreement has no model to measure, so the

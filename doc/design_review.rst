@@ -220,8 +220,11 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        gives 51.41 dB at tt (full run) and 50.81 dB at ff_cold (``signoff sim
        signoff/meredecap.toml record --corner ff_cold``, the same evening), both on the
        extracted DAC with comparator noise off, so the margin is now negative. The codes
-       show no harmonic above -62 dBc, and the residual of about 0.85 LSB rms is not yet
-       broken down. Open.
+       show no harmonic above -62 dBc. A rerun of the record deck at tt with the inner
+       nodes saved traces the residual of about 0.85 LSB rms to the decisions, not to the
+       DAC or the sampling: the top-plate difference jumps by up to 2.9 LSB when the
+       comparator starts to evaluate, through its common-mode kick and the ripple it drives
+       on the internal VREF (converter notes, Where the residual comes from). Open.
      - The record at ff_cold outside CI, and the model's ``sndr_relaxed`` (open).
    * - R8
      - The comparator noise estimate left out the latch and the integration nodes' kT/C.

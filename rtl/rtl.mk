@@ -62,3 +62,15 @@ logic_smoke: $(RTL_BUILD)/sar_logic.vvp $(RTL_BUILD)/sar_logic_synth.v
 	grep -E '^(smoke_|ready_to_|clk_to_)' $(LOGIC_SMOKE)/logic_smoke.log
 	grep -q '^smoke_failures = 0$$' $(LOGIC_SMOKE)/logic_smoke.log
 	python3 scripts/logic_power.py $(LOGIC_SMOKE)/logic_smoke.vcd --workdir $(LOGIC_SMOKE)/power
+
+# Self-checking bench on the RTL and reset test on the netlist
+LOGIC_BENCH := $(RTL_BUILD)/bench
+
+.PHONY: logic_bench
+
+logic_bench: $(RTL_BUILD)/sar_logic_synth.v
+	mkdir -p $(LOGIC_BENCH)
+	python3 scripts/logic_bench.py $(LOGIC_BENCH) > $(LOGIC_BENCH)/summary.txt
+	cat $(LOGIC_BENCH)/summary.txt
+	grep -q '^failures = 0$$' $(LOGIC_BENCH)/summary.txt
+	grep -q '^unknown_outputs = 0$$' $(LOGIC_BENCH)/summary.txt

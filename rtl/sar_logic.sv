@@ -168,7 +168,7 @@ module sar_logic (
   end
 
   // Fill for a cut conversion. The first undecided decision reads 1 and the rest 0, and decision 8
-  // also reads 1 while the redundant decision 7 is still open, which puts the code half an LSB above
+  // also reads 1 while decision 6 is still open, which puts the code half an LSB above
   // the middle of the range the decided bits leave.
   assign decided[0] = 1'b1;
   assign decided[Decisions:1] = high_side | low_side;

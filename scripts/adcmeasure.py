@@ -131,6 +131,20 @@ def code_errors(codes, vin, lsb, gain=None):
     return np.asarray(codes) - ideal, gain
 
 
+def fit_offset(codes, vin, lsb, gain):
+    """Mean offset in LSB of the codes against the quantizer of the given gain.
+
+    Clipped codes are left out. A positive offset reads high."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) != len(vin):
+        raise MeasureError(f"{len(codes)} codes for {len(vin)} inputs")
+    inside = (codes > 0) & (codes < CODES - 1)
+    if not np.any(inside):
+        raise MeasureError("no unclipped code to fit an offset")
+    x = np.asarray(vin)[inside] * gain / lsb
+    return float(np.mean(codes[inside] + 0.5 - MID - x))
+
+
 def full_scale(lsb, gain):
     """Peak-to-peak differential input that spans all codes, from the fitted gain."""
     if gain <= 0:

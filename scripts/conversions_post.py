@@ -43,6 +43,7 @@ def main():
               f"error {error:+d} against 2 Vpp {error_fixed:+d}")
     print(f"gain = {gain:.5f}")
     print(f"full_scale_vpp = {m.full_scale(lsb, gain):.4f}")
+    print(f"offset_lsb = {m.fit_offset(result['codes'], result['vin'], lsb, gain):.2f}")
     print(f"code_error_lsb = {abs(m.worst(errors)):.0f}")
     print(f"code_error_fixed_lsb = {abs(m.worst(fixed)):.0f}")
 

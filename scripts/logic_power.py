@@ -12,6 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "build" / "rtl" / "sar_logic_synth.v"
+ROUTED = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "meredecap_logic" / "base"
+ROUTED_NETLIST = ROUTED / "6_final.v"
+ROUTED_SPEF = ROUTED / "6_final.spef"
 STDCELL = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
 LIBERTY_NAME = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -298,7 +301,7 @@ def parse_power(report):
 
 
 def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
-                   start_ns=None, stop_ns=None):
+                   start_ns=None, stop_ns=None, spef=None):
     vcd = parse_vcd(vcd_path)
     nodes, done_node = find_logic_nodes(vcd, instance)
 
@@ -313,7 +316,10 @@ def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
         raise PowerError("CLK never rises in the window, so the logic did not run")
     clock_period_ns = (stop_ps - start_ps) / clock_edges / 1e3
 
-    for path, what in ((netlist, "netlist"), (liberty, "Liberty"), (cell_dir, "cell models")):
+    inputs = [(netlist, "netlist"), (liberty, "Liberty"), (cell_dir, "cell models")]
+    if spef is not None:
+        inputs.append((spef, "SPEF"))
+    for path, what in inputs:
         if not Path(path).exists():
             raise PowerError(f"{what} {path} not found")
 
@@ -334,10 +340,12 @@ def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
         raise PowerError("the gate-level replay wrote no VCD")
     shift_vcd(gate_vcd, workdir / "gate_window.vcd", start_ps)
 
+    parasitics = [] if spef is None else [f"read_spef {Path(spef).resolve()}"]
     (workdir / "power.tcl").write_text("\n".join([
         f"read_liberty {Path(liberty).resolve()}",
         f"read_verilog {Path(netlist).resolve()}",
         "link_design sar_logic",
+        *parasitics,
         # read_vcd wants a clock to exist. A virtual one at the CLK rate claims no pin, so every
         # pin, CMPRDY included, takes its toggle rate from the VCD.
         f"create_clock -name sample -period {clock_period_ns:.6g}",
@@ -348,6 +356,8 @@ def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
     report = run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], workdir, "OpenSTA")
     (workdir / "power.rpt").write_text(report)
 
+    if spef is not None and re.search(r"^(Error|Warning).*spef", report, re.MULTILINE | re.IGNORECASE):
+        raise PowerError("OpenSTA could not read the SPEF cleanly, see power.rpt")
     annotated = re.search(r"Annotated (\d+) pin activities", report)
     if not annotated or int(annotated.group(1)) == 0:
         raise PowerError("OpenSTA annotated no activity from the replay VCD")
@@ -362,10 +372,17 @@ def main():
     parser.add_argument("--start-ns", type=float, help="start of the averaging window")
     parser.add_argument("--stop-ns", type=float, help="end of the averaging window")
     parser.add_argument("--netlist", default=str(DEFAULT_NETLIST))
+    parser.add_argument("--routed", action="store_true",
+                        help="take the routed netlist and its parasitics from the OpenROAD flow")
+    parser.add_argument("--spef", help="parasitics of the netlist")
     parser.add_argument("--liberty", help="default: the kit's typical 1.20 V, 25 C Liberty")
     parser.add_argument("--cells", help="folder of the kit's cell Verilog models")
     parser.add_argument("--workdir", help="keep the replay, its VCD and the OpenSTA report here")
     args = parser.parse_args()
+
+    netlist, spef = args.netlist, args.spef
+    if args.routed:
+        netlist, spef = str(ROUTED_NETLIST), str(ROUTED_SPEF)
 
     try:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -377,12 +394,12 @@ def main():
         if args.workdir:
             workdir = Path(args.workdir)
             workdir.mkdir(parents=True, exist_ok=True)
-            power = logic_power_uw(args.vcd, args.netlist, liberty, cells, workdir,
-                                   args.instance, args.start_ns, args.stop_ns)
+            power = logic_power_uw(args.vcd, netlist, liberty, cells, workdir,
+                                   args.instance, args.start_ns, args.stop_ns, spef)
         else:
             with tempfile.TemporaryDirectory(prefix="logic_power_") as scratch:
-                power = logic_power_uw(args.vcd, args.netlist, liberty, cells, Path(scratch),
-                                       args.instance, args.start_ns, args.stop_ns)
+                power = logic_power_uw(args.vcd, netlist, liberty, cells, Path(scratch),
+                                       args.instance, args.start_ns, args.stop_ns, spef)
     except PowerError as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

@@ -138,6 +138,27 @@ def test_fixed_scale_sees_a_short_full_scale():
     assert abs(m.worst(fitted)) <= 1
 
 
+def test_offset_size_and_sign():
+    vin = np.linspace(-0.8, 0.8, 41)
+    for shift in (3, -3):
+        codes = m.ideal_codes(vin, LSB) + shift
+        assert m.fit_offset(codes, vin, LSB, 1.0) == pytest.approx(shift, abs=0.3)
+
+
+def test_offset_follows_the_gain():
+    vin = np.linspace(-0.4, 0.4, 41)
+    codes = m.ideal_codes(vin * 1.1, LSB)
+    assert abs(m.fit_offset(codes, vin, LSB, 1.1)) < 0.3
+    assert abs(m.fit_offset(codes, vin, LSB, 1.0)) < 0.3
+
+
+def test_offset_of_clipped_or_unequal_records_fails():
+    with pytest.raises(m.MeasureError):
+        m.fit_offset([0, 1023], [-2.0, 2.0], LSB, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.fit_offset([500, 501], [0.0], LSB, 1.0)
+
+
 def test_full_scale_from_gain():
     # a converter with 5.5% too much gain spans 1.866 Vpp of a 1.969 Vpp drawn scale
     assert m.full_scale(LSB, 1.055) == pytest.approx(1.8663, abs=1e-3)
