@@ -13,15 +13,14 @@ include rtl/rtl.mk
 include layout/layout.mk
 include benches/crossings.mk
 include flow/flow.mk
+include model/model.mk
 
-# 64-sample coherent record on transistors at typical
-# signoff sim exits non-zero while model_agreement has no model to measure, so the
-# record is judged here by what it wrote
+# 64-sample coherent record on transistors at typical, and the model on the same samples
 record: logic
 	rm -rf build/signoff/meredecap.sim.record
-	-signoff sim $(CONFIG) record --corner tt
+	signoff sim $(CONFIG) record --corner tt
 	@test -s $(RECORD)/record_codes.txt || { echo "record: no codes were written" >&2; exit 1; }
-	@grep -E "^(code_error_lsb|sndr_db) = " $(RECORD)/command.log || { echo "record: no figures in the log" >&2; exit 1; }
+	@grep -E "^(code_error_lsb|sndr_db|model_gap_db) = " $(RECORD)/command.log || { echo "record: no figures in the log" >&2; exit 1; }
 	@echo "codes:"; tr '\n' ' ' < $(RECORD)/record_codes.txt; echo
 
 inputs:

@@ -18,12 +18,16 @@ vvref vrefsrc 0 {vref}
 * from a plate, about 14 uV (0.007 LSB) over a conversion.
 .option rshunt=1e10
 
+* gmin is raised from 1e-12 to 1e-10 because at ff_cold the deck stopped at a timestep of
+* 2.5e-22 s in conversion 24 with the logic delay at 0.25 ns, and ran through with it at 0.28 ns.
+.option gmin=1e-10
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 tran 0.1n 6.48u 0 0.2n
 wrdata conversions.txt v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
-eprvcd xlogic.clk_d xlogic.rst_n_d xlogic.cmprdy_d xlogic.outp_d xlogic.nc2_d xlogic.nc1_d xlogic.nc0_d xlogic.nd3_d xlogic.nd2_d xlogic.nd1_d xlogic.nd0_d xlogic.done_d > logic.vcd
+eprvcd xlogic.clk_d xlogic.rst_n_d xlogic.cmprdy_d xlogic.outp_d xlogic.outn_d xlogic.nc2_d xlogic.nc1_d xlogic.nc0_d xlogic.nd3_d xlogic.nd2_d xlogic.nd1_d xlogic.nd0_d xlogic.done_d > logic.vcd
 .endc
 .end

@@ -26,7 +26,13 @@ vtrain train 0 pulse(0 {vdd} 31.5n 100p 100p 2.4n 5n)
 valive alive 0 pwl(0 {vdd} 855n {vdd} 855.1n 0 1005n 0 1005.1n {vdd} 1070n {vdd} 1070.1n 0 1205n 0 1205.1n {vdd})
 bready cmprdy 0 v = v(train) * u(v(en) - {vdd/2}) * u(v(alive) - {vdd/2})
 
-* OUTP per pulse, changed in the middle of each low phase
+* The rails return to zero inside each ready pulse, 0.1 ns ahead of both its edges, and the
+* side below picks the one that rises.
+vrails rails 0 pulse(0 {vdd} 31.4n 100p 100p 2.4n 5n)
+boutp outp 0 v = v(rails) * u(v(en) - {vdd/2}) * u(v(alive) - {vdd/2}) * u(v(side) - {vdd/2})
+boutn outn 0 v = v(rails) * u(v(en) - {vdd/2}) * u(v(alive) - {vdd/2}) * u({vdd/2} - v(side))
+
+* winning side per pulse (1 for P), changed in the middle of each low phase
 * conversion 0: 1 0 0 0 0 0 1 0 0 0 0
 * conversion 1: all 1
 * conversion 2: 0 0 0 0 0 0 0 0 1 1 1
@@ -34,7 +40,7 @@ bready cmprdy 0 v = v(train) * u(v(en) - {vdd/2}) * u(v(alive) - {vdd/2})
 * conversion 4: 1 0 1 1 0, then the comparator hangs
 * conversion 5: 0 0 1, five wait pulses at 1, then the comparator hangs
 * conversion 6: 0 1 1 1 1 1 1 1 1 1 1
-voutp outp 0 pwl(
+vside side 0 pwl(
 + 0n 0 30.25n 0 30.35n {vdd} 35.25n {vdd} 35.35n 0 60.25n 0 60.35n {vdd} 65.25n {vdd} 65.35n 0
 + 230.25n 0 230.35n {vdd} 410n {vdd} 410.1n 0 470.25n 0 470.35n {vdd} 610n {vdd} 610.1n 0
 + 635.25n 0 635.35n {vdd} 705.25n {vdd} 705.35n 0 710.25n 0 710.35n {vdd} 720.25n {vdd}
@@ -43,7 +49,7 @@ voutp outp 0 pwl(
 + 850.25n {vdd} 850.35n 0 1040.25n 0 1040.35n {vdd} 1210n {vdd} 1210.1n 0 1235.25n 0
 + 1235.35n {vdd} 1410n {vdd} 1410.1n 0)
 
-xlogic clk rst_n cmprdy outp nc2 nc1 nc0 nd3 nd2 nd1 nd0 en
+xlogic clk rst_n cmprdy outp outn nc2 nc1 nc0 nd3 nd2 nd1 nd0 en
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done sar_logic_cosim
@@ -74,11 +80,11 @@ bunknown unknown 0 v = u(0.1-abs(v(en)-{vdd/2})) + u(0.1-abs(v(done)-{vdd/2}))
 
 .control
 set num_threads=1
-save clk cmprdy en done dp_word dn_word dout_word unknown
+save clk cmprdy outp en done dp_word dn_word dout_word unknown
 tran 20p 1400n
 
 * digital activity for scripts/logic_power.py
-eprvcd xlogic.clk_d xlogic.rst_n_d xlogic.cmprdy_d xlogic.outp_d xlogic.nc2_d xlogic.nc1_d xlogic.nc0_d xlogic.nd3_d xlogic.nd2_d xlogic.nd1_d xlogic.nd0_d xlogic.en_d xlogic.dp9_d xlogic.dp8_d xlogic.dp7_d xlogic.dp6_d xlogic.dp5_d xlogic.dp4_d xlogic.dp3_d xlogic.dp2_d xlogic.dp1_d xlogic.dp0_d xlogic.dn9_d xlogic.dn8_d xlogic.dn7_d xlogic.dn6_d xlogic.dn5_d xlogic.dn4_d xlogic.dn3_d xlogic.dn2_d xlogic.dn1_d xlogic.dn0_d xlogic.dout9_d xlogic.dout8_d xlogic.dout7_d xlogic.dout6_d xlogic.dout5_d xlogic.dout4_d xlogic.dout3_d xlogic.dout2_d xlogic.dout1_d xlogic.dout0_d xlogic.done_d > logic_smoke.vcd
+eprvcd xlogic.clk_d xlogic.rst_n_d xlogic.cmprdy_d xlogic.outp_d xlogic.outn_d xlogic.nc2_d xlogic.nc1_d xlogic.nc0_d xlogic.nd3_d xlogic.nd2_d xlogic.nd1_d xlogic.nd0_d xlogic.en_d xlogic.dp9_d xlogic.dp8_d xlogic.dp7_d xlogic.dp6_d xlogic.dp5_d xlogic.dp4_d xlogic.dp3_d xlogic.dp2_d xlogic.dp1_d xlogic.dp0_d xlogic.dn9_d xlogic.dn8_d xlogic.dn7_d xlogic.dn6_d xlogic.dn5_d xlogic.dn4_d xlogic.dn3_d xlogic.dn2_d xlogic.dn1_d xlogic.dn0_d xlogic.dout9_d xlogic.dout8_d xlogic.dout7_d xlogic.dout6_d xlogic.dout5_d xlogic.dout4_d xlogic.dout3_d xlogic.dout2_d xlogic.dout1_d xlogic.dout0_d xlogic.done_d > logic_smoke.vcd
 
 * Node values at quiet instants, away from every edge. Each expected code is the hand sum of the
 * weights of the decisions that read 1, less 8, clamped to 0..1023.
@@ -131,7 +137,7 @@ meas tran c6_dout find v(dout_word) at=1390n
 meas tran c6_unknown find v(unknown) at=1390n
 
 * delays as the wrapper models them, 50 % to 50 %
-meas tran ready_to_dp trig v(cmprdy) val=0.6 rise=1 targ v(dp_word) val=256 rise=1
+meas tran rail_to_dp trig v(outp) val=0.6 rise=1 targ v(dp_word) val=256 rise=1
 meas tran ready_to_en trig v(cmprdy) val=0.6 fall=11 targ v(en) val=0.6 fall=1
 meas tran clk_to_en trig v(clk) val=0.6 fall=1 targ v(en) val=0.6 rise=1
 
@@ -152,7 +158,7 @@ let smoke_failures = (abs(rst_en - 0) gt 0.1) + (abs(rst_unknown - 0) gt 0.1) +
 + (abs(c4_dout - 720) gt 0.5) + (abs(c5_en_hung - 1.2) gt 0.1) + (abs(c5_dp_hung - 128) gt 0.5) +
 + (abs(c5_dn_hung - 768) gt 0.5) + (abs(c5_dout - 192) gt 0.5) + (abs(c6_dout - 519) gt 0.5) +
 + (abs(c6_unknown - 0) gt 0.1)
-+ + (abs(ready_to_dp - 347p) gt 25p) + (abs(ready_to_en - 347p) gt 25p) + (abs(clk_to_en - 347p) gt 25p)
++ + (abs(rail_to_dp - 316p) gt 25p) + (abs(ready_to_en - 316p) gt 25p) + (abs(clk_to_en - 316p) gt 25p)
 let smoke_checks = 50
 echo smoke_checks = $&smoke_checks
 echo smoke_failures = $&smoke_failures

@@ -1,29 +1,29 @@
 * SAR logic in ngspice, RTL in Icarus through d_cosim
 
-.subckt sar_logic_cosim CLK RST_N CMPRDY OUTP NC2 NC1 NC0 ND3 ND2 ND1 ND0 EN
+.subckt sar_logic_cosim CLK RST_N CMPRDY OUTP OUTN NC2 NC1 NC0 ND3 ND2 ND1 ND0 EN
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
 
 * inputs
-ainputs [CLK RST_N CMPRDY OUTP NC2 NC1 NC0 ND3 ND2 ND1 ND0]
-+ [clk_d rst_n_d cmprdy_d outp_d nc2_d nc1_d nc0_d nd3_d nd2_d nd1_d nd0_d] sar_logic_in
+ainputs [CLK RST_N CMPRDY OUTP OUTN NC2 NC1 NC0 ND3 ND2 ND1 ND0]
++ [clk_d rst_n_d cmprdy_d outp_d outn_d nc2_d nc1_d nc0_d nd3_d nd2_d nd1_d nd0_d] sar_logic_in
 * The bridge only finds the 50 % crossing, so its delay is a token 1 ps. The input gate's own
 * delay is counted in the d_cosim figure below.
 .model sar_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * logic
 * Port order is the module's: inputs, then outputs, vectors MSB first.
-alogic [clk_d rst_n_d cmprdy_d outp_d nc2_d nc1_d nc0_d nd3_d nd2_d nd1_d nd0_d]
+alogic [clk_d rst_n_d cmprdy_d outp_d outn_d nc2_d nc1_d nc0_d nd3_d nd2_d nd1_d nd0_d]
 + [en_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 + dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d done_d] sar_logic_rtl
 * OpenSTA on the synthesised netlist, typical Liberty (1.20 V, 25 C), 10 fF on every output, 0.1 ns
-* input slew: CMPRDY to DP/DN is 0.347 ns worst (make logic_timing). The bridges add 1 ps and half
-* of the 130 ps output ramp, so the model delay is 0.347 - 0.001 - 0.065 = 0.28 ns. Every output
-* gets this one figure, which is early for EN (0.64 ns after the last CMPRDY fall, 0.75 ns after
-* the CLK fall) and for DOUT/DONE.
-.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=0.28n
+* input slew: OUTP or OUTN to DP/DN is 0.315 ns worst (make logic_timing). The bridges add 1 ps and
+* half of the 130 ps output ramp, so the model delay is 0.315 - 0.001 - 0.065 = 0.25 ns. Every
+* output gets this one figure, which is early for EN (0.58 ns after the last CMPRDY fall, 0.71 ns
+* after the CLK fall) and for DOUT/DONE.
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=0.25n
 
 * outputs
 aoutputs [en_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d

@@ -211,8 +211,9 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
    * - R6
      - A reset test on the RTL could not see an unreset flop.
      - Serious
-     - The reset test runs on the synthesised netlist. Open, not built yet.
-     - ``logic_reset`` (open).
+     - The reset test runs on the synthesised netlist with the kit's cell models, without the
+       RTL's simulation-only reset replay, and counts every unknown output bit after reset.
+     - ``logic_reset`` (met, 0 unknown bits).
    * - R7
      - Headline margin under 1 dB at ff_cold.
      - Serious
@@ -220,11 +221,11 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        gives 51.41 dB at tt (full run) and 50.81 dB at ff_cold (``signoff sim
        signoff/meredecap.toml record --corner ff_cold``, the same evening), both on the
        extracted DAC with comparator noise off, so the margin is now negative. The codes
-       show no harmonic above -62 dBc. A rerun of the record deck at tt with the inner
-       nodes saved traces the residual of about 0.85 LSB rms to the decisions, not to the
-       DAC or the sampling: the top-plate difference jumps by up to 2.9 LSB when the
-       comparator starts to evaluate, through its common-mode kick and the ripple it drives
-       on the internal VREF (converter notes, Where the residual comes from). Open.
+       show no harmonic above -62 dBc. The residual comes from the decisions: the reference
+       droop, doubled and more by about 976 fF of coupling between the bottom-plate tracks of
+       the drawn DAC (the model's breakdown), and the comparator's evaluation kick, which moves
+       the top-plate difference by up to 2.9 LSB as a decision starts (converter notes, Where
+       the residual comes from). The model agrees with the record within 0.81 dB. Open.
      - The record at ff_cold outside CI, and the model's ``sndr_relaxed`` (open).
    * - R8
      - The comparator noise estimate left out the latch and the integration nodes' kT/C.
@@ -233,3 +234,13 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        measures, and the integration capacitors lower the kT/C: 203 to 420 uV over the
        corners in the full run.
      - ``comparator_noise.noise_uv`` (met at every corner).
+   * - R9
+     - The decision flops sampled OUTP on a clock gated from CMPRDY, which the ready
+       detector makes from OUTP itself, so OUTP led its own capture edge by only 0.11 ns
+       at ff_cold. The stock flow showed -0.385 ns of setup slack at the slow corner.
+     - Serious
+     - Each decision's P flop is now set by OUTP and its N flop by OUTN through the
+       decision's enable gate, and CMPRDY keeps only the token, the wait counter and the
+       end of conversion (logic notes, Decision capture). The flow then gives 0.113 ns of
+       setup and 0.153 ns of hold slack.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` (met), the race group of the logic bench.

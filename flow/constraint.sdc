@@ -5,19 +5,20 @@ current_design sar_logic
 set clk_period 200
 set clk_high 30
 
-# CMPRDY runs at the shortest loop cycle (ff_cold). Its high time and the OUTP edges around it
-# come from a loop bench run that also measured the pulse: at ff_cold CMPRDY stays high for
-# 0.52 ns, OUTP rises 0.11 ns before it and falls 0.12 ns before it falls.
+# CMPRDY and the comparator rails run at the shortest loop cycle (ff_cold). The pulse and the rail
+# edges around it come from a loop bench run that also measured them: at ff_cold CMPRDY stays
+# high for 0.52 ns, and the rail rises 0.11 ns before it and falls 0.12 ns before it falls.
 set cmprdy_period 4.70
 set cmprdy_high 0.52
-set outp_lead 0.11
-set outp_fall_lead 0.12
+set rail_lead 0.11
+set rail_fall_lead 0.12
+set rail_high [expr {$rail_lead + $cmprdy_high - $rail_fall_lead}]
 
 # Output budgets. The DAC settles in 0.85 ns at ss_cold and gets 2 ns with the logic, so the
-# DAC bits may take 1.1 ns. The first evaluation is due 2 ns after the sampling edge and the loop
-# starts 0.15 ns after EN at ss_cold, so EN may take 1.8 ns. The first CMPRDY edge comes at least
-# 0.53 ns after EN rises (ff_cold, 0.5 V input), so what the sampling edge releases may settle
-# 0.5 ns after EN.
+# DAC bits may take 1.1 ns, here counted from the rail, which leaves the rail lead in hand. The
+# first evaluation is due 2 ns after the sampling edge and the loop starts 0.15 ns after EN at
+# ss_cold, so EN may take 1.8 ns. The first CMPRDY edge comes at least 0.53 ns after EN rises
+# (ff_cold, 0.5 V input), so what the sampling edge releases may settle 0.5 ns after EN.
 set dac_budget 1.1
 set enable_budget 1.8
 set start_budget [expr {$enable_budget + 0.5}]
@@ -44,15 +45,28 @@ proc counter_clock {stage} {
 }
 
 # primary clocks
+# The rails rise at time zero, and CMPRDY follows them by the rail lead.
 create_clock -name clk -period $clk_period -waveform [list 0 $clk_high] [get_ports CLK]
-create_clock -name cmprdy -period $cmprdy_period -waveform [list 0 $cmprdy_high] [get_ports CMPRDY]
+create_clock -name cmprdy -period $cmprdy_period \
+  -waveform [list $rail_lead [expr {$rail_lead + $cmprdy_high}]] [get_ports CMPRDY]
+create_clock -name outp -period $cmprdy_period -waveform [list 0 $rail_high] [get_ports OUTP]
+create_clock -name outn -period $cmprdy_period -waveform [list 0 $rail_high] [get_ports OUTN]
 
 # decision and wait clocks
+# decision1 to decision11 move the token, high and low set the P and N flop of each decision.
 set decision_clocks {}
+set high_clocks {}
+set low_clocks {}
 for {set k 1} {$k <= 11} {incr k} {
   create_generated_clock -name decision$k -combinational -source [get_ports CMPRDY] \
     [get_pins [format {g_decision\[%d\].gate.and_gate/X} $k]]
+  create_generated_clock -name high$k -combinational -source [get_ports OUTP] \
+    [get_pins [format {g_decision\[%d\].high_gate.and_gate/X} $k]]
+  create_generated_clock -name low$k -combinational -source [get_ports OUTN] \
+    [get_pins [format {g_decision\[%d\].low_gate.and_gate/X} $k]]
   lappend decision_clocks decision$k
+  lappend high_clocks high$k
+  lappend low_clocks low$k
 }
 create_generated_clock -name wait -combinational -source [get_ports CMPRDY] \
   [get_pins wait_gate.and_gate/X]
@@ -72,26 +86,31 @@ create_generated_clock -name count3 -source [clock_driver [counter_clock 2]] \
 create_generated_clock -name conversion_end -source [get_pins {g_decision\[11\].gate.and_gate/X}] \
   -master_clock decision11 -divide_by 1 -invert [clock_driver [get_pins finish_toggle*/CLK]]
 
-set comparator_clocks [concat cmprdy $decision_clocks wait count1 count2 count3]
+set rail_clocks [concat outp outn $high_clocks $low_clocks]
+set comparator_clocks [concat cmprdy $decision_clocks wait count1 count2 count3 $rail_clocks]
 
 # Gate enables. A generated clock on a gate output keeps OpenSTA from inferring the clock gating
-# check there, so each enable gets a data check against the next rising CMPRDY edge instead.
-# OpenSTA warns that the enable pin is not an endpoint and applies the multicycle all the same.
-foreach gate [get_cells {g_decision*.gate.and_gate wait_gate.and_gate}] {
+# check there, so each enable gets a data check against the next rising edge of its gate's clock
+# (CMPRDY or a rail) instead. OpenSTA warns that the enable pin is not an endpoint and applies the
+# multicycle all the same.
+# The enable must also change only after the clock at its gate has fallen. On a rail gate this is
+# what keeps a late rail, behind its input buffer, out of the next decision's gate. The hold
+# multicycle of -1 compares the enable with the fall in its own pulse, because the setup
+# multicycle would otherwise put that fall a period earlier.
+foreach gate [get_cells {g_decision*.gate.and_gate g_decision*.high_gate.and_gate
+                         g_decision*.low_gate.and_gate wait_gate.and_gate}] {
   set clock_pin [get_pins -of_objects $gate -filter "lib_pin_name == A"]
   set enable_pin [get_pins -of_objects $gate -filter "lib_pin_name == B"]
   set_data_check -rise_from $clock_pin -to $enable_pin -setup 0
+  set_data_check -fall_from $clock_pin -to $enable_pin -hold 0
   set_multicycle_path -setup 1 -to $enable_pin
+  set_multicycle_path -hold -1 -to $enable_pin
 }
 
 # ports
 set_input_transition 0.1 [all_inputs]
 set_load 0.02 [get_ports {DP[*] DN[*]}]
 set_load 0.01 [get_ports {EN DOUT[*] DONE}]
-
-# OUTP is valid from just before the CMPRDY edge until just before CMPRDY falls.
-set_input_delay -clock cmprdy -max [expr {$cmprdy_period - $outp_lead}] [get_ports OUTP]
-set_input_delay -clock cmprdy -min [expr {$cmprdy_high - $outp_fall_lead}] [get_ports OUTP]
 
 # NC and ND settle in the track phase, 5 ns ahead of the sampling edge.
 set_input_delay -clock clk -max [expr {$clk_high - 5}] [get_ports {NC[*] ND[*]}]
@@ -101,9 +120,11 @@ set_input_delay -clock clk -min 0 [get_ports {NC[*] ND[*]}]
 set_input_delay -clock clk -max [expr {$clk_high - 5}] [get_ports RST_N]
 set_input_delay -clock clk -min 0 [get_ports RST_N]
 
-# DAC bits within the budget after the CMPRDY edge
-set_output_delay -clock cmprdy -max [expr {$cmprdy_period - $dac_budget}] [get_ports {DP[*] DN[*]}]
-set_output_delay -clock cmprdy -min 0 [get_ports {DP[*] DN[*]}]
+# DAC bits within the budget after the rail of their side
+set_output_delay -clock outp -max [expr {$cmprdy_period - $dac_budget}] [get_ports {DP[*]}]
+set_output_delay -clock outp -min 0 [get_ports {DP[*]}]
+set_output_delay -clock outn -max [expr {$cmprdy_period - $dac_budget}] [get_ports {DN[*]}]
+set_output_delay -clock outn -min 0 [get_ports {DN[*]}]
 
 # EN rises within its budget after the sampling edge. OpenSTA cuts the loop through busy and the
 # finish toggle at the busy gate's input from converting, so it times no path to EN, and this
@@ -116,8 +137,10 @@ set_output_delay -clock conversion_end -max 0 [get_ports {DOUT[*] DONE}]
 set_output_delay -clock conversion_end -min 0 [get_ports {DOUT[*] DONE}]
 
 # Decisions 1 to 10 are taken at least one loop cycle before the end of conversion, so their
-# paths into the code registers get a second cycle. Decision 11 keeps the CMPRDY high time.
-set early_decisions [get_clocks [lrange $decision_clocks 0 9]]
+# paths into the code registers get a second cycle. Decision 11 keeps the time from its rail to
+# the fall of CMPRDY.
+set early_decisions [get_clocks [concat [lrange $decision_clocks 0 9] [lrange $high_clocks 0 9] \
+  [lrange $low_clocks 0 9]]]
 set_multicycle_path -setup 2 -from $early_decisions -to [get_clocks conversion_end]
 set_multicycle_path -hold 1 -from $early_decisions -to [get_clocks conversion_end]
 

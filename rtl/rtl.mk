@@ -37,11 +37,13 @@ $(RTL_BUILD)/sar_logic_timing.rpt: $(RTL_BUILD)/sar_logic_synth.v
 	  'read_liberty $(STDCELL_LIB)' \
 	  'read_verilog $<' \
 	  'link_design sar_logic' \
-	  'create_clock -name cmprdy -period 5 [get_ports CMPRDY]' \
+	  'create_clock -name outp -period 5 [get_ports OUTP]' \
+	  'create_clock -name outn -period 5 [get_ports OUTN]' \
 	  'set_propagated_clock [all_clocks]' \
 	  'set_input_transition 0.1 [all_inputs]' \
 	  'set_load 0.01 [all_outputs]' \
-	  'set_output_delay 0 -clock cmprdy [get_ports {DP[*] DN[*]}]' \
+	  'set_output_delay 0 -clock outp [get_ports {DP[*]}]' \
+	  'set_output_delay 0 -clock outn [get_ports {DN[*]}]' \
 	  'report_checks -path_delay max -to [get_ports {DP[*] DN[*]}] -format full_clock_expanded -fields {slew cap} -digits 3' \
 	  'report_checks -path_delay min -to [get_ports {DP[*] DN[*]}] -format full_clock_expanded -digits 3' \
 	  'exit' > $(RTL_BUILD)/sar_logic_timing.tcl
@@ -59,7 +61,7 @@ logic_smoke: $(RTL_BUILD)/sar_logic.vvp $(RTL_BUILD)/sar_logic_synth.v
 	mkdir -p $(LOGIC_SMOKE)
 	sed 's|\$$ROOT|$(CURDIR)|' benches/sar_logic.inc > $(LOGIC_SMOKE)/sar_logic_smoke.inc
 	cd $(LOGIC_SMOKE) && ngspice -b $(CURDIR)/benches/logic_smoke.sp > logic_smoke.log 2>&1
-	grep -E '^(smoke_|ready_to_|clk_to_)' $(LOGIC_SMOKE)/logic_smoke.log
+	grep -E '^(smoke_|rail_to_|ready_to_|clk_to_)' $(LOGIC_SMOKE)/logic_smoke.log
 	grep -q '^smoke_failures = 0$$' $(LOGIC_SMOKE)/logic_smoke.log
 	python3 scripts/logic_power.py $(LOGIC_SMOKE)/logic_smoke.vcd --workdir $(LOGIC_SMOKE)/power
 

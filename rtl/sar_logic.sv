@@ -1,10 +1,11 @@
 // SAR logic of the meredecap converter. The falling CLK edge registers NC and ND and raises EN,
-// and each comparator ready pulse (CMPRDY) then takes the next of 11 decisions, except the first
-// ND pulses of bit-cycle NC, which are only counted while the reference recovers. Each decision
-// owns a P and an N flop that CMPRDY clocks exactly once through a gate opened by a one-hot token,
-// so the DAC bits come straight from flop outputs. After decision 11, or at the rising CLK edge if
-// the comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the
-// next falling CLK edge.
+// and each comparator ready pulse (CMPRDY) then moves a one-hot token on to the next of 11
+// decisions, except the first ND pulses of bit-cycle NC, which are only counted while the
+// reference recovers. Each decision owns a P and an N flop, and the comparator rail that rises
+// (OUTP or OUTN) sets its own flop through a gate opened by the token, so no flop samples a rail
+// against a clock made from that rail. After decision 11, or at the rising CLK edge if the
+// comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the next
+// falling CLK edge.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +14,7 @@ module sar_logic (
     input  logic       RST_N,
     input  logic       CMPRDY,
     input  logic       OUTP,
+    input  logic       OUTN,
     input  logic [2:0] NC,
     input  logic [3:0] ND,
     output logic       EN,
@@ -40,7 +42,10 @@ module sar_logic (
   logic [Decisions:1] current;
   logic [Decisions:1] high_side;
   logic [Decisions:1] low_side;
+  logic [Decisions:1] decision_enable;
   logic [Decisions:1] decision_clock;
+  logic [Decisions:1] high_clock;
+  logic [Decisions:1] low_clock;
   logic [Decisions:0] decided;
   logic [Decisions:1] fill;
   logic [Decisions:1] bits;
@@ -136,25 +141,38 @@ module sar_logic (
       else wait_count[b] <= ~wait_count[b];
   end
 
-  // Decisions are taken on the rising CMPRDY edge and the token moves on the falling one. Every
-  // gate enable (current, waiting) changes only after a falling CMPRDY edge and settles in the low
-  // phase, so the AND gates cannot glitch. OUTP reaches a flop's D pin only in its own bit-cycle,
-  // because an open flop burns about 10 fJ on every D toggle and OUTP toggles on most pulses.
+  // The rails set the decision flops and the falling CMPRDY edge moves the token. CMPRDY falls
+  // only after both rails have, and every gate enable (current, waiting) changes only after a
+  // falling CMPRDY edge, so the enables settle while all three gate inputs are low and no gate
+  // can glitch.
   for (genvar k = 1; k <= Decisions; k++) begin : g_decision
+    assign decision_enable[k] = current[k] & ~waiting;
+
     sar_clock_gate gate (
         .clock (CMPRDY),
-        .enable(current[k] & ~waiting),
+        .enable(decision_enable[k]),
         .gated (decision_clock[k])
     );
 
-    always_ff @(posedge decision_clock[k] or negedge clear_n)
-      if (!clear_n) begin
-        high_side[k] <= 1'b0;
-        low_side[k]  <= 1'b0;
-      end else begin
-        high_side[k] <= OUTP & current[k];
-        low_side[k]  <= ~OUTP & current[k];
-      end
+    sar_clock_gate high_gate (
+        .clock (OUTP),
+        .enable(decision_enable[k]),
+        .gated (high_clock[k])
+    );
+
+    sar_clock_gate low_gate (
+        .clock (OUTN),
+        .enable(decision_enable[k]),
+        .gated (low_clock[k])
+    );
+
+    always_ff @(posedge high_clock[k] or negedge clear_n)
+      if (!clear_n) high_side[k] <= 1'b0;
+      else high_side[k] <= 1'b1;
+
+    always_ff @(posedge low_clock[k] or negedge clear_n)
+      if (!clear_n) low_side[k] <= 1'b0;
+      else low_side[k] <= 1'b1;
 
     always_ff @(negedge decision_clock[k] or negedge clear_n)
       if (!clear_n) taken[k] <= 1'b0;
@@ -199,8 +217,8 @@ module sar_logic (
 
 endmodule
 
-// Synthesis gets the clock gate as a fixed kit cell so that CMPRDY never ends up inside a larger
-// cone where it could reconverge and glitch.
+// Synthesis gets the clock gate as a fixed kit cell so that CMPRDY or a rail never ends up inside
+// a larger cone where it could reconverge and glitch.
 module sar_clock_gate (
     input  logic clock,
     input  logic enable,

@@ -11,6 +11,7 @@ module sar_logic_tb;
   localparam real ReadyHigh  = 2.4;
   localparam real Cycle      = 5.0;
   localparam real Tolerance  = 0.0005;
+  localparam int  RailLead   = 50;
 
   localparam int Fine       = 128;
   localparam int NeverHangs = -1;
@@ -24,8 +25,9 @@ module sar_logic_tb;
   localparam int Held        = 4;
   localparam int Hung        = 5;
   localparam int Reset       = 6;
-  localparam int Netlist     = 7;
-  localparam int Groups      = 8;
+  localparam int Race        = 7;
+  localparam int Netlist     = 8;
+  localparam int Groups      = 9;
 
   logic       CLK;
   logic       RST_N;
@@ -33,6 +35,7 @@ module sar_logic_tb;
   logic [3:0] ND;
   logic       CMPRDY;
   logic       OUTP;
+  logic       OUTN;
   logic       EN;
   logic [9:0] DP;
   logic [9:0] DN;
@@ -42,6 +45,8 @@ module sar_logic_tb;
   int input_fine = 1;
   int answers    = NeverHangs;
   bit late_ready = 1'b0;
+  int rise_lead_ps = RailLead;
+  int fall_lead_ps = RailLead;
   int drop_p;
   int drop_n;
 
@@ -50,6 +55,7 @@ module sar_logic_tb;
       .RST_N (RST_N),
       .CMPRDY(CMPRDY),
       .OUTP  (OUTP),
+      .OUTN  (OUTN),
       .NC    (NC),
       .ND    (ND),
       .EN    (EN),
@@ -71,14 +77,17 @@ module sar_logic_tb;
       .ReadyHigh (ReadyHigh),
       .Cycle     (Cycle)
   ) loop (
-      .EN        (EN),
-      .input_fine(input_fine),
-      .drop_p    (drop_p),
-      .drop_n    (drop_n),
-      .answers   (answers),
-      .late_ready(late_ready),
-      .CMPRDY    (CMPRDY),
-      .OUTP      (OUTP)
+      .EN          (EN),
+      .input_fine  (input_fine),
+      .drop_p      (drop_p),
+      .drop_n      (drop_n),
+      .answers     (answers),
+      .late_ready  (late_ready),
+      .rise_lead_ps(rise_lead_ps),
+      .fall_lead_ps(fall_lead_ps),
+      .CMPRDY      (CMPRDY),
+      .OUTP        (OUTP),
+      .OUTN        (OUTN)
   );
 
   // bookkeeping
@@ -102,6 +111,8 @@ module sar_logic_tb;
   bit         reset_seen;
   logic [9:0] dp_settled;
   logic [9:0] dn_settled;
+  logic       p_rose;
+  logic       n_rose;
 
   // events inside a conversion, armed before it starts (0 is off)
   event    conversion_start;
@@ -120,6 +131,7 @@ module sar_logic_tb;
       Held:        return "held";
       Hung:        return "hung";
       Reset:       return "reset";
+      Race:        return "race";
       Netlist:     return "netlist";
       default:     return "unknown";
     endcase
@@ -205,31 +217,39 @@ module sar_logic_tb;
     dout_after_done = DOUT;
   end
 
-  // Each pulse must switch exactly the bit of its decision on the side that compared higher,
-  // and a wait pulse or decision 11 must switch nothing.
+  always @(posedge OUTP) p_rose = 1'b1;
+  always @(posedge OUTN) n_rose = 1'b1;
+
+  // Each pulse must switch exactly the bit of its decision on the side whose rail rose, and a
+  // wait pulse or decision 11 must switch nothing. The rail may rise after CMPRDY, so it is read
+  // 1 ns after the edge.
   always @(posedge CMPRDY) begin : pulse_check
     int         decision;
-    logic       outp_now;
+    logic       p_higher;
     logic [9:0] expected_p;
     logic [9:0] expected_n;
 
     pulse_count++;
-    outp_now = OUTP;
     decision = decision_of_pulse(pulse_count, nc_sampled, nd_sampled);
     #1.0;
+    p_higher = p_rose;
     if (!reset_seen) begin
+      check(p_rose !== n_rose, $sformatf("pulse %0d raised rail P %b and rail N %b",
+                                         pulse_count, p_rose, n_rose));
       expected_p = dp_settled;
       expected_n = dn_settled;
       if (decision >= 1 && decision <= 10) begin
-        if (outp_now) expected_p[10-decision] = 1'b1;
+        if (p_higher) expected_p[10-decision] = 1'b1;
         else expected_n[10-decision] = 1'b1;
       end
       check(DP === expected_p && DN === expected_n,
-            $sformatf("pulse %0d (decision %0d, OUTP %b) left DP %b DN %b, expected %b %b",
-                      pulse_count, decision, outp_now, DP, DN, expected_p, expected_n));
+            $sformatf("pulse %0d (decision %0d, P higher %b) left DP %b DN %b, expected %b %b",
+                      pulse_count, decision, p_higher, DP, DN, expected_p, expected_n));
     end
     dp_settled = DP;
     dn_settled = DN;
+    p_rose     = 1'b0;
+    n_rose     = 1'b0;
   end
 
   // Settings change at a given time after the sampling edge.
@@ -290,6 +310,8 @@ module sar_logic_tb;
     reset_seen  = 1'b0;
     dp_settled  = '0;
     dn_settled  = '0;
+    p_rose      = 1'b0;
+    n_rose      = 1'b0;
     CLK         = 1'b0;
     sample_time = $realtime;
     ->conversion_start;
@@ -453,6 +475,21 @@ module sar_logic_tb;
     end
   endtask
 
+  // A rail rises only 1 ps before CMPRDY, or reaches the logic 0.2 ns after it, and falls 1 ps
+  // before CMPRDY does.
+  task automatic race_group(input int count);
+    int lead_ps[2] = '{1, -200};
+    group = Race;
+    fall_lead_ps = 1;
+    for (int lead = 0; lead < 2; lead++) begin
+      rise_lead_ps = lead_ps[lead];
+      for (int n = 0; n < count; n++)
+        convert(random_input(540), random_below(8), random_below(16), NeverHangs);
+    end
+    rise_lead_ps = RailLead;
+    fall_lead_ps = RailLead;
+  endtask
+
   task automatic netlist_group(input int count);
     group = Netlist;
     for (int n = 0; n < count; n++)
@@ -498,6 +535,7 @@ module sar_logic_tb;
     held_group(200);
     hung_group();
     reset_group(300);
+    race_group(300);
 `endif
     report();
     $finish;

@@ -17,7 +17,7 @@ BENCH_SOURCES = [ROOT / "rtl" / name
                  for name in ("sar_logic_tb.sv", "sar_dac_model.sv", "sar_loop_model.sv")]
 CELL_DIR = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
-RTL_GROUPS = ("random", "transitions", "redundant", "wait", "held", "hung", "reset")
+RTL_GROUPS = ("random", "transitions", "redundant", "wait", "held", "hung", "reset", "race")
 NETLIST_GROUPS = ("netlist",)
 
 GROUP_LINE = re.compile(r"group (\w+): (\d+) failures in (\d+) checks")

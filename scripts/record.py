@@ -8,6 +8,8 @@ import sys
 
 import adcmeasure as m
 import converter_run as run
+import model_common as mc
+import model_extract as extract
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SAMPLES = 64
@@ -62,6 +64,23 @@ def deck(vref):
     ])
 
 
+def model_sndr(folder, result):
+    """The model on the same samples, relaxed mode, 2 kOhm, comparator and sampling noise off,
+    with parameters that it extracts at this corner in its own folder."""
+    work = folder / "model"
+    values = extract.corner_parameters(work, log=lambda text: print(f"# {text}"))
+    values.update(ro_ohm=2000.0, noise_on=0.0)
+    data, samples = result["data"], result["samples"]
+    positive = m.sample_at(result["time"], data["v(srcp)"], samples)
+    negative = m.sample_at(result["time"], data["v(srcn)"], samples)
+    mc.compile_model(work / "meredecap_model.vvp")
+    codes, cut = mc.run_model(work, "record", values, positive, negative, nc=4, nd=12)
+    if cut:
+        raise m.MeasureError(f"the model cut {cut} conversions at the rising CLK edge")
+    sndr, _ = m.spectrum_figures(codes, CYCLES)
+    return sndr
+
+
 def main():
     folder = run.run_folder()
     vdd = run.environment("SIGNOFF_VDD")
@@ -90,9 +109,13 @@ def main():
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
 
+    model = model_sndr(folder, result)
+    print(f"model_sndr_db = {model:.2f}")
+    print(f"model_gap_db = {abs(model - sndr):.2f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (m.MeasureError, KeyError, OSError) as error:
+    except (m.MeasureError, KeyError, OSError, ValueError) as error:
         sys.exit(f"record: {error}")

@@ -2,15 +2,16 @@
 
 import random
 
-NODES = ["clk_d", "rst_n_d", "cmprdy_d", "outp_d", "nc2_d", "nc1_d", "nc0_d",
+NODES = ["clk_d", "rst_n_d", "cmprdy_d", "outp_d", "outn_d", "nc2_d", "nc1_d", "nc0_d",
          "nd3_d", "nd2_d", "nd1_d", "nd0_d"]
-CODES = "!\"#$%&'()*+"
+CODES = "!\"#$%&'()*+,"
 FS = 1_000_000  # fs per ns
 
 
 def write_stimulus(path, nd, nc=4, conversions=10, seed=1):
     """CLK at 5 MHz with 30 ns high, and after each sampling edge one CMPRDY pulse every
-    5 ns for 11 decisions plus the wait, with a random OUTP that returns to zero."""
+    5 ns for 11 decisions plus the wait. In each pulse OUTP or OUTN, at random, rises 0.1 ns
+    ahead of CMPRDY and falls 0.1 ns ahead of it."""
     generator = random.Random(seed)
     ids = dict(zip(NODES, CODES))
     events = {}
@@ -25,15 +26,15 @@ def write_stimulus(path, nd, nc=4, conversions=10, seed=1):
         pulses = 11 + (nd if 1 <= nc <= 6 and nd > 0 else 0)
         for pulse in range(pulses):
             rise = start + 31.5 + 5.0 * pulse
-            if generator.random() < 0.5:
-                at(rise - 0.1, "outp_d", 1)
-                at(rise + 2.5, "outp_d", 0)
+            rail = "outp_d" if generator.random() < 0.5 else "outn_d"
+            at(rise - 0.1, rail, 1)
+            at(rise + 2.4, rail, 0)
             at(rise, "cmprdy_d", 1)
             at(rise + 2.5, "cmprdy_d", 0)
     at(conversions * 200.0, "clk_d", 1)
     at(10.0, "rst_n_d", 1)
 
-    initial = {"clk_d": 1, "rst_n_d": 0, "cmprdy_d": 0, "outp_d": 0,
+    initial = {"clk_d": 1, "rst_n_d": 0, "cmprdy_d": 0, "outp_d": 0, "outn_d": 0,
                "nc2_d": nc >> 2 & 1, "nc1_d": nc >> 1 & 1, "nc0_d": nc & 1,
                "nd3_d": nd >> 3 & 1, "nd2_d": nd >> 2 & 1, "nd1_d": nd >> 1 & 1, "nd0_d": nd & 1}
     lines = ["$version synthetic stimulus in the eprvcd format $end", "$timescale 1 fs $end"]

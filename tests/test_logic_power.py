@@ -96,7 +96,7 @@ def test_window_keeps_the_rate(tmp_path):
 
 
 def test_wait_pulses_cost_power():
-    # Ten conversions at 5 MS/s with random decisions and a return-to-zero OUTP, once with ND = 12
+    # Ten conversions at 5 MS/s with random decisions on return-to-zero rails, once with ND = 12
     # in bit-cycle 4 and once with ND = 0. A replay that lost ND would read the same for both.
     relaxed = power_of(CASES.relaxed)
     fast = power_of(CASES.fast)
@@ -144,8 +144,10 @@ def test_missing_netlist_fails(tmp_path):
 def test_replay_that_disagrees_with_ngspice_fails(tmp_path):
     # Drop the second DONE pulse from the recorded outputs, as a swapped or misnamed node would.
     lines = CASES.smoke.read_text().splitlines()
-    rises = [index for index, line in enumerate(lines) if line == "1K"]
-    falls = [index for index, line in enumerate(lines) if line == "0K"]
+    done = next(line.split()[3] for line in lines
+                if line.startswith("$var") and line.split()[4] == "xlogic.done_d")
+    rises = [index for index, line in enumerate(lines) if line == f"1{done}"]
+    falls = [index for index, line in enumerate(lines) if line == f"0{done}"]
     second_rise = rises[1]
     next_fall = min(index for index in falls if index > second_rise)
     del lines[next_fall]

@@ -1,0 +1,313 @@
+"""Model parameters from short ngspice runs of the blocks at the run's corner and sample."""
+
+import os
+import pathlib
+import re
+import subprocess
+import time
+
+import adcmeasure as m
+import model_common as mc
+
+ROOT = mc.ROOT
+BITS = mc.BITS
+# bit edges of the step deck
+TRACK_END = 35e-9
+SPACING = 20e-9
+SIDE_OFFSET = 270e-9
+# EN after the sampling edge, OpenSTA on the synthesised logic (typical Liberty)
+EN_DELAY_NS = 0.75
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+# Couplings under 1 fF are left out to keep the model fast. On the drawn DAC at tt they add up
+# to about 7 fF of the 980 fF between bottom plates.
+COUPLING_FLOOR = 1e-15
+
+# bottom-plate nodes in the order of the model's coupling parameters
+ORDER = [f"{side}{bit}" for side in ("p", "n") for bit in range(BITS)]
+
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def includes():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def prepare(folder):
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+
+
+def simulate(folder, name, text, wanted):
+    """Run one deck and return the figures it echoes; a missing one or a failed run raises."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    if status.returncode != 0:
+        raise m.MeasureError(f"ngspice exited with {status.returncode} on {deck}, see {log}")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if "rror" in line and "measure" in line.lower():
+            raise m.MeasureError(f"{deck}: {line.strip()}")
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [key for key in wanted if key not in figures]
+    if missing:
+        raise m.MeasureError(f"{deck}: no figures {missing}, see {log}")
+    return figures, seconds
+
+
+def bench_deck(bench):
+    """A project bench with the corner's header and netlist in front of it."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    return "\n".join([lines[0], *includes(), *lines[1:], ""])
+
+
+# DAC steps
+
+def edge(side, bit):
+    """Rising edge of the bit's driver in the step deck, MSB first."""
+    return TRACK_END + (1 if side == "n" else 0) * SIDE_OFFSET + (10 - bit) * SPACING
+
+
+def step_deck():
+    lines = ["* model: DAC steps per bit and side, stiff reference, with the switches and comparator",
+             *includes(),
+             "vvdd vdd 0 {vdd}",
+             "vvref vrefsrc 0 {vref}",
+             "rref vrefsrc vref 10",
+             "vinp inpsrc 0 0.5",
+             "vinn innsrc 0 0.5",
+             "rinp inpsrc inp 100",
+             "rinn innsrc inn 100",
+             # two track phases, one before each side's steps
+             "vclk clksrc 0 pwl(0 0 5n 0 5.15n {vdd} 35n {vdd} 35.15n 0 "
+             "275n 0 275.15n {vdd} 305n {vdd} 305.15n 0)",
+             "rclk clksrc clk 200",
+             "xswitchp inp topp clk vdd 0 bootstrap_switch",
+             "xswitchn inn topn clk vdd 0 bootstrap_switch",
+             "xcomparator topp topn 0 outp outn vdd 0 comparator",
+             "xwvref vref 0 cparasitic c=20f",
+             ".option rshunt=1e10"]
+    # the other side's bit 7 puts the attenuating plates on VREF, as after decision 3
+    lines.append("vholdn7 dn7s 0 pwl(0 0 40n 0 40.1n {vdd} 265n {vdd} 265.1n 0)")
+    lines.append("vholdp7 dp7x 0 pwl(0 0 310n 0 310.1n {vdd})")
+    for side in ("p", "n"):
+        for bit in range(BITS):
+            rise = edge(side, bit) + 20e-9
+            pulse = (f"pwl(0 0 {rise * 1e9:.2f}n 0 {rise * 1e9 + 0.1:.2f}n {{vdd}} "
+                     f"{rise * 1e9 + 10:.2f}n {{vdd}} {rise * 1e9 + 10.1:.2f}n 0)")
+            if side == "p" and bit == 7:
+                lines.append(f"vd{side}{bit} d{side}{bit}s 0 {pulse}")
+                lines.append(f"bd{side}{bit} d{side}{bit}t 0 v=max(v(d{side}{bit}s), v(dp7x))")
+            elif side == "n" and bit == 7:
+                lines.append(f"vd{side}{bit} d{side}{bit}q 0 {pulse}")
+                lines.append(f"bd{side}{bit} d{side}{bit}t 0 v=max(v(d{side}{bit}q), v(dn7s))")
+            else:
+                lines.append(f"vd{side}{bit} d{side}{bit}t 0 {pulse}")
+            lines.append(f"rd{side}{bit} d{side}{bit}t d{side}{bit} 200")
+    pins_p = " ".join(f"dp{bit}" for bit in range(9, -1, -1))
+    pins_n = " ".join(f"dn{bit}" for bit in range(9, -1, -1))
+    lines.append(f"xdac topp topn {pins_p} {pins_n} clk inp inn vref vdd 0 cdac")
+    # 100 fC into each floating plate after the last step, for the plates' own capacitance
+    lines.append("iinjectp 0 topp pulse(0 1m 537n 10p 10p 90p 1)")
+    lines.append("iinjectn 0 topn pulse(0 1m 540n 10p 10p 90p 1)")
+    lines += [".control", "save v(topp) v(topn) v(vref)", "tran 50p 543n", "let diff = v(topp)-v(topn)"]
+    for side in ("p", "n"):
+        for bit in range(BITS):
+            rise = edge(side, bit) + 20e-9
+            sign = "" if side == "p" else "-"
+            lines += [f"meas tran before_{side}{bit} find diff at={rise - 1e-9:.4g}",
+                      f"meas tran after_{side}{bit} find diff at={rise + 8e-9:.4g}",
+                      f"meas tran vref_{side}{bit} find v(vref) at={rise - 1e-9:.4g}",
+                      f"let step = {sign}(before_{side}{bit} - after_{side}{bit})/vref_{side}{bit}",
+                      f"let level = vref_{side}{bit}",
+                      f'echo "ratio_{side}{bit} = $&step"',
+                      f'echo "level_{side}{bit} = $&level"']
+    for side, start in (("p", 537e-9), ("n", 540e-9)):
+        lines += [f"meas tran plate_before_{side} find v(top{side}) at={start - 0.5e-9:.4g}",
+                  f"meas tran plate_after_{side} find v(top{side}) at={start + 1.5e-9:.4g}",
+                  f"let capacitance = 100f/(plate_after_{side} - plate_before_{side})",
+                  f'echo "total_{side}_f = $&capacitance"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bottom_wiring(netlist):
+    """Wiring capacitance of every bottom-plate node from the extracted DAC: to fixed nets, and
+    to each other bottom-plate node."""
+    text = pathlib.Path(netlist).read_text()
+    start = text.find(".subckt cdac")
+    stop = text.find(".ends", start)
+    if start < 0 or stop < 0:
+        raise m.MeasureError(f"{netlist}: no cdac subcircuit")
+    floating = {"topp", "topn", "lsb_p", "lsb_n"}
+    nodes = {f"bottom{bit}_{side}": f"{side}{bit}" for side in ("p", "n") for bit in range(BITS)}
+    fixed = {name: 0.0 for name in nodes.values()}
+    pairs = {}
+    found = 0
+    for line in text[start:stop].splitlines():
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].lower().startswith("c"):
+            continue
+        first, second = fields[1].lower(), fields[2].lower()
+        try:
+            value = float(fields[3])
+        except ValueError as error:
+            raise m.MeasureError(f"{netlist}: unparsed capacitor {line!r}") from error
+        if first in nodes and second in nodes:
+            key = tuple(sorted((nodes[first], nodes[second]), key=ORDER.index))
+            pairs[key] = pairs.get(key, 0.0) + value
+            found += 1
+            continue
+        for node, other in ((first, second), (second, first)):
+            if node in nodes and other not in floating:
+                fixed[nodes[node]] += value
+                found += 1
+    if found == 0:
+        raise m.MeasureError(f"{netlist}: no wiring capacitance on the bottom plates")
+    values = {f"bottom_{name}_f": value for name, value in fixed.items()}
+    for name in mc.coupling_names():
+        first, second = name[len("coupling_"):-len("_f")].split("_")
+        value = pairs.get((first, second), 0.0)
+        values[name] = value if value >= COUPLING_FLOOR else 0.0
+    return values
+
+
+def dac_parameters(folder):
+    wanted = [f"{kind}_{side}{bit}" for kind in ("ratio", "level")
+              for side in ("p", "n") for bit in range(BITS)] + ["total_p_f", "total_n_f"]
+    figures, seconds = simulate(folder, "model_steps", step_deck(), wanted)
+    values = {}
+    for side in ("p", "n"):
+        ratios = [figures[f"ratio_{side}{bit}"] for bit in range(BITS)]
+        for bit, ratio in enumerate(ratios):
+            if not 0 < ratio < 1:
+                raise m.MeasureError(f"step ratio of bit {bit}, side {side}, is {ratio}")
+            values[f"ratio_{side}{bit}"] = ratio
+        total = figures[f"total_{side}_f"]
+        if not 0.5e-12 < total < 3e-12:
+            raise m.MeasureError(f"top-plate capacitance of side {side} is {total:.3e} F")
+        values[f"total_{side}_f"] = total
+    values.update(bottom_wiring(os.environ["SIGNOFF_NETLIST"]))
+    return values, seconds
+
+
+# reference
+
+def reference_deck(resistance=2000.0, charge=100e-15):
+    return "\n".join([
+        "* model: droop per unit charge and recovery of the internal reference",
+        *includes(),
+        "vvref vrefsrc 0 {vref}",
+        f"rref vrefsrc vref {resistance}",
+        "xdecap vref 0 decap",
+        "xwvref vref 0 cparasitic c=20f",
+        f"iload vref 0 pulse(0 {charge / 0.1e-9:.6g} 10n 10p 10p 90p 1)",
+        ".control",
+        "save v(vref)",
+        "tran 10p 60n",
+        "meas tran before find v(vref) at=9.9n",
+        "meas tran low find v(vref) at=10.2n",
+        "meas tran late find v(vref) at=30.2n",
+        "let droop = before - low",
+        f"let capacitance = {charge}/droop",
+        "let tau = 20n/ln(droop/(before - late))",
+        'echo "decoupling_f = $&capacitance"',
+        'echo "recovery_ns = $&tau"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def reference_parameters(folder):
+    figures, seconds = simulate(folder, "model_reference", reference_deck(),
+                                ["decoupling_f", "recovery_ns"])
+    decoupling = figures["decoupling_f"]
+    if not 2e-12 < decoupling < 30e-12:
+        raise m.MeasureError(f"decoupling capacitance {decoupling:.3e} F")
+    return {"decoupling_f": decoupling, "recovery_2k_ns": figures["recovery_ns"] * 1e9}, seconds
+
+
+# comparator and loop
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise m.MeasureError(f"bench text {old!r} found {text.count(old)} times, expected once")
+    return text.replace(old, new)
+
+
+def noise_deck(offset):
+    """The comparator noise bench at the low common-mode end only. Its transient copy gets
+    1 LSB beyond the sample's own offset, so that XP is the winning node under mismatch too,
+    and the preamplifier gain is taken against that whole input, which errs high on noise."""
+    text = bench_deck("comparator_noise.sp")
+    text = replace_once(text, "foreach cm -0.06 0.55", "foreach cm -0.06")
+    drive = 0.96e-3 + offset / 2
+    text = replace_once(text, "VCP tinp 0 {vcm+0.96m}", f"VCP tinp 0 {{vcm+{drive:.6g}}}")
+    text = replace_once(text, "VCN tinn 0 {vcm-0.96m}", f"VCN tinn 0 {{vcm-{drive:.6g}}}")
+    text = replace_once(text, "let gain_pre = abs(dne-dpe)/1.92e-3", f"let gain_pre = abs(dne-dpe)/{2 * drive:.6g}")
+    text = replace_once(text, 'echo "noise_uv = $worst"\n', "")
+    text = replace_once(text, 'echo "noise_high_cm_uv = $high"\n', "")
+    return text
+
+
+def comparator_parameters(folder):
+    offset, offset_seconds = simulate(folder, "model_comparator", bench_deck("comparator.sp"),
+                                      ["offset_low_cm_mv", "decision_ns"])
+    noise, noise_seconds = simulate(folder, "model_noise", noise_deck(offset["offset_low_cm_mv"] * 1e-3),
+                                    ["noise_low_cm_uv"])
+    values = {
+        "noise_rms_v": noise["noise_low_cm_uv"] * 1e-6,
+        "offset_v": offset["offset_low_cm_mv"] * 1e-3,
+        "decision_ns": offset["decision_ns"],
+    }
+    return values, noise_seconds + offset_seconds
+
+
+def loop_parameters(folder):
+    figures, seconds = simulate(folder, "model_loop", bench_deck("loop.sp"),
+                                ["cycle_ns", "start_ns"])
+    return {"cycle_ns": figures["cycle_ns"], "start_ns": figures["start_ns"] + EN_DELAY_NS}, seconds
+
+
+def corner_parameters(folder, log=print):
+    """Every model parameter at the corner and sample that the environment names."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    prepare(folder)
+    vref = float(os.environ["SIGNOFF_VREF"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    values = {
+        "vref_source": vref,
+        "ro_ohm": 2000.0,
+        "logic_delay_ns": 0.25,
+        "reset_ns": 0.2,
+        "noise_on": 1.0,
+        "attenuation_on": 1.0,
+        "seed": float(os.environ.get("SIGNOFF_SEED", "1") or 1),
+    }
+    for part in (dac_parameters, reference_parameters, comparator_parameters, loop_parameters):
+        found, seconds = part(folder)
+        log(f"{part.__name__}: {seconds:.1f} s")
+        values.update(found)
+    recovery = values.pop("recovery_2k_ns")
+    log(f"reference recovery at 2 kOhm: {recovery:.2f} ns, Ro times the array {2000 * values['decoupling_f'] * 1e9:.2f} ns")
+    # kT/C of both plates, as one rms on each
+    kelvin = temperature + 273.15
+    values["sampling_rms_v"] = mc.sampling_noise(values["total_p_f"], kelvin)
+    return values

@@ -34,13 +34,19 @@ On the present DAC the record at tt gives 3 LSB of code error and 51.41 dB SNDR 
 
 ### Where the residual comes from
 
-We ran the record's own deck at tt once more with ngspice outside signoff (the deck that `signoff sim signoff/meredecap.toml record --corner tt` writes, with the top plates, the internal VREF, CLKC and the DAC bits saved as well, 2026-12-24, extracted DAC). It gave the same 64 codes and 51.41 dB. From the saved nodes we took, for every conversion, the DAC state (the bits DP and DN) and the top-plate difference at each evaluation.
+Two effects put the residual into the decisions, and neither is in the DAC's ratios or the sampling.
 
-- The DAC and the sampling are not the cause. The DAC state plus the top-plate difference left after decision 11 reproduce the input to 0.59 LSB rms with the ideal binary weights and to 0.38 LSB rms with fitted weights, once the input is taken as a sine of free phase (the 1.5 ns tracking lag). The fitted weights of bits 9 to 4 lie within 2 % of each other. The LSB array reads 7 to 43 % heavy, but with 64 samples those small weights are poorly defined.
-- The decisions are. Read 30 ps before each rising CLKC edge, the top-plate difference disagrees with the decision taken in 5, 10, 12, 12 and 27 of the 64 conversions at decisions 7 to 11, at differences up to 1.5 units of 1.95 mV. Read 0.2 ns after the edge, decisions 1 to 9 all agree with it, and decisions 10 and 11 disagree 6 and 5 times.
-- So the difference jumps when the comparator starts to evaluate, by -2.9 to +2.9 LSB (1.5 LSB rms) at decisions 7 to 11. The evaluation lifts both top plates by about 37 mV in the first 0.2 ns, and the internal VREF by about 2 mV, which goes on rising to about 12 mV. A fit of the jump against the difference in VREF-connected units between the sides gives 0.037 LSB a unit (the ripple on VREF returning through the DAC) and leaves 0.36 LSB rms unexplained. The first part follows the DAC state and mostly acts as a gain, while the rest and the later growth of the ripple act like a code-dependent comparator offset of about one LSB at decisions 10 and 11, where nothing corrects it.
+The first is the reference droop, which the model breaks down (model notes, Agreement with the transistors). The bottom-plate tracks of the drawn DAC run side by side under each row and couple to each other by about 976 fF in all. A plate that falls to VSS drags its neighbours on VREF down with it, and their drivers refill them from the internal VREF, so a step draws about twice the charge that charge balance gives for bit 9, and 10 to 25 times for the LSB bits. With that wiring in the model, the model's record gives 52.22 dB against the transistors' 51.41 dB, with a stiff reference 58.3 dB, and the wiring alone is worth about 4 dB.
 
-The comparator's kickback row (0.012 LSB) is measured with a stiff reference and a balanced DAC, so it does not see this path. The kickback deck of the comparator notes (Kickback near threshold) does, and it found the same mechanism on the DAC alone, -2.37 LSB during the decision in the state of decision 7 near code 900, where the two sides have 58 and 9 units on VREF. In the record it is the main part of the 0.85 LSB rms of code error at tt. The cure is to take the common-mode kick out at its source or to keep it off the internal reference. Neutralization from the comparator's own driver gets the decision near code 900 right with 30u x 1u of cap_cmim a side, for about 20 uW and 3.5 % of full scale (comparator notes), and is the next attempt. This is the open item R7 of the design review, and the model carries it only if its comparator has a term for it.
+The second is the comparator's evaluation kick. We ran the record's own deck at tt once more with ngspice outside signoff (the deck that `signoff sim signoff/meredecap.toml record --corner tt` writes, with the top plates, the internal VREF, CLKC and the DAC bits saved as well, 2026-12-24, extracted DAC). It gave the same 64 codes and 51.41 dB.
+
+- The DAC state plus the top-plate difference left after decision 11 reproduce the input to 0.59 LSB rms with the ideal binary weights, once the input is taken as a sine of free phase (the 1.5 ns tracking lag). So the codes are wrong because decisions are, not because the DAC's steps are.
+- Read 30 ps before each rising CLKC edge, the top-plate difference disagrees with the decision taken in 5, 10, 12, 12 and 27 of the 64 conversions at decisions 7 to 11, at differences up to 1.5 units of 1.95 mV. Read 0.2 ns after the edge, decisions 1 to 9 all agree with it, and decisions 10 and 11 disagree 6 and 5 times.
+- The difference therefore jumps when the comparator starts to evaluate, by -2.9 to +2.9 LSB (1.5 LSB rms) at decisions 7 to 11. The evaluation lifts both plates by about 37 mV in the first 0.2 ns, and the internal VREF by about 2 mV, which goes on rising to about 12 mV. A fit of the jump against the difference in VREF-connected units between the sides gives 0.037 LSB a unit (the ripple on VREF returning through the DAC), which mostly acts as a gain, and leaves 0.36 LSB rms that acts like a code-dependent offset.
+
+The comparator's kickback row (0.012 LSB) is measured with a stiff reference and a balanced DAC, so it does not see this path. The kickback deck of the comparator notes (Kickback near threshold) does, and found -2.37 LSB during the decision in the state of decision 7 near code 900. The model has no term for the kick, and its errors correlate with the transistors' by only 0.31 sample by sample, although the two SNDR figures agree within 1 dB.
+
+The cures are in the layout and the comparator. Ground lines between the bottom-plate tracks (on VSS, since a line on VREF would draw the same charge) need fewer tracks under each row than the present array has, because a track must lie under its plates to reach them. Neutralization from the comparator's own driver got the decision near code 900 right with 30u x 1u of cap_cmim a side, for about 20 uW and 3.5 % of full scale (comparator notes). Both are open under R7 of the design review.
 
 ## Simulator settings
 

@@ -9,15 +9,17 @@ Timing is judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Libe
 | Clock | Defined on | Waveform | Reason |
 |---|---|---|---|
 | clk | CLK | 200 ns, high 0 to 30 ns | 5 MS/s, the falling edge samples |
-| cmprdy | CMPRDY | 4.70 ns, high 0.52 ns | shortest loop cycle and shortest CMPRDY pulse, both at ff_cold |
-| decision1 to decision11 | output of each decision gate | as cmprdy, combinational | one gated clock per decision, three flops each |
+| outp, outn | OUTP, OUTN | 4.70 ns, high 0 to 0.51 ns | the comparator rails, which lead CMPRDY |
+| cmprdy | CMPRDY | 4.70 ns, high 0.11 to 0.63 ns | shortest loop cycle and shortest CMPRDY pulse, both at ff_cold |
+| high1 to high11, low1 to low11 | output of each rail gate | as outp and outn, combinational | set the P and N flop of each decision |
+| decision1 to decision11 | output of each CMPRDY gate | as cmprdy, combinational | move the token, one flop each |
 | wait | output of the wait gate | as cmprdy, combinational | clocks the wait counter |
 | count1 to count3 | inverter ahead of counter stage 1, 2, 3 | divided by 2 at each stage, on the falling edges of wait | ripple counter |
 | conversion_end | output of the gate that forms busy | inverted decision11 | registers DOUT, DONE and the finish toggle |
 
-The 0.52 ns pulse, and the OUTP edges below, come from a copy of the loop bench that also measures the CMPRDY pulse (schematic, ff_cold and ss_cold, run with `signoff sim` on a scratch configuration on 2026-12-24, and not kept in the project). A second copy with a 0.5 V input measured the first CMPRDY edge 0.53 ns after EN at ff_cold. At ss_cold the pulse lasts 0.88 ns and OUTP leads CMPRDY by 0.23 ns. We use the ff_cold figures at both Liberty corners because they are the shorter ones.
+The 0.52 ns pulse and the rail edges come from a copy of the loop bench that also measures the CMPRDY pulse (schematic, ff_cold and ss_cold, run with `signoff sim` on a scratch configuration on 2026-12-24, and not kept in the project). A second copy with a 0.5 V input measured the first CMPRDY edge 0.53 ns after EN at ff_cold. At ff_cold the rail rises 0.11 ns before CMPRDY and falls 0.12 ns before CMPRDY falls, so it is high for 0.51 ns. At ss_cold the pulse lasts 0.88 ns and the rail leads CMPRDY by 0.23 ns. We use the ff_cold figures at both Liberty corners because they are the shorter ones. The rails are the time reference, so CMPRDY rises 0.11 ns into the period.
 
-The generated clocks on the gates are combinational, so that OpenSTA never traces a clock through the enable registers. Their price is that OpenSTA no longer infers the clock gating check on those gates. Each enable pin therefore gets a data check against the next rising CMPRDY edge, with a multicycle of one to move it off the same edge. This times the ripple of the wait counter and its compare, which must settle while CMPRDY is low (Timing in the SAR logic notes). The hold side, that an enable changes only after CMPRDY falls, is not checked by STA. It holds by construction, because every enable comes from flops clocked by falling edges of the gated clocks, from the wait counter, which also counts on falling edges, or from NC and ND, which are registered at the sampling edge before the loop starts.
+The generated clocks on the gates are combinational, so that OpenSTA never traces a clock through the enable registers. Their price is that OpenSTA no longer infers the clock gating check on those gates. Each enable pin therefore gets a data check against the next rising edge of its gate's clock (CMPRDY or a rail), with a multicycle of one to move it off the same edge. This times the ripple of the wait counter and its compare, which must settle while CMPRDY is low (Timing in the SAR logic notes), and it must settle 0.11 ns earlier for the rail gates. A second data check, a hold check against the falling edge at the same gate, requires each enable to change only after that gate's clock has fallen. It carries a hold multicycle of -1, because the setup multicycle would otherwise compare it with the fall a period earlier. Every enable comes from flops clocked by falling edges of the CMPRDY gates, from the wait counter, which also counts on falling edges, or from NC and ND, which are registered at the sampling edge before the loop starts, so the check mainly guards the rails. A rail that fell late at its gate, behind its input buffer, while the token had already moved would set the next decision's flop.
 
 conversion_end stands for the normal end of a conversion, the fall of CMPRDY after decision 11. A conversion cut at the rising CLK edge is not timed.
 
@@ -25,10 +27,10 @@ conversion_end stands for the normal end of a conversion, the fall of CMPRDY aft
 
 | Port | Constraint | Reason |
 |---|---|---|
-| OUTP | input, 0.11 ns before the CMPRDY edge (max), 0.40 ns after it (min) | the ready detector puts CMPRDY 0.11 ns behind OUTP, and OUTP falls 0.12 ns before CMPRDY does |
+| OUTP, OUTN | clocks outp and outn | the rails set the decision flops, and the ready detector puts CMPRDY 0.11 ns behind them |
 | NC, ND | input, at most 25 ns after the rising CLK edge | settled 5 ns before the sampling edge that registers them |
 | RST_N | input, as NC and ND | released in the track phase |
-| DP, DN | output, within 1.1 ns of the CMPRDY edge, 20 fF | the DAC settles in 0.85 ns at ss_cold and gets 2 ns together with the logic (DAC notes, Results) |
+| DP, DN | output, within 1.1 ns of the rising rail of their side (outp for DP, outn for DN), 20 fF | the DAC settles in 0.85 ns at ss_cold and gets 2 ns together with the logic (DAC notes, Results), counted from the CMPRDY edge, so timing from the rail keeps the rail lead in hand |
 | EN | output, within 1.8 ns of the sampling edge, 10 fF | the first evaluation is due 2 ns after the sampling edge (architecture, Budgets), and the loop starts 0.15 ns after EN at ss_cold |
 | DOUT, DONE | output, within one loop cycle of conversion_end, 10 fF | read while DONE is high, which lasts until the next sampling edge |
 
@@ -43,7 +45,7 @@ Every input has a 0.1 ns transition.
 | false path from RST_N to the comparator clocks | converting stays low after reset until the next sampling edge, so RST_N never releases their clear |
 | false path from conversion_end to the comparator clocks | the end of a conversion only asserts their clear |
 | false path from clk to conversion_end | DONE falls at the sampling edge and RST_N clears the finish flops, and neither meets an edge of conversion_end |
-| multicycle of 2 from decision1 to decision10 into conversion_end | those decisions are taken at least one loop cycle before the end of the conversion |
+| multicycle of 2 from decision1 to decision10, high1 to high10 and low1 to low10 into conversion_end | those decisions are taken at least one loop cycle before the end of the conversion |
 
 ## Flow settings
 
@@ -53,7 +55,7 @@ Every input has a 0.1 ns transition.
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, platform defaults | the flow otherwise repairs only one corner |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | repair stops exactly at zero otherwise |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
-| PRE_CTS_TCL (flow/pre_cts.tcl) | trees on CLK and on the end of conversion only, and a delay cell ahead of the code flops | see below |
+| PRE_CTS_TCL (flow/pre_cts.tcl) | trees on CLK and on the end of conversion only, a delay cell ahead of the code flops, and a buffer on each rail | see below |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL (flow/post_cts.tcl) | 1, reads the constraints again with propagated clocks, then repairs and legalises | repair after the tree must see the tree's latency, and SDC_FILE is gone by then (MEREDECAP_SDC carries the path) |
 | MAKE_TRACKS (flow/make_tracks.tcl) | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (site 0.48 um by 3.78 um, nine times 0.42 um) |
 | FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 | the platform's 0.05 is known to slow detailed routing on this kit (not compared here) |
@@ -61,30 +63,32 @@ Every input has a 0.1 ns transition.
 | POST_FINAL_REPORT_TCL (flow/final_slack.tcl) | worst slack of every path group at each corner | report_worst_slack has no corner option |
 | NUM_CORES | 2 | |
 
-CMPRDY feeds twelve gates and each gate three flops, so the clock tree builder put two buffer levels on CMPRDY and two more behind every gate. That made the decision flops' clock 0.8 ns late at the slow corner, which pushed the DAC bits past their budget and let the flops sample OUTP after it had fallen. The tree is therefore built on CLK and on the end-of-conversion net only, and CMPRDY drives the gates directly.
+CMPRDY feeds twelve gates, and in an earlier version each gate drove three flops. The clock tree builder put two buffer levels on CMPRDY and two more behind every gate, which made the decision flops' clock 0.8 ns late at the slow corner and pushed the DAC bits past their budget. The tree is therefore built on CLK and on the end-of-conversion net only. CMPRDY drives its gates directly, and each rail drives its eleven gates through one sg13g2_buf_4 (OUTP_buffer, OUTN_buffer, kept from repair with set_dont_touch). Without the buffer the port saw the eleven gate inputs and their wire, about 45 fF, which the comparator's weak output inverter would have had to drive. With it the port sees about 11 fF. At the slow corner the buffer costs 0.13 ns of slack on the DAC bits and 0.24 ns on decision 11 into the code flops.
 
 The code flops take decision 11 only a CMPRDY pulse after it is taken, 0.52 ns at ff_cold. A delay cell (sg13g2_dlygate4sd1_1, code_clock_delay) ahead of their tree delays that clock by about 0.25 ns at the slow corner and gives the decode the time it needs. It delays DOUT and DONE by the same amount, which nothing depends on.
 
 ## Results
 
-From `python3 scripts/flow_run.py` on 2026-12-24 (22:29 to 22:31 UTC, 2.1 minutes on 2 threads), routed layout with OpenRCX parasitics. The same bench under `signoff sim` (22:32 to 22:34 UTC, on a scratch configuration that holds only this bench) printed the same figures and took 128 s.
+From `python3 scripts/flow_run.py` on 2026-12-24 (23:03 to 23:05 UTC, 1.9 minutes on 2 threads), routed layout with OpenRCX parasitics.
 
 | Figure | slow | fast | Printed as |
 |---|---|---|---|
-| Worst setup slack (ns) | -0.385 | -0.059 | setup_slack_ns = -0.385 |
-| Worst hold slack (ns) | 0.370 | 0.152 | hold_slack_ns = 0.152 |
+| Worst setup slack (ns) | 0.113 | 0.353 | setup_slack_ns = 0.113 |
+| Worst hold slack (ns) | 0.371 | 0.153 | hold_slack_ns = 0.153 |
 | Routing and antenna violations | | | route_violations = 0 |
-| Standard-cell area, fill excluded (um2) | | | area_um2 = 5463.2 |
-| Standard cells, fill excluded | | | cell_count = 350 |
-| Die, with the 17.5 um margin for the power rings (um2) | | | die_area_um2 = 22971.9 |
+| Standard-cell area, fill excluded (um2) | | | area_um2 = 5501.3 |
+| Standard cells, fill excluded | | | cell_count = 366 |
+| Die, with the 17.5 um margin for the power rings (um2) | | | die_area_um2 = 23174.0 |
 
-Setup fails on one group of paths only, from OUTP into the decision flops (decision1 to decision11). Every other group meets setup, the closest ones at the slow corner being conversion_end (0.150 ns) and the DAC bits (0.205 ns). The wait counter's ripple and compare reach the gate enables about 3.3 ns after the CMPRDY edge at the slow corner, which leaves about 1.4 ns.
+The closest groups at the slow corner are decision 11 into the code flops (conversion_end, 0.113 ns) and the DAC bits (outp 0.151 ns, outn 0.158 ns). At the fast corner hold is closest on the CLK group (0.153 ns). The checks that every enable changes only after its gate's clock has fallen sit in the cmprdy, outp and outn hold groups, whose worst slacks at the fast corner are 0.237, 0.253 and 0.255 ns. The slowest enable, from the token through the wait compare, reaches its gates about 3 ns after the rail at the slow corner, which leaves about 1.7 ns.
 
-The OUTP paths are a property of the logic and not of the flow. The decision flop takes OUTP on a clock made from CMPRDY, which the ready detector derives from OUTP itself, so OUTP leads the flop's clock by only 0.11 ns at ff_cold (0.23 ns at ss_cold). At the slow corner OUTP needs 0.39 ns through its input buffer and the gate ahead of D, and the flop needs 0.19 ns of setup, against 0.10 ns of clock path, so the lead would have to be about 0.48 ns. A fixed delay on CMPRDY does not help. In a trial on the clock tree database of an earlier run (OpenROAD, placement parasitics, before the delay cell ahead of the code flops), sg13g2_dlygate4sd1_1 on CMPRDY brought setup to -0.17 ns at the slow corner and broke hold by -0.22 ns at the fast one, and sg13g2_buf_1 gave -0.21 ns and -0.11 ns. Both also broke the DAC bits' budget at the slow corner. The window in which OUTP is valid (0.51 ns at ff_cold) is too short for one delay to suit both corners.
+An earlier version of the logic sampled OUTP in flops clocked through the CMPRDY gates. Setup failed on those paths only, by 0.385 ns at the slow corner and 0.059 ns at the fast one, because CMPRDY is made from OUTP and trails it by only 0.11 ns at ff_cold. At the slow corner OUTP needed 0.39 ns through its input buffer and the gate ahead of D, and the flop 0.19 ns of setup, against 0.10 ns of clock path. A fixed delay on CMPRDY could not fix it, since the window in which OUTP is valid (0.51 ns at ff_cold) was too short for one delay to suit both corners. The rails now set the decision flops themselves (Decision capture in the SAR logic notes), so no data pin is timed against a clock made from it.
 
-EN is not timed. Each taken flop closes its own gate, and busy clocks the finish toggle that ends it, so the timing graph has loops through clock pins. OpenSTA cuts them at arcs of its own choosing (report_disabled_edges), among them the busy gate's input from converting, which is the path from the sampling edge to EN, and each taken flop's path into its own gate enable. Naming other arcs with set_disable_timing does not move these cuts. Added up from OpenSTA's stage delays, EN rises about 1.4 ns after the sampling edge at the slow corner and 0.6 ns at the fast one, inside its 1.8 ns budget.
+The same constraints without the rail buffers gave 0.278 ns of setup slack at the slow corner and 0.586 ns at the fast one, with hold at 0.371 and 0.153 ns, in a run on one thread on the same day. That run did not yet have the hold checks on the gate enables.
 
-The port loads in the routed block are 52 fF on CMPRDY (twelve gate inputs and 24 fF of wire) and 20 fF on OUTP (the input buffer that the flow sized up). The loop bench loads CMPRDY with 10 fF and OUTP with 5 fF.
+EN is not timed. Each taken flop closes its own gate, and busy clocks the finish toggle that ends it, so the timing graph has loops through clock pins. OpenSTA cuts them at arcs of its own choosing (report_disabled_edges), among them the busy gate's input from converting, which is the path from the sampling edge to EN, and each taken flop's path into its own gate enable. Naming other arcs with set_disable_timing does not move these cuts. In the earlier version, added up from OpenSTA's stage delays, EN rose about 1.4 ns after the sampling edge at the slow corner and 0.6 ns at the fast one, inside its 1.8 ns budget. That path (CLK, start toggle, busy gate, EN) is unchanged, and it was not added up again for this run.
+
+The port loads in the routed block are 52 fF on CMPRDY (twelve gate inputs and 25 fF of wire) and about 11 fF on each of OUTP and OUTN (the rail buffer and 8 fF of wire), with the typical Liberty's pin capacitances. The loop bench loads CMPRDY with 10 fF and OUTP with 5 fF.
 
 ## Power from the routed netlist
 
@@ -92,10 +96,10 @@ scripts/logic_power.py takes `--routed` to use build/flow/results/ihp-sg13g2/mer
 
 | Stimulus | Synthesised netlist | Routed netlist with SPEF |
 |---|---|---|
-| 10 conversions, NC = 4 and ND = 12 | 60.0 uW | 124.9 uW |
-| 10 conversions, ND = 0 | 41.1 uW | 74.3 uW |
+| 10 conversions, NC = 4 and ND = 12 | 52.7 uW | 75.6 uW |
+| 10 conversions, ND = 0 | 37.8 uW | 53.0 uW |
 
-These are the synthetic stimuli of tests/logic_stimulus.py, at the typical Liberty, run on the netlists of the run above. The routed netlist reads about twice as high. Without its SPEF it gives 116.8 uW in relaxed mode, so the cells and not the wires make the difference. Timing repair sized the OUTP buffers up to sg13g2_buf_16 and sg13g2_inv_16 while chasing the OUTP paths, and those toggle on most CMPRDY pulses.
+These are the synthetic stimuli of tests/logic_stimulus.py, at the typical Liberty, run on the netlists of the run above. Without its SPEF the routed netlist gives 66.9 uW in relaxed mode. The earlier version read 124.9 and 74.3 uW routed, because timing repair had sized the OUTP buffers up to sg13g2_buf_16 and sg13g2_inv_16 while chasing the OUTP paths, and those toggled on most CMPRDY pulses.
 
 ## Failures met
 
@@ -108,4 +112,6 @@ These are the synthetic stimuli of tests/logic_stimulus.py, at the typical Liber
 | Decision 11 into DOUT -0.45 ns at the slow corner | the decode takes longer than the 0.52 ns CMPRDY pulse | delay cell ahead of the code flops' tree |
 | EN untimed | OpenSTA cuts the loop through busy and the finish toggle at the path from the sampling edge to EN | checked by hand, see Results |
 | Per-corner slack report failed (STA-0562) | report_worst_slack takes no -corner | report_checks -corner with -format slack_only |
-| Setup -0.385 ns at slow and -0.059 ns at fast from OUTP into the decision flops | OUTP leads the flop clock by the ready detector delay only | open, see Results |
+| Setup -0.385 ns at slow and -0.059 ns at fast from OUTP into the decision flops | OUTP leads the flop clock by the ready detector delay only | the rails set the decision flops, see Results |
+| OUTP and OUTN each loaded with about 45 fF once they clocked the decision gates | eleven gate inputs and their wire on each port, which the flow left without an input buffer, as it does CMPRDY | one sg13g2_buf_4 on each rail in flow/pre_cts.tcl |
+| Hold checks on the gate enables met by about 5 ns | the setup multicycle of one also moved the hold edge a period earlier | hold multicycle of -1 on the enable pins |
