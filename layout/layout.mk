@@ -7,8 +7,12 @@ LAYOUT_DIR := build/layout
 
 layout: $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds
 
+# The kit's PCell library writes a preprocessed module under the temporary folder by a fixed
+# name and deletes it again, so two builds at once (planted faults run in parallel) collide
+# there. Each build gets a temporary folder of its own.
 $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds &: layout/cdac_layout.py
-	$(KLAYOUT_PYTHON) layout/cdac_layout.py $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR)/tmp) $(KLAYOUT_PYTHON) layout/cdac_layout.py $(LAYOUT_DIR)
 
 layout_png: layout
 	$(KLAYOUT_PYTHON) layout/core_png.py $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds doc/core.png

@@ -41,17 +41,17 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, at the time of writing:
+The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, from the clean-clone CI run of 2026-12-24 from 23:57 UTC:
 
 | Figure | Limit | Worst corner | Source |
 |---|---|---|---|
-| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 51.80 (ff_cold), open | model |
-| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 55.61 (ff_hot), open | model |
-| Model against the transistor record (dB) | at most 2 | 0.81 (tt) | model and extracted |
-| Code error, 32 conversions (LSB) | at most 3 | 3 (ff_cold) | extracted |
-| Power at tt (uW) | at most 200 | 191.2 | extracted |
+| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 51.78 (ff_cold), open | model |
+| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 55.62 (ff_hot), open | model |
+| Model against the transistor record (dB) | at most 2 | 0.23 (tt) | model and extracted |
+| Code error, 32 conversions (LSB) | at most 3 | 3 (ss_cold) | extracted |
+| Power at tt (uW) | at most 200 | 183.2 | extracted |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
-| Logic setup slack, slow and fast (ns) | at least 0 | 0.113 (slow) | OpenROAD |
+| Logic setup and hold slack, slow and fast (ns) | at least 0 | 0.113 and 0.153 | OpenROAD |
 
 Rows marked open are on the pending list (signoff/pending) with their best figures and reasons. The SNDR shortfall is traced in doc/model_notes.md (Agreement with the transistors) and doc/converter_notes.md (Where the residual comes from).
 

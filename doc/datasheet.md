@@ -37,29 +37,33 @@ NC and ND are registered at the falling CLK edge and held for the whole conversi
 | Loop cycle, mean | 4.70 (ff_cold) to 6.43 ns (ss_cold) | schematic, loop bench |
 | Loop cycle, longest | 6.44 ns (ss_cold) | schematic, loop bench |
 | Comparator decision, 1 LSB at tt | 0.787 ns | schematic, comparator bench |
-| Margin from the 11th decision to the rising CLK edge, relaxed | 42.0 ns (ss_cold) to 67.8 ns (ff_cold) | extracted, conversions bench |
+| Margin from the 11th decision to the rising CLK edge, relaxed | 42.0 ns (ss_cold) to 67.9 ns (ff_cold) | extracted, conversions bench |
 | Same margin, NC 4 with ND 15 | 24.0 ns (ss_cold) to 53.6 ns (ff_cold) | extracted, longest_wait bench |
+
+The timing figures come from the same CI run.
 
 A conversion still running at the rising CLK edge (a comparator that does not decide) is ended there, DONE still comes, and the undecided bits are filled to half an LSB above the middle of the range they leave.
 
 ## Performance
 
-Transistor rows come from the clean-clone CI run of 2026-12-24 from 21:58 UTC (`signoff run signoff/meredecap.toml`), with the DAC and the decoupling array extracted from the drawn layout and the switches, comparator and loop as schematics with estimated wire loads. Model rows come from `signoff sim signoff/meredecap.toml model --corner CORNER --samples 0` on 2026-12-24, whose parameters were extracted in the same run from the same netlists. The record and its model comparison come from `signoff sim signoff/meredecap.toml record --corner tt` of the same evening.
+Every figure in this section comes from the clean-clone CI run of 2026-12-24 from 23:57 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 52.08 | 53.07 | 51.80 | 51.85 | model, open |
-| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 57.13 | 58.25 | 56.14 | 55.61 | model, open at ff_cold and ff_hot |
-| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 5.14 | 5.54 | 5.01 | 4.94 | model |
-| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 64.89 | 65.81 | 61.68 | 62.09 | model |
+| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 52.11 | 53.08 | 51.78 | 51.85 | model, open |
+| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 57.14 | 58.28 | 56.13 | 55.62 | model, open at ff_cold and ff_hot |
+| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 5.16 | 5.49 | 4.99 | 4.87 | model |
+| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 65.02 | 65.73 | 61.72 | 61.88 | model |
+| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 62.18 to 65.27 | | | | model |
 | Record SNDR, 64 samples, comparator noise off (dB) | | 51.41 | | | | extracted, record |
-| Model against the record (dB) | at most 2 | 0.81 | | | | model and extracted, record |
+| Model on the same 64 samples (dB) | | 51.64 | | | | model, record |
+| Model against the record (dB) | at most 2 | 0.23 | | | | record |
 | Record code error (LSB) | at most 3 | 3 | | | | extracted, record |
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 2 | 2 | 3 | 2 | extracted, conversions |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 2 | 3 | 2 | 2 | extracted, conversions |
 | Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 2 to 3 | | | | extracted, conversions |
-| Full scale from the fitted gain (Vpp) | at least 2 | 2.036 | 2.065 | 2.002 | 2.003 | extracted, conversions |
+| Full scale from the fitted gain (Vpp) | at least 2 | 2.036 | 2.065 | 2.004 | 2.004 | extracted, conversions |
 | Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 10 | 16 | 3 | 3 | extracted, conversions, open |
-| Margin to the rising CLK edge (ns) | at least 10 | 50.4 | 42.0 | 67.8 | 53.0 | extracted, conversions |
+| Margin to the rising CLK edge (ns) | at least 10 | 50.5 | 42.0 | 67.9 | 53.0 | extracted, conversions |
 | Start-up code error (LSB) | at most 3 | 1 | 1 | 1 | 1 | extracted, startup |
 | DAC step error, stiff reference (LSB) | at most 0.25 | 0.127 | 0.117 | 0.140 | 0.131 | extracted, dac_steps |
 | DAC capacitance per side (pF) | at least 1.0 | 1.269 | 1.384 | 1.154 | 1.154 | extracted, capacitance |
@@ -83,20 +87,20 @@ The record's codes at tt give 3 LSB of code error against the source read at the
 
 ## Offset
 
-The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.3 to -0.6 LSB over the four corners (extracted). Over the four mismatch samples of the same bench at tt it is -1.20, -0.32, +0.35 and +1.15 LSB, a mean of 0.0 LSB and a sample sigma of 1.0 LSB (offsets fitted from the saved codes of the 21:58 UTC run; the bench prints offset_lsb from the next run on). The comparator alone, over 30 mismatch samples at tt (schematic), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB. Its drift between the two ends is at most 2.76 mV.
+The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.34 LSB at ss_cold and -0.55 to -0.57 LSB at the other corners (extracted, CI run of 2026-12-24 from 23:57 UTC). Over the four mismatch samples of the same bench at tt it is +1.15, -0.29, -1.13 and +0.30 LSB, a mean of 0.0 LSB and a sample sigma of 1.0 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB. Its drift between the two ends is at most 2.76 mV.
 
 ## Power
 
-Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the 21:58 UTC run (extracted DAC and decoupling array, other blocks schematic). The logic's share is computed by OpenSTA with the typical Liberty on the synthesised netlist, with the switching activity of the same run.
+Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run (extracted DAC and decoupling array, other blocks schematic). The logic's share is computed by OpenSTA with the typical Liberty on the synthesised netlist, with the switching activity of the same run.
 
 | Part | Power (uW) | Source |
 |---|---|---|
 | VDD, analog core | 118.2 | extracted, conversions |
 | VREF | 11.8 | extracted, conversions |
-| Logic | 61.2 | synthesised netlist, conversions |
-| Total | 191.2 (limit 200) | |
+| Logic | 53.3 | synthesised netlist, conversions |
+| Total | 183.2 (limit 200) | |
 
-Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 30 uW, is the DAC drivers and the sampling switches. At ff_hot the total is 220.3 uW and at ss_cold 175.5 uW, and the row is judged at tt. The routed logic reads about twice as high (124.9 against 60.0 uW on the same relaxed stimulus) because of the buffers that timing repair put on OUTP, so the total still takes the synthesised netlist (on the pending list).
+Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 30 uW, is the DAC drivers and the sampling switches. The total is 167.2 uW at ss_cold, 202.5 uW at ff_cold and 212.7 uW at ff_hot, and the row is judged at tt. The routed logic reads higher than the synthesised one (75.6 against 52.7 uW on the relaxed stimulus, scripts/logic_power.py with and without --routed), which would put the total at about 206 uW, so the routed figure is on the pending list.
 
 ## Area
 
@@ -104,8 +108,8 @@ Within the core, the loop bench puts the comparator at about 57.9 uW and the loo
 |---|---|---|---|
 | DAC array with its drivers (cdac) | 244.46 x 79.70 | 19483 | drawn |
 | Decoupling array (decap) | 139.70 x 54.20 | 7572 | drawn |
-| Logic, routed die with the margin for its power rings | | 22972 | OpenROAD flow |
-| Logic, standard cells alone (350 cells) | | 5463 | OpenROAD flow |
+| Logic, routed die with the margin for its power rings | | 23174 | OpenROAD flow |
+| Logic, standard cells alone (366 cells) | | 5501 | OpenROAD flow |
 | Sampling switches, comparator, loop | | not drawn | |
 
 The drawn blocks and the routed logic add up to about 50000 um2 (0.050 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.

@@ -65,3 +65,4 @@ The extracted wiring is 3658 fF in cdac and 112 fF in decap.
 | Converter 7 LSB off near codes 888 and 135 on the extracted DAC (decisions 2 and 3 early) | The floating bottom plates of bits 7 and 6 left their extracted wiring (about 200 fF a plate, mostly the Metal5 bottom plates and tracks to ground) in series with the units, so the top plate saw more capacitance before decision 3 than after | The two sides' plates joined while they float (drivers on the P side, guarded crossing) |
 | Offset of about -2 LSB at every corner | TOPN's two rows beside the dummy ring, 7 fF more than TOPP | Trim capacitor X on TOPP |
 | Switch distortion -64 to -51 dBc after the join came in | The N plate's crossing line ran beside clock lines, and the held samples now pass through the plates' nonlinear capacitance as the joined plates move (doc/converter_notes.md) | Guards and balancing lines; the rest is open (switch_distortion) |
+| Two layout builds at once (the planted faults' copies) failed in the kit's PCell library with a missing /tmp/rfcmim_code_pre.py | The library writes a preprocessed module under the temporary folder by a fixed name and deletes it after loading | Each layout build sets TMPDIR to a folder of its own under build/layout |

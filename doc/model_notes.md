@@ -71,6 +71,8 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 | model_decoupling_pf | | 9.18 | 10.08 | 8.28 | 8.28 |
 | model_plate_pf | | 1.323 | 1.435 | 1.209 | 1.210 |
 
+The clean-clone CI run of 2026-12-24 from 23:57 UTC, after the logic moved its decisions onto the comparator rails and the model's logic delay to 0.25 ns, gave sndr_relaxed_db 52.11, 53.08, 51.78 and 51.85 dB, sndr_fast_db 57.14, 58.28, 56.13 and 55.62 dB, relaxed_gain_db 5.16, 5.49, 4.99 and 4.87 dB at tt, ss_cold, ff_cold and ff_hot, and sfdr_db from 62.18 to 65.27 dB over the 8 mismatch samples of sfdr_mismatch at tt (stretch, 66 dB).
+
 No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread (ngspice about 150 s, of which the comparator offset and noise decks take 80 to 90 s, and three model records of about 20 s each when the machine is idle, up to 60 s under load).
 
 sndr_relaxed misses 56 dB at every corner by 3 to 4 dB, and sndr_fast misses 57 dB at ff_cold and ff_hot. Almost all of the shortfall is the wiring between the bottom plates of the drawn DAC (see below). With that wiring set to zero, the tt parameters give 56.3 dB on the 64-sample relaxed record without noise, against 52.2 dB with it (Agreement with the transistors, below). A falling plate pulls every neighbour track on VREF down through that wiring, and the reference has to restore it. Shields between the bottom-plate tracks should be tied to VSS and not to VREF, because a VREF shield would draw the same charge.
@@ -94,6 +96,8 @@ Only one cell differs by more than 1 dB, Nd 0 at ff_cold with a 3.3 ns cycle (1.
 ## Agreement with the transistors
 
 scripts/record.py runs the model on the same 64 samples as the transistor record (7 cycles, relaxed mode, 2 kOhm), read from the sources at each falling CLK edge, with comparator noise and kT/C off and with parameters that it extracts itself at its corner. It prints model_gap_db, the magnitude of the difference of the two SNDRs. `signoff sim signoff/meredecap.toml record --corner tt` on 2026-12-24 (from 22:38 UTC, 25 minutes) gave 51.41 dB on the transistors (extracted DAC and decoupling array) and 52.22 dB from the model, a gap of 0.81 dB against the 2 dB limit. That run's model kept the couplings under 1 fF, which the present extraction drops. On the same parameters that changes the tt record by about 0.1 dB.
+
+In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that takes its decisions from the comparator rails, the record gave 51.41 dB on the transistors and 51.64 dB from the model, a gap of 0.23 dB.
 
 `make model_breakdown RECORD_RUN=...` runs the model on that record with one term made ideal at a time. The residual is what a sine of the record's frequency leaves of the codes.
 
