@@ -150,7 +150,7 @@ tests/faults/missing_unit_128.patch leaves one unit of the 128-LSB group (bit 8)
 | relaxed_gain_db | 5.14 | 0.41 | 5.01 | 0.28 |
 | sfdr_db | 64.89 | 43.16 | 61.68 | 43.20 |
 
-The fault runs are `signoff sim` of the model bench with `--samples 0` in a patched copy of the tree, after `make -f layout/layout.mk layout` (2026-12-24, 23:06 UTC). ss_cold and ff_hot were not run with the fault. The 8-LSB step error lies beyond the 7.5-LSB redundancy and costs about 13 dB in every mode, so the fault fails sndr_relaxed with a wide margin. The fault's entry in the configuration names relaxed_gain, because sndr_relaxed already fails without the fault, and a fault must fail a row that passes without it. relaxed_gain passes clean at every corner (4.94 to 5.54 dB) and falls to 0.3 to 0.4 dB with the fault.
+The fault runs are `signoff sim` of the model bench with `--samples 0` in a patched copy of the tree, after `make -f layout/layout.mk layout` (2026-12-24, 23:06 UTC). ss_cold and ff_hot were not run with the fault. The 8-LSB step error lies beyond the 7.5-LSB redundancy and costs about 13 dB in every mode, so the fault fails sndr_relaxed with a wide margin. The fault's entry in the configuration names sndr_fast, because a fault must turn a corner of a row from pass to fail. sndr_relaxed already fails at every corner without the fault, and relaxed_gain, which the fault takes from about 5 dB to 0.3 to 0.4 dB, is a stretch row that signoff does not judge (a first entry on it was refused in the clean-clone CI run of 2026-12-25 from 00:37 UTC). sndr_fast passes at tt and ss_cold without the fault (57.14 and 58.28 dB) and falls to about 39 dB with it.
 
 ## Failures met
 
