@@ -158,7 +158,7 @@ xc3_p_01 TOPP bottom3_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 * The LSB node is reset to VREF. Its bottom plates can only fall during a conversion, which
 * takes the node down to about 0.1 V at worst, so it stays inside the rails and no junction
 * on it forward-biases. A reset to VSS would push it about 0.8 V below ground.
-xbridge_p TOPP lsb_p cap_cmim w=4.25u l=4.25u $ 8/7 unit plus 1/7 of the drawn LSB node parasitic, about 56 fF to ground
+xbridge_p TOPP lsb_p cap_cmim w=4.28u l=4.28u $ 8/7 unit plus 1/7 of the drawn LSB node parasitic (about 58 fF to ground), trimmed on the extracted steps
 xreset_p lsb_p clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_p_p bottom2_p DP2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_p_n bottom2_p DP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load
@@ -276,7 +276,7 @@ xdrive3_n_n bottom3_n DN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, li
 xc3_n_01 TOPN bottom3_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 
 * LSB array behind the bridge
-xbridge_n TOPN lsb_n cap_cmim w=4.25u l=4.25u $ as on the P side
+xbridge_n TOPN lsb_n cap_cmim w=4.48u l=4.48u $ larger: its drop islands end next to TOPP straps (1.75 fF), which takes part of each step to the other plate
 xreset_n lsb_n clock_bar VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ settles the node well inside the track
 xdrive2_n_p bottom2_n DN2 VREF VDD sg13_lv_pmos w=0.5u l=0.13u $ near minimum, light load
 xdrive2_n_n bottom2_n DN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ near minimum, light load

@@ -96,7 +96,9 @@ BALANCED = [("bottom7_p", "bottom7_n"), ("bottom6_p", "bottom6_n")]
 
 # capacitor array
 UNIT = 3.41
-BRIDGE = 4.25
+# Each side's bridge is sized for its own LSB node: the N node's drop islands end next to
+# TOPP straps of the outer P rows, which takes part of its step to the other plate.
+BRIDGE = {"p": 4.28, "n": 4.48}
 TRIM = 2.1
 DECAP_UNIT = 24.5
 PITCH = 6.0
@@ -343,7 +345,7 @@ def slot_nets(item, side):
     if item == "S":
         return None
     if item == "B":
-        return top, lsb, BRIDGE
+        return top, lsb, BRIDGE[side]
     if item == "T":
         return lsb, "VSS", UNIT
     if item == "X":
@@ -356,7 +358,7 @@ def slot_nets(item, side):
 def draw_array(draw, row_track_sink):
     slots = array_items()
     unit = draw.pcell("cmim", {"w": UNIT * 1e-6, "l": UNIT * 1e-6})
-    bridge = draw.pcell("cmim", {"w": BRIDGE * 1e-6, "l": BRIDGE * 1e-6})
+    bridge = {side: draw.pcell("cmim", {"w": BRIDGE[side] * 1e-6, "l": BRIDGE[side] * 1e-6}) for side in "pn"}
     trim = draw.pcell("cmim", {"w": TRIM * 1e-6, "l": TRIM * 1e-6})
     x_of = lambda c: c * PITCH  # noqa: E731
     y_of = lambda r: r * PITCH  # noqa: E731
@@ -379,7 +381,8 @@ def draw_array(draw, row_track_sink):
         cuts.append((xg - 1.0, yl - 0.5, xg + 1.0, yl + 0.5))
     for row, column in bridges:
         xb, yc, yl = x_of(column), y_of(row), y_of(LSB_GAP[row])
-        edge = yc + BRIDGE / 2 + 0.5 if yl > yc else yc - BRIDGE / 2 - 0.5
+        size = BRIDGE[slots[(row, column)][1]]
+        edge = yc + size / 2 + 0.5 if yl > yc else yc - size / 2 - 0.5
         islands.append((xb - 0.4, min(edge, yl - 0.4), xb + 0.4, max(edge, yl + 0.4)))
         cuts.append((xb - 1.0, yl - 0.5, xb + 1.0, yl + 0.5))
 
@@ -397,27 +400,42 @@ def draw_array(draw, row_track_sink):
     for cut in cuts:
         grid -= pya.Region(dbox(*cut))
     for row, column in bridges:
-        half = BRIDGE / 2 + 0.6 + 0.25
+        half = BRIDGE[slots[(row, column)][1]] / 2 + 0.6 + 0.25
         grid -= pya.Region(dbox(x_of(column) - half, y_of(row) - half, x_of(column) + half, y_of(row) + half))
     draw.cell.shapes(draw.index["m5"]).insert(grid)
     for island in islands:
         draw.box("m5", *island)
 
-    # LSB lines and their guards
+    # LSB lines on Metal2 and their guards on Metal2 and Metal4. On Metal4 under the grid the
+    # lines carried about 55 fF to ground each, which does not follow the capacitor corners of
+    # the units, so the LSB steps moved by about 2.5 % between the corners; far under the grid
+    # they carry less.
     lines = sorted(set((slots[key][1], LSB_GAP[key[0]]) for key in drops))
     for side, gap in lines:
         yl = y_of(gap)
         for offset in (-GUARD, GUARD):
             draw.box("m4", left, yl + offset - LINE / 2, right, yl + offset + LINE / 2)
+            draw.box("m2", left, yl + offset - LINE / 2, right, yl + offset + LINE / 2)
             for c in range(-1, COLUMNS):
                 xv, yv = x_of(c + 0.5), yl + offset
                 if (pya.Region(dbox(xv - 0.2, yv - 0.2, xv + 0.2, yv + 0.2)) - grid).is_empty():
                     draw.via("via4", xv, yv)
+                    draw.via("via3", xv, yv)
+                    draw.box("m3", xv - 0.25, yv - LINE / 2, xv + 0.25, yv + LINE / 2)
+                    draw.via("via2", xv, yv)
+
+    def drop_to_line(x, y):
+        draw.via("via4", x, y)
+        draw.box("m4", x - 0.25, y - LINE / 2, x + 0.25, y + LINE / 2)
+        draw.via("via3", x, y)
+        draw.box("m3", x - 0.25, y - LINE / 2, x + 0.25, y + LINE / 2)
+        draw.via("via2", x, y)
+
     for xg0, ya, xg1, yb in islands:
         xc = (xg0 + xg1) / 2
         for side, gap in lines:
             if ya <= y_of(gap) <= yb:
-                draw.via("via4", xc, y_of(gap))
+                drop_to_line(xc, y_of(gap))
 
     # dummy ring, top plates on a TopMetal1 ring tied to the grid
     ring = [(r, c) for r in range(-1, ROWS + 1) for c in range(-1, COLUMNS + 1)
@@ -449,7 +467,8 @@ def draw_array(draw, row_track_sink):
                 draw.box("m5", x + start, y - 0.5, x + PITCH / 2, y + 0.5)
         if nets is not None:
             size = nets[2]
-            draw.place({BRIDGE: bridge, TRIM: trim}.get(size, unit), x - size / 2, y - size / 2)
+            cell = bridge[side] if item == "B" else trim if item == "X" else unit
+            draw.place(cell, x - size / 2, y - size / 2)
             if nets[1] != "VSS" and not nets[1].startswith("lsb"):
                 row_nets.setdefault(row, [])
                 if nets[1] not in row_nets[row]:
@@ -473,30 +492,60 @@ def draw_array(draw, row_track_sink):
             x1 = x_of(last) + (PITCH / 2 if last == COLUMNS - 1 else STRAP / 2)
             draw.box("tm1", x0, y_of(row) - STRAP / 2, x1, y_of(row) + STRAP / 2)
 
-    # bottom-plate tracks under each row
-    track_y = {}
+    # Bottom-plate tracks under each row, in slots LEVEL apart: Metal2 in the even slots and
+    # Metal3 in the odd ones, under a Metal4 ground plane that is open only round the vias up to
+    # the plates. Every Metal2 track has ground lines beside it on Metal2 and over it on Metal3,
+    # and every Metal3 track has them beside it on Metal3 and under it on Metal2. Side by side on
+    # Metal4 the tracks coupled about 976 fF between bottom plates, and each falling plate dragged
+    # its neighbours on VREF down, which the reference had to restore; on Metal4 under the plates
+    # of other bits, a track still coupled about 0.2 fF to each of them. Bit 9 takes the middle
+    # slot, away from the LSB lines, and the bits that step last take the Metal3 slots.
+    slot_nets_of = {}
     for row, nets in row_nets.items():
-        # bit 9 in the middle, away from the LSB lines
-        nets.sort(key=lambda n: n.endswith("9"))
-        if nets[-1].endswith("9"):
-            nets.insert(len(nets) // 2, nets.pop())
-        for k, net in enumerate(nets):
-            track_y[(row, net)] = y_of(row) + (k - (len(nets) - 1) / 2) * LEVEL
+        order = sorted(nets, key=lambda n: int(n[6]))
+        slots_used = {5: [-2, -1, 0, 1, 2], 4: [-1, 0, 1, 2], 3: [-1, 0, 1], 2: [0, 1], 1: [0]}[len(nets)]
+        assigned = {}
+        if order[-1].endswith("9"):
+            assigned[0] = order.pop()
+        free_odd = [k for k in slots_used if k % 2 and k not in assigned]
+        for k in free_odd:
+            assigned[k] = order.pop(0)
+        for k in slots_used:
+            if k not in assigned:
+                assigned[k] = order.pop(0)
+        slot_nets_of[row] = assigned
+    track_y = {(row, net): y_of(row) + k * LEVEL
+               for row, assigned in slot_nets_of.items() for k, net in assigned.items()}
+    track_layer = {(row, net): ("m3" if k % 2 else "m2")
+                   for row, assigned in slot_nets_of.items() for k, net in assigned.items()}
+    pads, pads3 = {}, {}
     for (row, column), (item, side) in slots.items():
         nets = slot_nets(item, side)
         if nets is None:
             continue
         x, y = x_of(column), y_of(row)
         if nets[1] != "VSS" and not nets[1].startswith("lsb"):
+            ty = track_y[(row, nets[1])]
+            layer = track_layer[(row, nets[1])]
             for dx in (-0.4, 0.4):
-                draw.via("via4", x + dx, track_y[(row, nets[1])])
+                draw.via("via4", x + dx, ty)
+                draw.via("via3", x + dx, ty)
+                if layer == "m2":
+                    draw.via("via2", x + dx, ty)
+            draw.box("m4", x - 0.55, ty - TRACK / 2, x + 0.55, ty + TRACK / 2)
+            pads.setdefault(row, []).append((x, ty))
+            if layer == "m2":
+                draw.box("m3", x - 0.55, ty - TRACK / 2, x + 0.55, ty + TRACK / 2)
+                pads3.setdefault((row, ty), []).append(x)
         if (row, column) in drops:
             draw.square("tv1", x_of(column + 0.5), y, 0.42)
     for (row, net), ty in track_y.items():
         side = "p" if row in ROWS_P else "n"
-        row_track_sink(side, net, ty, x_of(0) - 0.5, x_of(COLUMNS - 1) + 0.5)
+        row_track_sink(side, net, ty, x_of(0) - 0.5, x_of(COLUMNS - 1) + 0.5, track_layer[(row, net)])
     for side, gap in lines:
-        row_track_sink(side, f"lsb_{side}", y_of(gap), x_of(0.5) - 0.5, x_of(COLUMNS - 1.5) + 0.5)
+        row_track_sink(side, f"lsb_{side}", y_of(gap), x_of(0.5) - 0.5, x_of(COLUMNS - 1.5) + 0.5, "m2")
+    shields = {"rows": {row: y_of(row) for row in slot_nets_of}, "pads": pads, "pads3": pads3, "grid": grid,
+               "grid_x": [x_of(c + 0.5) for c in range(-2, COLUMNS + 1)]}
 
     # top-plate spines beside the centre column
     centre = x_of((COLUMNS - 1) / 2)
@@ -507,7 +556,11 @@ def draw_array(draw, row_track_sink):
         for row in rows:
             draw.square("tv2", xs, y_of(row), 0.9)
         draw.label("tm2_label", "TOPP" if side == "p" else "TOPN", xs, spine_top - 1.0)
-    return (left - SHIELD / 2, bottom - SHIELD / 2, right + SHIELD / 2, top + SHIELD / 2), spine_top
+    return (left - SHIELD / 2, bottom - SHIELD / 2, right + SHIELD / 2, top + SHIELD / 2), spine_top, shields
+
+
+def is_plate(net):
+    return net.startswith("bottom") or net.startswith("lsb")
 
 
 def channel_rank(net):
@@ -519,14 +572,104 @@ def channel_rank(net):
     return (2 if net.startswith("bottom") else 3, net)
 
 
+def draw_shields(draw, shields, side, channel, edge, far, ends, ties):
+    """Ground of one side's rows. Under the array, a Metal4 plane over the rows' tracks, open round
+    the vias up to the plates and tied to the Metal5 grid in the column gaps; Metal3 lines over
+    the even (Metal2) slots and Metal2 lines under the odd (Metal3) slots, joined at the far end
+    by bars that rise to the plane. Between the array and the channel, where the even slots are on
+    Metal4, Metal4 lines over the odd slots, cut round the pads where a track changes layer and
+    tied to the channel's ground tracks."""
+    rows = ROWS_P if side == "p" else ROWS_N
+    inward = 1 if side == "p" else -1
+    plane_start = edge + 0.6 * inward
+    lo, hi = min(plane_start, far), max(plane_start, far)
+    # the bars sit between the ends of the tracks and the grid column beyond them
+    bar = far - 0.9 * inward
+    grid = shields["grid"]
+    for row in rows:
+        y0 = shields["rows"][row]
+        half = 2 * LEVEL + LINE / 2
+        plane = pya.Region(dbox(lo, y0 - half - 0.05, hi, y0 + half + 0.05))
+        for x, ty in shields["pads"].get(row, []):
+            plane -= pya.Region(dbox(x - 0.85, ty - 0.45, x + 0.85, ty + 0.45))
+        draw.cell.shapes(draw.index["m4"]).insert(plane)
+
+        def on_plane(x, y):
+            return (pya.Region(dbox(x - 0.15, y - 0.15, x + 0.15, y + 0.15)) - plane).is_empty()
+
+        tied_plane = 0
+        for xv in shields["grid_x"]:
+            for k in range(-2, 3):
+                y = y0 + k * LEVEL
+                square = pya.Region(dbox(xv - 0.2, y - 0.2, xv + 0.2, y + 0.2))
+                if on_plane(xv, y) and (square - grid).is_empty():
+                    draw.via("via4", xv, y)
+                    tied_plane += 1
+        if not tied_plane:
+            raise RuntimeError(f"ground plane of row {row} reaches no ground")
+
+        # Metal3 over the even slots, from just inside the array edge, cut round the pads
+        for k in (-2, 0, 2):
+            y = y0 + k * LEVEL
+            cuts = sorted(shields["pads3"].get((row, y), []))
+            pieces, start = [], min(edge + 0.85 * inward, far)
+            for x in cuts:
+                pieces.append((start, x - 0.85))
+                start = x + 0.85
+            pieces.append((start, max(edge + 0.85 * inward, far)))
+            for x_start, x_end in pieces:
+                if x_end - x_start < 0.5:
+                    continue
+                vias = [xv for xv in shields["grid_x"] + [bar]
+                        if x_start + 0.3 <= xv <= x_end - 0.3 and on_plane(xv, y)]
+                if not vias:
+                    if x_end - x_start < 3.0:
+                        continue
+                    raise RuntimeError(f"Metal3 ground piece {x_start:.2f} to {x_end:.2f} in row {row} reaches no ground")
+                draw.box("m3", x_start, y - LINE / 2, x_end, y + LINE / 2)
+                for xv in vias:
+                    draw.via("via3", xv, y)
+        # Metal2 under the odd slots, joined at the far end by a Metal2 bar that rises there
+        for k in (-1, 1):
+            y = y0 + k * LEVEL
+            draw.box("m2", edge - 0.3 * inward, y - LINE / 2, bar + 0.2 * inward, y + LINE / 2)
+        draw.box("m2", bar - 0.2, y0 - half, bar + 0.2, y0 + half)
+        for k in (-2, 0, 2):
+            draw.via("via2", bar, y0 + k * LEVEL)
+
+        # Metal4 over the odd slots from the channel to the plane
+        for k in (-1, 1):
+            y = y0 + k * LEVEL
+            cuts = sorted([(x, 0.5) for x in ends.get(y, [])])
+            outer_lo, outer_hi = min(channel, plane_start), max(channel, plane_start)
+            pieces, start = [], outer_lo
+            for x, clear in cuts:
+                pieces.append((start, x - clear))
+                start = x + clear
+            pieces.append((start, outer_hi))
+            for x_start, x_end in pieces:
+                if x_end - x_start < 0.5:
+                    continue
+                vias = [xv for xv, ylo, yhi in ties
+                        if x_start + 0.3 <= xv <= x_end - 0.3 and ylo + 0.3 <= y <= yhi - 0.3]
+                touches_plane = abs(x_end - plane_start) < 1e-6 or abs(x_start - plane_start) < 1e-6
+                if not vias and not touches_plane:
+                    if x_end - x_start < 3.0:
+                        continue
+                    raise RuntimeError(f"shield piece {x_start:.2f} to {x_end:.2f} in row {row} reaches no ground")
+                draw.box("m4", x_start, y - LINE / 2, x_end, y + LINE / 2)
+                for xv in vias:
+                    draw.via("via3", xv, y)
+
+
 def build_cdac(layout):
     top_cell = layout.create_cell("cdac")
     draw = Drawing(layout, top_cell)
     columns = {"p": side_bands("p") + CLOCKS_P, "n": side_bands("n") + CLOCKS_N}
 
     row_tracks = {"p": [], "n": []}
-    (ax0, ay0, ax1, ay1), spine_top = draw_array(
-        draw, lambda side, net, y, x0, x1: row_tracks[side].append((net, y, x0, x1)))
+    (ax0, ay0, ax1, ay1), spine_top, shields = draw_array(
+        draw, lambda side, net, y, x0, x1, layer: row_tracks[side].append((net, y, x0, x1, layer)))
 
     # Each side has two driver stacks with the channel between them, the inner stack mirrored
     # so that both reach the channel. Positions are measured outwards from the array edge (u).
@@ -545,18 +688,26 @@ def build_cdac(layout):
     gap = 2.0
     inner = max(widths[("p", 1)], widths[("n", 1)])
     track_u, both = {}, {}
+    channel_shields = {"p": [], "n": []}
     for side in ("p", "n"):
         inner_nets = stack_nets(stacks[side][1])
         outer_nets = stack_nets(stacks[side][0])
-        for net, _, _, _ in row_tracks[side]:
+        for net, _, _, _, _ in row_tracks[side]:
             if net not in inner_nets and net not in outer_nets:
                 outer_nets.append(net)
         sets = []
         u = gap + inner + 1.0
-        for nets in (inner_nets, outer_nets):
+        for index, nets in enumerate((inner_nets, outer_nets)):
             positions = {}
+            previous = None
             for net in sorted(nets, key=channel_rank):
+                # a ground track between two plate tracks: side by side over the channel's
+                # height, the plates of bits 7 and 6 coupled 10 to 14 fF to their neighbours
+                if previous is not None and is_plate(previous) and is_plate(net):
+                    channel_shields[side].append((index, u, previous, net))
+                    u += TRACK_PITCH
                 positions[net] = u
+                previous = net
                 u += TRACK_PITCH
             sets.append(positions)
             # one spare pitch, so the Metal2 ends of the two stacks never meet
@@ -626,7 +777,7 @@ def build_cdac(layout):
         for k, net in enumerate(both[side]):
             for index in (0, 1):
                 reach[(side, index, net)].append(jumper_bottom + TRACK_PITCH * k)
-        for net, y, _, _ in row_tracks[side]:
+        for net, y, _, _, _ in row_tracks[side]:
             reach.setdefault((side, set_of(side, net), net), []).append(y)
     for k, (kind, net) in enumerate(crossing):
         for side in (("p",) if kind == "stub" else ("p", "n")):
@@ -635,6 +786,12 @@ def build_cdac(layout):
     for net in ports:
         side = "p" if any(net in t for t in track_u["p"]) else "n"
         reach.setdefault((side, set_of(side, net), net), []).append(cross_bottom)
+
+    # the channel's ground tracks meet on a Metal4 strap below the crossing, with the VSS track
+    strap_y = cross_bottom - 0.6
+    for side in ("p", "n"):
+        for index in sorted(set(k for k, _, _, _ in channel_shields[side])):
+            reach[(side, index, "VSS")].append(strap_y)
 
     # channel tracks, drawn in the top cell
     for side in ("p", "n"):
@@ -649,12 +806,57 @@ def build_cdac(layout):
                 gx = to_top(side, u)
                 ends = reach[(side, index, net)]
                 draw.box("m3", gx - TRACK / 2, min(ends) - 0.4, gx + TRACK / 2, max(ends) + 0.4)
-        for net, y, x0, x1 in row_tracks[side]:
+        for index in sorted(set(k for k, _, _, _ in channel_shields[side])):
+            xs = [to_top(side, track_u[side][index]["VSS"])]
+            draw.via("via3", xs[0], strap_y)
+            for k, u, first, second in channel_shields[side]:
+                if k != index:
+                    continue
+                gx = to_top(side, u)
+                xs.append(gx)
+                top = max(reach[(side, k, first)] + reach[(side, k, second)]) + 0.4
+                draw.box("m3", gx - TRACK / 2, strap_y - 0.4, gx + TRACK / 2, top)
+                draw.via("via3", gx, strap_y)
+            draw.box("m4", min(xs) - 0.2, strap_y - LINE / 2, max(xs) + 0.2, strap_y + LINE / 2)
+        # A Metal2 track rises to Metal4 at the array edge and a Metal3 track to Metal5 just before
+        # the channel, whose tracks are Metal3; either crosses the channel beside or over the
+        # ground line of the odd slot.
+        turn = to_top(side, gap + inner + 0.25)
+        edge = -0.5 * PITCH - 0.5 if side == "p" else (COLUMNS - 0.5) * PITCH + 0.5
+        ends = {}
+        for net, y, x0, x1, layer in row_tracks[side]:
             gx = to_top(side, track_of(side, net))
             far = x1 if side == "p" else x0
-            draw.box("m4", gx, y - LINE / 2, far, y + LINE / 2)
-            draw.box("m4", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2, gx, y + LINE / 2)
+            if layer == "m4":
+                draw.box("m4", gx, y - LINE / 2, far, y + LINE / 2)
+            elif layer == "m2":
+                draw.box("m4", gx, y - LINE / 2, edge + 0.25 if side == "p" else edge - 0.25, y + LINE / 2)
+                draw.box("m3", edge - 0.25, y - LINE / 2, edge + 0.25, y + LINE / 2)
+                draw.box("m2", edge - 0.15 if side == "p" else edge + 0.15, y - TRACK / 2, far, y + TRACK / 2)
+                draw.via("via2", edge, y)
+                draw.via("via3", edge, y)
+            else:
+                draw.box("m5", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2,
+                         turn + 0.2 if side == "p" else turn - 0.2, y + LINE / 2)
+                draw.box("m3", turn - 0.15 if side == "p" else turn + 0.15, y - TRACK / 2, far, y + TRACK / 2)
+                for x in (turn, gx):
+                    draw.box("m4", x - 0.25, y - LINE / 2, x + 0.25, y + LINE / 2)
+                    draw.via("via3", x, y)
+                    draw.via("via4", x, y)
+                ends[y] = [turn, gx]
+            if layer != "m3":
+                draw.box("m4", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2, gx, y + LINE / 2)
             draw.via("via3", gx, y)
+        # ground verticals of the channel that the ground lines can tie to
+        ties = []
+        for index, tracks in enumerate(track_u[side]):
+            ends_vss = reach[(side, index, "VSS")]
+            ties.append((to_top(side, tracks["VSS"]), min(ends_vss) - 0.4, max(ends_vss) + 0.4))
+        for k, u, first, second in channel_shields[side]:
+            ties.append((to_top(side, u), strap_y - 0.4, max(reach[(side, k, first)] + reach[(side, k, second)]) + 0.4))
+        # the ground lines end beyond the grid column past the last unit, where they tie to it
+        draw_shields(draw, shields, side, to_top(side, channel_end), edge,
+                     -0.5 * PITCH - 0.4 if side == "n" else (COLUMNS - 0.5) * PITCH + 0.4, ends, ties)
 
     # nets shared by both columns cross below the array on Metal4. The N plates of the joined
     # bits cross to their join on the P side, and each P plate gets an open line of the same

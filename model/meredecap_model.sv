@@ -131,6 +131,8 @@ module meredecap_model;
       void'(inputs_n.pop_front());
       #(Period - TrackTime);
       if (inputs_p.size() == 0) begin
+        // one more rising CLK edge, which ends the last conversion if it is still running
+        clk = 1'b1;
         #(1.0);
         break;
       end

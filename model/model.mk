@@ -9,7 +9,7 @@ MODEL_CORNERS := tt ss_cold ff_cold ff_hot
 # matplotlib draws the figure; the CI environment does not install it
 MODEL_PYTHON  ?= python3
 
-.PHONY: model model_plan sndr_vs_ro model_breakdown model_spectrum
+.PHONY: model model_plan sndr_vs_ro model_breakdown model_spectrum nc_nd_search
 
 model: $(MODEL_IMAGE)
 
@@ -49,3 +49,11 @@ SPECTRUM_CORNER ?= ff_cold
 model_spectrum:
 	$(MODEL_PYTHON) scripts/model_spectrum.py $(MODEL_BUILD)/corners/$(SPECTRUM_CORNER)/spec/model/$(SPECTRUM_CORNER) \
 	  --corner $(SPECTRUM_CORNER) --figure doc/model_spectrum.png
+
+# Nc and Nd with the best SNDR at each Ro of the sweep, among those that end every conversion
+# before the rising CLK edge at ss_cold; takes the corner runs of the last sndr_vs_ro
+SEARCH_JOBS ?= 4
+
+nc_nd_search: $(MODEL_IMAGE)
+	python3 scripts/model_search.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/corners/$(corner)/spec/model/$(corner)) \
+	  --work $(MODEL_BUILD)/search --table doc/nc_nd_search.csv --jobs $(SEARCH_JOBS)

@@ -21,11 +21,23 @@ row 0 N  8 7 8 9 8 6 8 7 9 5 9 7 8 6 8 9 8 7 8
 
 ## Routes
 
-The top plates of a row are joined by a TopMetal1 strap, which runs on over the plate edge at the row ends so that an end unit sees the same strap as any other. Two TopMetal2 spines beside the centre column (TOPP left, TOPN right, equal length) join the straps of their side and carry the TOPP and TOPN pins at the top edge. The bottom plates reach Metal4 tracks that run under the plates of their row and leave the array on its side (P to the left, N to the right). A Metal5 ground grid fills every gap between plates, as wide as the plate spacing allows (0.9 um between two plates), so the straps and spines are shielded from the Metal4 tracks wherever they cross. The dummy units and the spare slots are tied to this grid.
+The top plates of a row are joined by a TopMetal1 strap, which runs on over the plate edge at the row ends so that an end unit sees the same strap as any other. Two TopMetal2 spines beside the centre column (TOPP left, TOPN right, equal length) join the straps of their side and carry the TOPP and TOPN pins at the top edge. A Metal5 ground grid fills every gap between plates, as wide as the plate spacing allows (0.9 um between two plates), so the straps and spines are shielded from the tracks below wherever they cross. The dummy units and the spare slots are tied to this grid.
 
-The LSB node needs more care, because every femtofarad from a bottom plate to it moves the step of that bit by about a ninth of a femtofarad at the top plate. The LSB units at the row ends have their own strap, which drops through TopVia1 to a Metal5 island in the column gap. The island runs to a Metal4 line in the row gap next to the other side's row, and the bridge reaches the same line with a Metal5 tab. Each side has two such lines, one a row, with a grounded Metal4 guard 1.2 um away on either side, and bit 9's track lies in the middle of every row so that it is far from them. In the channel the LSB track comes first, next to the ground track, and every channel track ends where its last line lands.
+### Bottom-plate tracks
 
-The extracted LSB node carries about 52 fF to ground, mostly the two lines and their guards, and under 1.3 fF to any main-array bottom plate. The bridge (4.25 um square, about 27.8 fF) is sized for that load, so the drawn bridge is larger than the 8/7 unit of an ideal array. The same size stands in the schematic for LVS, which makes the schematic's LSB steps about a third too large on their own.
+The bottom plates of a row reach their drivers on tracks that run under the plates of the row and leave the array on its side (P to the left, N to the right). A row holds up to five bits, so its tracks lie in five slots 0.6 um apart. Under the array the even slots are on Metal2 and the odd ones on Metal3, below a Metal4 ground plane that is open only round the via stacks up to the plates. Metal2 ground lines lie in the odd slots and Metal3 ground lines in the even ones, so every track has ground beside it and over it, and no track faces another track or the plate of another bit. Bit 9 takes the middle slot, and the bits that step last take the Metal3 slots. The plane ties to the grid in every column gap, and the Metal2 and Metal3 lines meet at the far end on bars that rise to it.
+
+At the array edge the Metal2 tracks rise to Metal4. Between the array and the channel the even slots are Metal4 with Metal4 ground lines in the odd slots, and the Metal3 tracks rise to Metal5 just before the channel and cross it over those ground lines. The channel has a ground track between every two plate tracks, joined on a Metal4 strap below the crossing and tied to the ground lines that cross it.
+
+A falling bottom plate drags every plate that couples to it and still sits on VREF, and the reference pays for that charge (doc/model_notes.md, Attempts on the SNDR rows). With the tracks side by side on Metal4, the first drawn DAC had 976 fF between its bottom plates. The present one has 78 fF (extraction of 2026-12-25, capacitance only), most of it in the channel and the driver columns, and the tracks carry more to ground instead (bit 9 390 fF, bit 0 59 fF of wiring in all).
+
+### LSB node
+
+The LSB node needs more care, because every femtofarad from a bottom plate to it moves the step of that bit by about a ninth of a femtofarad at the top plate. The LSB units at the row ends have their own strap, which drops through TopVia1 to a Metal5 island in the column gap. The island drops to a Metal2 line in the row gap next to the other side's row, and the bridge reaches the same line with a Metal5 tab. Each side has two such lines, one a row, with grounded guards on Metal2 and Metal4 1.2 um away on either side. The lines rise to Metal4 at the array edge. In the channel the LSB track comes first, next to the ground track, and every channel track ends where its last line lands.
+
+The extracted LSB node carries 65 fF (P) and 68.5 fF (N) of wiring, about 50 fF of it to ground, and under 5.1 fF to any bottom plate, which is the node's own bit 2. The bridge is sized for that load, so the drawn bridge is larger than the 8/7 unit of an ideal array, and each side has its own size: 4.28 um square on P and 4.48 um on N. The N node's drop islands end beside the TOPP straps of the outer P rows (1.75 fF to TOPP), which takes part of every N LSB step to the other plate, while the P islands end beside the N side's own LSB straps. With equal bridges the N side's LSB steps were about 9 % short of the P side's. The same sizes stand in the schematic for LVS, which makes the schematic's LSB steps about a third too large on their own.
+
+The wiring does not follow the capacitor corner of the units, so the LSB steps move against bit 9 by about 5 % from ff to ss. The bridges are trimmed so that the steps sit between the corners: in the model bench's step deck, bit 2 reads 0.02 to 0.08 LSB long at tt, against 0.05 short at ff_hot and 0.15 long at ss_cold (2026-12-25, extracted).
 
 ## Drivers
 
@@ -35,10 +47,10 @@ Each side has two stacks of driver bands beside the array with a channel of vert
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| cdac | 244.46 x 79.70 | 19483 |
+| cdac | 253.26 x 80.30 | 20337 |
 | decap | 139.70 x 54.20 | 7572 |
 
-The two cells alone take 27055 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open.
+The two cells alone take 27909 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open.
 
 ## Results
 
@@ -66,3 +78,8 @@ The extracted wiring is 3658 fF in cdac and 112 fF in decap.
 | Offset of about -2 LSB at every corner | TOPN's two rows beside the dummy ring, 7 fF more than TOPP | Trim capacitor X on TOPP |
 | Switch distortion -64 to -51 dBc after the join came in | The N plate's crossing line ran beside clock lines, and the held samples now pass through the plates' nonlinear capacitance as the joined plates move (doc/converter_notes.md) | Guards and balancing lines; the rest is open (switch_distortion) |
 | Two layout builds at once (the planted faults' copies) failed in the kit's PCell library with a missing /tmp/rfcmim_code_pre.py | The library writes a preprocessed module under the temporary folder by a fixed name and deletes it after loading | Each layout build sets TMPDIR to a folder of its own under build/layout |
+| sndr_relaxed 3 to 4 dB short in the model, droop on the reference about twice the charge balance | The bottom-plate tracks ran side by side on Metal4 under the plates, 976 fF between bottom plates; every falling plate dragged its neighbours on VREF down | Checkerboard of Metal3 and Metal4 tracks and ground lines (252 fF), ground tracks in the channel (145 fF), Metal3 tracks across the channel on Metal5 (103 fF), then Metal2 and Metal3 tracks under a Metal4 plane (78 fF) |
+| N side's LSB steps 9 to 10 % short of the P side's | The N LSB node's drop islands end beside TOPP straps (1.75 fF) | A bridge of its own size on each side, trimmed on the extracted steps |
+| DRC M4.c1 at the first layer change of the Metal3 tracks | The Metal4 piece ended at the centre of its Via3 | The piece runs 0.15 um past the via |
+| DRC M4.d (area) on the first crossing pads | 0.4 x 0.3 um Metal4 pads under the 0.144 um2 minimum | 0.5 x 0.3 um pads |
+| A plane via check passed no via on the edge slots | The 0.4 um check square reached past the plane's edge over the outer tracks | The plane reaches 0.05 um further and the check uses the via with its enclosure |

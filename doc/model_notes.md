@@ -57,27 +57,53 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 
 ## Results
 
-`signoff sim signoff/meredecap.toml model --corner CORNER --samples 0` at each corner on 2026-12-24 (the four runs of `make sndr_vs_ro`, from 22:47 UTC), model with parameters from the extracted DAC and decoupling array and every other block a schematic. No mismatch samples were run, so sfdr_mismatch is unmeasured.
+`make sndr_vs_ro` on 2026-12-25 (from 03:20 UTC) ran `signoff sim signoff/meredecap.toml model --corner CORNER --samples 0` at each corner. These are model figures, with parameters from the extracted DAC and decoupling array and every other block a schematic. The layout is the one of attempt 3c below. No mismatch samples were run here, so sfdr_mismatch comes only from CI.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_relaxed_db | at least 56 | 52.08 | 53.07 | 51.80 | 51.85 |
-| sndr_fast_db | at least 57 | 57.13 | 58.25 | 56.14 | 55.61 |
-| relaxed_gain_db | at least 3 (stretch) | 5.14 | 5.54 | 5.01 | 4.94 |
-| sfdr_db | at least 66 (stretch, under mismatch) | 64.89 | 65.81 | 61.68 | 62.09 |
-| sndr_no_wait_db | | 46.95 | 47.53 | 46.78 | 46.92 |
+| sndr_relaxed_db | at least 56 | 56.60 | 56.24 | 56.52 | 56.40 |
+| sndr_fast_db | at least 57 | 58.85 | 58.80 | 59.19 | 58.02 |
+| relaxed_gain_db | at least 3 (stretch) | 11.92 | 10.70 | 11.42 | 11.35 |
+| sfdr_db | at least 66 (stretch, under mismatch) | 70.86 | 69.77 | 70.07 | 71.44 |
+| sndr_no_wait_db | | 44.68 | 45.54 | 45.09 | 45.05 |
 | model_cycle_ns | | 5.61 | 6.43 | 4.71 | 5.34 |
 | model_noise_uv | | 293 | 204 | 283 | 420 |
 | model_decoupling_pf | | 9.18 | 10.08 | 8.28 | 8.28 |
-| model_plate_pf | | 1.323 | 1.435 | 1.209 | 1.210 |
+| model_plate_pf | | 1.319 | 1.430 | 1.207 | 1.208 |
 
-The clean-clone CI run of 2026-12-24 from 23:57 UTC, after the logic moved its decisions onto the comparator rails and the model's logic delay to 0.25 ns, gave sndr_relaxed_db 52.11, 53.08, 51.78 and 51.85 dB, sndr_fast_db 57.14, 58.28, 56.13 and 55.62 dB, relaxed_gain_db 5.16, 5.49, 4.99 and 4.87 dB at tt, ss_cold, ff_cold and ff_hot, and sfdr_db from 62.18 to 65.27 dB over the 8 mismatch samples of sfdr_mismatch at tt (stretch, 66 dB).
+No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread when the machine is idle. ngspice takes about 150 s of that, the comparator offset and noise decks 80 to 90 s of it, and each of the three model records about 20 s (up to 60 s under load).
 
-No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread (ngspice about 150 s, of which the comparator offset and noise decks take 80 to 90 s, and three model records of about 20 s each when the machine is idle, up to 60 s under load).
+Both SNDR rows are met at every corner, relaxed mode by 0.24 dB at ss_cold and fast mode by 1.02 dB at ff_hot. Relaxed mode now gains 10.7 to 11.9 dB over Nd 0 at 2 kOhm, against about 5 dB in the first drawn DAC. Nd 0 lost about 2 dB in the change (46.95 to 44.68 dB at tt). The plates of bits 7 and 6 now carry about 120 fF more wiring to fixed nets each (228 to 253 fF against 106 to 136 fF). When the joined plates leave their common level at decision 3, the one that rises to VREF draws that charge from the reference. With only these four values set back to the first DAC's in the tt parameters, the model gives 48.99 dB for Nd 0 and 56.81 dB for relaxed mode, against 44.68 and 56.60 dB (model only, 2026-12-25). The rows and their margins rest on the model, whose agreement with the transistors is judged on the 64-sample record at tt only (Agreement with the transistors, below).
 
-sndr_relaxed misses 56 dB at every corner by 3 to 4 dB, and sndr_fast misses 57 dB at ff_cold and ff_hot. Almost all of the shortfall is the wiring between the bottom plates of the drawn DAC (see below). With that wiring set to zero, the tt parameters give 56.3 dB on the 64-sample relaxed record without noise, against 52.2 dB with it (Agreement with the transistors, below). A falling plate pulls every neighbour track on VREF down through that wiring, and the reference has to restore it. Shields between the bottom-plate tracks should be tied to VSS and not to VREF, because a VREF shield would draw the same charge.
+## Attempts on the SNDR rows
 
-Before the coupling was in the model, a short run of 8 mismatch samples at tt (`signoff sim` without `--samples 0`, so the samples ran in parallel) gave sfdr_db from 66.7 to 69.9 on the seven samples that finished. Those figures are superseded and are given only to show the spread.
+In the first drawn DAC, sndr_relaxed missed 56 dB at every corner (51.78 to 53.08 dB) and sndr_fast missed 57 dB at ff_cold (56.13) and ff_hot (55.62). These figures come from the clean-clone CI run of 2026-12-25 from 02:00 UTC, and they match the run of 2026-12-24. Before anything was drawn, we varied the tt parameters of that run in the model alone (4096-sample records, 2026-12-25, build outside the tree), to see which term the rows wait on:
+
+| Variant of the tt parameters | Relaxed (dB) | Fast (dB) |
+|---|---|---|
+| as extracted | 52.11 | 57.14 |
+| no wiring between bottom plates | 55.29 | 57.15 |
+| that wiring a tenth | 55.31 | 57.16 |
+| that wiring moved to ground on both plates | 56.40 (with the LSB array below) | |
+| LSB array (bits 2 to 0) at the plan's ratios, stiff reference | 60.18 (57.84 without) | |
+| no bottom-plate wiring and the LSB array at the plan's ratios | 56.54 (ff_hot 56.34, ss_cold 56.93) | 58.91 (ff_hot 57.67) |
+| decoupling array 0.5 to 0.9 times, wiring removed | flat within 0.3 dB | |
+
+Two terms stand out. The first is the wiring between bottom plates, which the reference pays for at every fall while the neighbour is on VREF; wiring to ground draws nothing while the plates only fall. The second is the N side's LSB array, 9 % short. A larger decoupling array does not help. It takes less droop per step, but it recovers more slowly during the wait, and the two effects cancel. Each attempt below is `signoff sim signoff/meredecap.toml model --corner C --samples 0` on the rebuilt layout (2026-12-25, model with parameters from the extracted DAC and decoupling array). The last column is the extracted wiring between all bottom plates.
+
+| Attempt | Change | Relaxed tt / ss_cold / ff_cold / ff_hot (dB) | Fast tt / ss_cold / ff_cold / ff_hot (dB) | Between plates (fF) |
+|---|---|---|---|---|
+| 0 | first drawn DAC (CI run above) | 52.11 / 53.08 / 51.78 / 51.85 | 57.14 / 58.28 / 56.13 / 55.62 | 976 |
+| 1 | Metal4 and Metal3 tracks in a checkerboard with ground lines | 54.41 / - / - / - | 56.51 / - / - / - | 252 |
+| 1b | and a bridge of its own size on each side (4.30 and 4.50 um) | 55.73 / - / - / - | 58.76 / - / - / - | |
+| 2 | and a ground track between the plate tracks in the channel | 55.89 / - / - / - | 58.77 / - / - / - | 145 |
+| 2b | and the Metal3 tracks across the channel on Metal5 over ground | 56.31 / 56.51 / 55.79 / 55.72 | 58.80 / 59.39 / 58.30 / 57.37 | 103 |
+| 2c | bridges 4.33 and 4.53 um, between the corners | - / 56.22 / 56.05 / 55.96 | - / 59.12 / 58.70 / 57.59 | |
+| 3 | Metal2 and Metal3 tracks under a Metal4 ground plane | 56.64 / 56.54 / 56.32 / 56.03 | 59.10 / 59.28 / 58.75 / 57.66 | 83 |
+| 3b | and the LSB lines on Metal2 | 56.31 / 55.64 / 56.65 / 56.56 | 58.54 / 57.88 / 59.35 / 58.24 | 78 |
+| 3c | bridges 4.28 and 4.48 um (the layout as it stands) | 56.60 / 56.24 / 56.52 / 56.40 | 58.85 / 58.80 / 59.19 / 58.02 | 78 |
+
+Attempt 1 lost 0.6 dB in fast mode at first, because the N side's LSB steps fell to 10 % short (the new pads and lines loaded the node). The bridges of attempt 1b brought the LSB steps to within 1 % of the plan at tt. From attempt 2b on, the wiring left between the plates costs under 0.4 dB (0.12 dB at ff_hot on attempt 3, with that wiring set to zero in the model). What remains at ff_hot is comparator noise (1.2 dB with noise off, on attempt 2b) and the LSB steps' spread over the corners, since their node's wiring does not follow the units' capacitor corner. Attempt 3b made the node lighter, which moved the LSB steps up at every corner, and attempt 3c sets the bridges back between ss_cold and ff. Both rows are met at every corner with attempt 3c. The margins are 0.24 dB (relaxed, ss_cold) and 1.02 dB (fast, ff_hot).
 
 ## Check against the plan
 
@@ -98,6 +124,19 @@ Only one cell differs by more than 1 dB, Nd 0 at ff_cold with a 3.3 ns cycle (1.
 scripts/record.py runs the model on the same 64 samples as the transistor record (7 cycles, relaxed mode, 2 kOhm), read from the sources at each falling CLK edge, with comparator noise and kT/C off and with parameters that it extracts itself at its corner. It prints model_gap_db, the magnitude of the difference of the two SNDRs. `signoff sim signoff/meredecap.toml record --corner tt` on 2026-12-24 (from 22:38 UTC, 25 minutes) gave 51.41 dB on the transistors (extracted DAC and decoupling array) and 52.22 dB from the model, a gap of 0.81 dB against the 2 dB limit. That run's model kept the couplings under 1 fF, which the present extraction drops. On the same parameters that changes the tt record by about 0.1 dB.
 
 In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that takes its decisions from the comparator rails, the record gave 51.41 dB on the transistors and 51.64 dB from the model, a gap of 0.23 dB.
+
+On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
+
+| Case | SNDR (dB) | Sine-fit residual (rms LSB) | Residual off the transistors' (rms LSB) | Correlation with the transistors' residual |
+|---|---|---|---|---|
+| transistors, extracted DAC | 57.10 | 0.44 | 0 | 1 |
+| model as extracted | 58.25 | 0.38 | 0.47 | 0.36 |
+| reference stiff (Ro 1 Ohm) | 60.53 | 0.30 | 0.53 | 0.01 |
+| capacitor ratios ideal | 57.26 | 0.43 | 0.59 | 0.08 |
+| no wiring between bottom plates | 56.89 | 0.45 | 0.59 | 0.11 |
+| ratios ideal and reference stiff | 60.84 | 0.28 | 0.55 | -0.10 |
+
+Sixty-four samples are too few to rank terms of a few tenths of a dB, so removing a term can even lower the SNDR. The output-bit weights fitted to the transistors' codes show bit 6 0.41 LSB heavy and bit 3 0.33 LSB light, and the model's fit does not (0.05 and -0.01 LSB). The candidates are where the model simplifies: the join of the attenuating plates of bits 7 and 6, which opens at decision 3, the redundant step of bit 3, and the comparator's evaluation kick, which the model does not have. None of them was measured separately. The first record's breakdown, below, found the wiring between the bottom plates; it is kept because it led to attempts 1 to 3.
 
 `make model_breakdown RECORD_RUN=...` runs the model on that record with one term made ideal at a time. The residual is what a sine of the record's frequency leaves of the codes.
 
@@ -124,18 +163,18 @@ The rest of the breakdown, on the transistors' record at tt:
 
 ## SNDR against Ro
 
-`make sndr_vs_ro` runs the model bench at the four corners without mismatch samples, takes the parameters of the corner with the lowest sndr_relaxed_db (ff_cold, 51.80 dB) and sweeps Ro for both modes. It writes doc/sndr_vs_ro.csv and doc/sndr_vs_ro.png. matplotlib draws the figure, and the CI environment does not install it, so MODEL_PYTHON must name a Python that has it. The run of 2026-12-24 (23:05 UTC, model, ff_cold parameters, extracted DAC and decoupling array) gave:
+`make sndr_vs_ro` runs the model bench at the four corners without mismatch samples. It takes the parameters of the corner with the lowest sndr_relaxed_db and sweeps Ro for both modes, then writes doc/sndr_vs_ro.csv and doc/sndr_vs_ro.png. matplotlib draws the figure, and the CI environment does not install it, so MODEL_PYTHON must name a Python that has it. The run of 2026-12-25 (from 03:20 UTC, model, extracted DAC and decoupling array) took ss_cold (56.24 dB) and gave:
 
 | Ro (Ohm) | Fast, Nd 0 (dB) | Relaxed, Nc 4, Nd 12 (dB) |
 |---|---|---|
-| 250 | 56.14 | 55.85 |
-| 500 | 54.92 | 54.84 |
-| 1000 | 49.15 | 53.60 |
-| 2000 | 46.78 | 51.80 |
-| 4000 | 46.31 | 50.24 |
-| 8000 | 44.48 | 47.80 |
+| 250 | 58.80 | 58.80 |
+| 500 | 53.20 | 58.59 |
+| 1000 | 46.82 | 57.91 |
+| 2000 | 45.54 | 56.24 |
+| 4000 | 44.82 | 52.26 |
+| 8000 | 44.66 | 47.33 |
 
-Relaxed mode stays ahead of Nd 0 from 1 kOhm up, by 4.4 to 5 dB, and the two meet at 250 to 500 Ohm, where the wait buys nothing.
+Relaxed mode is 5.4 to 11.1 dB ahead of Nd 0 from 500 Ohm to 4 kOhm, and the two meet at 250 Ohm, where the wait buys nothing. Above 2 kOhm the 12-cycle wait no longer lets the reference recover, and relaxed mode falls below 56 dB.
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
