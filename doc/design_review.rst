@@ -225,8 +225,16 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        droop, doubled and more by about 976 fF of coupling between the bottom-plate tracks of
        the drawn DAC (the model's breakdown), and the comparator's evaluation kick, which moves
        the top-plate difference by up to 2.9 LSB as a decision starts (converter notes, Where
-       the residual comes from). The model agrees with the record within 0.81 dB. Open.
-     - The record at ff_cold outside CI, and the model's ``sndr_relaxed`` (open).
+       the residual comes from). The bottom-plate tracks now run on Metal2 and Metal3 under a
+       Metal4 ground plane, with ground tracks between them in the channel, which leaves 78 fF
+       between bottom plates, and each side's bridge is trimmed on the extracted steps (layout
+       notes, Bottom-plate tracks; model notes, Attempts on the SNDR rows). In the clean-clone
+       CI run of 2026-12-25 from 03:47 UTC the record gives 57.10 dB at tt on the transistors
+       and 58.25 dB from the model. The model's ``sndr_relaxed`` is 56.24 to 56.60 dB over the
+       corners, a margin of 0.24 dB, which is less than the model's 1.15 dB lead on the record.
+       The record at ff_cold was not run again after the change.
+     - The record at ff_cold outside CI (not rerun), ``record.model_gap_db`` and the model's
+       ``sndr_relaxed`` (met).
    * - R8
      - The comparator noise estimate left out the latch and the integration nodes' kT/C.
      - Serious

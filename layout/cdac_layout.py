@@ -572,6 +572,28 @@ def channel_rank(net):
     return (2 if net.startswith("bottom") else 3, net)
 
 
+def cut_pieces(lo, hi, cuts):
+    """The stretches of a line from lo to hi left between cuts, each given as (x, clearance)."""
+    pieces, start = [], lo
+    for x, clear in sorted(cuts):
+        pieces.append((start, x - clear))
+        start = x + clear
+    pieces.append((start, hi))
+    return [(x0, x1) for x0, x1 in pieces if x1 - x0 >= 0.5]
+
+
+def ground_piece(draw, layer, via_layer, x_start, x_end, y, vias, tied, what):
+    """Draws one stretch of a ground line with its vias. A stretch that reaches no ground is left
+    out when it is short and is an error when it is long."""
+    if not vias and not tied:
+        if x_end - x_start < 3.0:
+            return
+        raise RuntimeError(f"{what} {x_start:.2f} to {x_end:.2f} reaches no ground")
+    draw.box(layer, x_start, y - LINE / 2, x_end, y + LINE / 2)
+    for xv in vias:
+        draw.via(via_layer, xv, y)
+
+
 def draw_shields(draw, shields, side, channel, edge, far, ends, ties):
     """Ground of one side's rows. Under the array, a Metal4 plane over the rows' tracks, open round
     the vias up to the plates and tied to the Metal5 grid in the column gaps; Metal3 lines over
@@ -611,24 +633,13 @@ def draw_shields(draw, shields, side, channel, edge, far, ends, ties):
         # Metal3 over the even slots, from just inside the array edge, cut round the pads
         for k in (-2, 0, 2):
             y = y0 + k * LEVEL
-            cuts = sorted(shields["pads3"].get((row, y), []))
-            pieces, start = [], min(edge + 0.85 * inward, far)
-            for x in cuts:
-                pieces.append((start, x - 0.85))
-                start = x + 0.85
-            pieces.append((start, max(edge + 0.85 * inward, far)))
-            for x_start, x_end in pieces:
-                if x_end - x_start < 0.5:
-                    continue
+            cuts = [(x, 0.85) for x in shields["pads3"].get((row, y), [])]
+            span = sorted((edge + 0.85 * inward, far))
+            for x_start, x_end in cut_pieces(span[0], span[1], cuts):
                 vias = [xv for xv in shields["grid_x"] + [bar]
                         if x_start + 0.3 <= xv <= x_end - 0.3 and on_plane(xv, y)]
-                if not vias:
-                    if x_end - x_start < 3.0:
-                        continue
-                    raise RuntimeError(f"Metal3 ground piece {x_start:.2f} to {x_end:.2f} in row {row} reaches no ground")
-                draw.box("m3", x_start, y - LINE / 2, x_end, y + LINE / 2)
-                for xv in vias:
-                    draw.via("via3", xv, y)
+                ground_piece(draw, "m3", "via3", x_start, x_end, y, vias, False,
+                             f"Metal3 ground piece in row {row}:")
         # Metal2 under the odd slots, joined at the far end by a Metal2 bar that rises there
         for k in (-1, 1):
             y = y0 + k * LEVEL
@@ -640,26 +651,14 @@ def draw_shields(draw, shields, side, channel, edge, far, ends, ties):
         # Metal4 over the odd slots from the channel to the plane
         for k in (-1, 1):
             y = y0 + k * LEVEL
-            cuts = sorted([(x, 0.5) for x in ends.get(y, [])])
-            outer_lo, outer_hi = min(channel, plane_start), max(channel, plane_start)
-            pieces, start = [], outer_lo
-            for x, clear in cuts:
-                pieces.append((start, x - clear))
-                start = x + clear
-            pieces.append((start, outer_hi))
-            for x_start, x_end in pieces:
-                if x_end - x_start < 0.5:
-                    continue
+            cuts = [(x, 0.5) for x in ends.get(y, [])]
+            span = sorted((channel, plane_start))
+            for x_start, x_end in cut_pieces(span[0], span[1], cuts):
                 vias = [xv for xv, ylo, yhi in ties
                         if x_start + 0.3 <= xv <= x_end - 0.3 and ylo + 0.3 <= y <= yhi - 0.3]
                 touches_plane = abs(x_end - plane_start) < 1e-6 or abs(x_start - plane_start) < 1e-6
-                if not vias and not touches_plane:
-                    if x_end - x_start < 3.0:
-                        continue
-                    raise RuntimeError(f"shield piece {x_start:.2f} to {x_end:.2f} in row {row} reaches no ground")
-                draw.box("m4", x_start, y - LINE / 2, x_end, y + LINE / 2)
-                for xv in vias:
-                    draw.via("via3", xv, y)
+                ground_piece(draw, "m4", "via3", x_start, x_end, y, vias, touches_plane,
+                             f"shield piece in row {row}:")
 
 
 def build_cdac(layout):

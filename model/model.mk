@@ -44,7 +44,7 @@ model_breakdown: $(MODEL_IMAGE)
 	  --work $(MODEL_BUILD)/breakdown
 
 # spectrum of the relaxed record at the worst corner of the last sndr_vs_ro run, for the datasheet
-SPECTRUM_CORNER ?= ff_cold
+SPECTRUM_CORNER ?= ss_cold
 
 model_spectrum:
 	$(MODEL_PYTHON) scripts/model_spectrum.py $(MODEL_BUILD)/corners/$(SPECTRUM_CORNER)/spec/model/$(SPECTRUM_CORNER) \

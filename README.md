@@ -2,7 +2,7 @@
 
 meredecap is a 10-bit, 5 MS/s asynchronous SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices. It takes its 1.0 V reference from a weak shared buffer through one pin and holds it inside the macro with a small MIM decoupling array (at most 8 times the DAC capacitance per side). In one chosen bit-cycle (NC) the converter waits ND extra loop cycles so that the decoupling array can recover through the reference's source resistance, and an 8-LSB redundant capacitor absorbs the droop that is left. The aim is 56 dB SNDR with the reference behind 2 kOhm.
 
-The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array, and meets its code-error rows there and under mismatch. A real-number model around the same logic carries the long SNDR records with parameters that CI extracts from the blocks at each corner. The logic has a self-checking bench, a reset test on its netlist and a run through the stock OpenROAD flow. Several figures are still open, among them both SNDR rows (signoff/pending).
+The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array, and meets its code-error rows there and under mismatch. A real-number model around the same logic carries the long SNDR records with parameters that CI extracts from the blocks at each corner. The logic has a self-checking bench, a reset test on its netlist and a run through the stock OpenROAD flow. Both SNDR rows are met in the model at every corner. Several figures are still open (signoff/pending).
 
 ## Block diagram
 
@@ -41,19 +41,19 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, from the clean-clone CI run of 2026-12-24 from 23:57 UTC:
+The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, from the clean-clone CI run of 2026-12-25 from 03:47 UTC:
 
 | Figure | Limit | Worst corner | Source |
 |---|---|---|---|
-| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 51.78 (ff_cold), open | model |
-| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 55.62 (ff_hot), open | model |
-| Model against the transistor record (dB) | at most 2 | 0.23 (tt) | model and extracted |
-| Code error, 32 conversions (LSB) | at most 3 | 3 (ss_cold) | extracted |
-| Power at tt (uW) | at most 200 | 183.2 | extracted |
+| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 56.24 (ss_cold) | model |
+| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 58.02 (ff_hot) | model |
+| Model against the transistor record (dB) | at most 2 | 1.15 (tt) | model and extracted |
+| Code error, 32 conversions (LSB) | at most 3 | 2 (ss_cold) | extracted |
+| Power at tt (uW) | at most 200 | 184.0, synthesised logic | extracted |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
 | Logic setup and hold slack, slow and fast (ns) | at least 0 | 0.113 and 0.153 | OpenROAD |
 
-Rows marked open are on the pending list (signoff/pending) with their best figures and reasons. The SNDR shortfall is traced in doc/model_notes.md (Agreement with the transistors) and doc/converter_notes.md (Where the residual comes from).
+Rows still open are on the pending list (signoff/pending) with their best figures and reasons. The SNDR rows rest on the model, which reads 1.15 dB above the transistors on the 64-sample record; how the drawn DAC was brought to them is in the model notes (Real-number model, Attempts on the SNDR rows).
 
 ## Running it
 
@@ -70,6 +70,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | `make model_plan` | the model with ideal parts against the plan's charge-balance table |
 | `make sndr_vs_ro` | the model bench at every corner, then SNDR against Ro at the worst one (needs matplotlib in MODEL_PYTHON) |
 | `make model_spectrum` | the model's spectrum at the worst corner of the last `sndr_vs_ro` run |
+| `make nc_nd_search` | the Nc and Nd with the best SNDR at each Ro of the sweep that still end in time at ss_cold, from the last `sndr_vs_ro` run |
 | `make layout` | draws build/layout/cdac.gds and build/layout/decap.gds |
 | `make kit_rules` | the project's own LU.b and wide-metal spacing checks on the drawn GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |

@@ -37,8 +37,8 @@ NC and ND are registered at the falling CLK edge and held for the whole conversi
 | Loop cycle, mean | 4.70 (ff_cold) to 6.43 ns (ss_cold) | schematic, loop bench |
 | Loop cycle, longest | 6.44 ns (ss_cold) | schematic, loop bench |
 | Comparator decision, 1 LSB at tt | 0.787 ns | schematic, comparator bench |
-| Margin from the 11th decision to the rising CLK edge, relaxed | 42.0 ns (ss_cold) to 67.9 ns (ff_cold) | extracted, conversions bench |
-| Same margin, NC 4 with ND 15 | 24.0 ns (ss_cold) to 53.6 ns (ff_cold) | extracted, longest_wait bench |
+| Margin from the 11th decision to the rising CLK edge, relaxed | 42.0 ns (ss_cold) to 67.8 ns (ff_cold) | extracted, conversions bench |
+| Same margin, NC 4 with ND 15 | 23.7 ns (ss_cold) to 53.6 ns (ff_cold) | extracted, longest_wait bench |
 
 The timing figures come from the same CI run.
 
@@ -46,34 +46,35 @@ A conversion still running at the rising CLK edge (a comparator that does not de
 
 ## Performance
 
-Every figure in this section comes from the clean-clone CI run of 2026-12-24 from 23:57 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
+Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 03:47 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 52.11 | 53.08 | 51.78 | 51.85 | model, open |
-| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 57.14 | 58.28 | 56.13 | 55.62 | model, open at ff_cold and ff_hot |
-| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 5.16 | 5.49 | 4.99 | 4.87 | model |
-| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 65.02 | 65.73 | 61.72 | 61.88 | model |
-| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 62.18 to 65.27 | | | | model |
-| Record SNDR, 64 samples, comparator noise off (dB) | | 51.41 | | | | extracted, record |
-| Model on the same 64 samples (dB) | | 51.64 | | | | model, record |
-| Model against the record (dB) | at most 2 | 0.23 | | | | record |
-| Record code error (LSB) | at most 3 | 3 | | | | extracted, record |
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 2 | 3 | 2 | 2 | extracted, conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 2 to 3 | | | | extracted, conversions |
-| Full scale from the fitted gain (Vpp) | at least 2 | 2.036 | 2.065 | 2.004 | 2.004 | extracted, conversions |
-| Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 10 | 16 | 3 | 3 | extracted, conversions, open |
-| Margin to the rising CLK edge (ns) | at least 10 | 50.5 | 42.0 | 67.9 | 53.0 | extracted, conversions |
-| Start-up code error (LSB) | at most 3 | 1 | 1 | 1 | 1 | extracted, startup |
-| DAC step error, stiff reference (LSB) | at most 0.25 | 0.127 | 0.117 | 0.140 | 0.131 | extracted, dac_steps |
-| DAC capacitance per side (pF) | at least 1.0 | 1.269 | 1.384 | 1.154 | 1.154 | extracted, capacitance |
-| Decoupling over DAC capacitance | at most 8 | 7.16 | 7.22 | 7.10 | 7.10 | extracted, capacitance |
+| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 56.60 | 56.24 | 56.52 | 56.40 | model |
+| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 58.85 | 58.80 | 59.19 | 58.02 | model |
+| SNDR, relaxed, 8 mismatch samples at tt (dB) | | 53.17 to 57.50 | | | | model |
+| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 11.92 | 10.70 | 11.42 | 11.35 | model |
+| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.86 | 69.77 | 70.07 | 71.44 | model |
+| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.60 to 73.47 | | | | model |
+| Record SNDR, 64 samples, comparator noise off (dB) | | 57.10 | | | | extracted, record |
+| Model on the same 64 samples (dB) | | 58.25 | | | | model, record |
+| Model against the record (dB) | at most 2 | 1.15 | | | | record |
+| Record code error (LSB) | at most 3 | 2 | | | | extracted, record |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 2 | 2 | 2 | extracted, conversions |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
+| Full scale from the fitted gain (Vpp) | at least 2 | 2.051 | 2.076 | 2.018 | 2.017 | extracted, conversions |
+| Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 13 | 19 | 6 | 6 | extracted, conversions, open |
+| Margin to the rising CLK edge (ns) | at least 10 | 50.5 | 42.0 | 67.8 | 53.0 | extracted, conversions |
+| Start-up code error (LSB) | at most 3 | 1 | 2 | 0 | 0 | extracted, startup |
+| DAC step error, stiff reference (LSB) | at most 0.25 | 0.142 | 0.174 | 0.156 | 0.148 | extracted, dac_steps |
+| DAC capacitance per side (pF) | at least 1.0 | 1.270 | 1.384 | 1.154 | 1.155 | extracted, capacitance |
+| Decoupling over DAC capacitance | at most 8 | 7.16 | 7.22 | 7.09 | 7.09 | extracted, capacitance |
 | Comparator noise, .noise estimate (uV rms) | at most 500 | 293 | 203 | 283 | 420 | schematic, comparator_noise |
 | Comparator decision, 1 LSB (ns) | at most 0.8 | 0.787 | | | | schematic, comparator |
 | Comparator kickback, balanced DAC (LSB) | at most 0.25 | 0.012 | 0.013 | 0.012 | 0.010 | schematic, comparator |
 | Switch settling (LSB) | at most 0.25 | 0.002 | 0.001 | 0.002 | 0.007 | extracted DAC as load, switch |
-| Switch hold droop (LSB) | at most 0.25 | 0.004 | 0.002 | 0.001 | 0.005 | extracted DAC as load, switch |
-| Switch distortion, held voltage (dBc) | below -70 | -51.4 | -39.5 | -48.6 | -53.8 | extracted DAC as load, switch, open |
+| Switch hold droop (LSB) | at most 0.25 | 0.003 | 0.005 | 0.002 | 0.002 | extracted DAC as load, switch |
+| Switch distortion, held voltage (dBc) | below -70 | -51.4 | -38.7 | -48.6 | -53.9 | extracted DAC as load, switch, open |
 | Largest device voltage (V) | at most 1.5 | 1.41 | 1.41 | 1.45 | 1.45 | extracted DAC as load, switch |
 | Logic bench failures | 0 | 0 | | | | Icarus, logic |
 | Outputs unknown after reset, netlist | 0 | 0 | | | | Icarus, logic |
@@ -81,13 +82,13 @@ Every figure in this section comes from the clean-clone CI run of 2026-12-24 fro
 | Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.113 | | | | OpenROAD, flow |
 | Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.153 | | | | OpenROAD, flow |
 
-The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. The SNDR rows miss their limits, mostly because the DAC's steps draw about twice the charge that charge balance gives from the internal reference, through about 976 fF of coupling between the drawn DAC's bottom-plate tracks (model notes, Agreement with the transistors). The comparator's evaluation kick adds a code-dependent error at decisions 7 to 11 (converter notes, Where the residual comes from).
+The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.24 dB to spare at ss_cold. On the 64-sample record at tt the model reads 1.15 dB above the transistors, more than that margin (model notes, Agreement with the transistors). Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.17 to 57.50 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
 
-The record's codes at tt give 3 LSB of code error against the source read at the CLK pin, most of it the 1.5 ns that the input lags the source through the driver and the switch, which costs no SNDR.
+The record's codes at tt give 2 LSB of code error against the source read at the CLK pin, most of it the lag of the input behind the source through the driver and the switch, which costs no SNDR.
 
 ## Offset
 
-The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.34 LSB at ss_cold and -0.55 to -0.57 LSB at the other corners (extracted, CI run of 2026-12-24 from 23:57 UTC). Over the four mismatch samples of the same bench at tt it is +1.15, -0.29, -1.13 and +0.30 LSB, a mean of 0.0 LSB and a sample sigma of 1.0 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB. Its drift between the two ends is at most 2.76 mV.
+The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.44 LSB at ss_cold and -0.54 to -0.61 LSB at the other corners (extracted, CI run of 2026-12-25 from 03:47 UTC). Over the four mismatch samples of the same bench at tt it is +0.55, -0.23, -1.13 and +0.10 LSB, a mean of -0.18 LSB and a sample sigma of 0.71 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
 
 ## Power
 
@@ -95,24 +96,24 @@ Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run
 
 | Part | Power (uW) | Source |
 |---|---|---|
-| VDD, analog core | 118.2 | extracted, conversions |
-| VREF | 11.8 | extracted, conversions |
+| VDD, analog core | 118.4 | extracted, conversions |
+| VREF | 12.2 | extracted, conversions |
 | Logic | 53.3 | synthesised netlist, conversions |
-| Total | 183.2 (limit 200) | |
+| Total | 184.0 (limit 200) | |
 
-Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 30 uW, is the DAC drivers and the sampling switches. The total is 167.2 uW at ss_cold, 202.5 uW at ff_cold and 212.7 uW at ff_hot, and the row is judged at tt. The routed logic reads higher than the synthesised one (75.6 against 52.7 uW on the relaxed stimulus, scripts/logic_power.py with and without --routed), which would put the total at about 206 uW, so the routed figure is on the pending list.
+Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 30 uW, is the DAC drivers and the sampling switches. The total is 168.1 uW at ss_cold, 203.5 uW at ff_cold and 213.8 uW at ff_hot, and the row is judged at tt. The routed logic reads higher than the synthesised one (75.6 against 52.7 uW on the relaxed stimulus, scripts/logic_power.py with and without --routed, 2026-12-24), which would put the total at about 207 uW, so the routed figure is on the pending list.
 
 ## Area
 
 | Part | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| DAC array with its drivers (cdac) | 244.46 x 79.70 | 19483 | drawn |
+| DAC array with its drivers (cdac) | 253.26 x 80.30 | 20337 | drawn |
 | Decoupling array (decap) | 139.70 x 54.20 | 7572 | drawn |
 | Logic, routed die with the margin for its power rings | | 23174 | OpenROAD flow |
 | Logic, standard cells alone (366 cells) | | 5501 | OpenROAD flow |
 | Sampling switches, comparator, loop | | not drawn | |
 
-The drawn blocks and the routed logic add up to about 50000 um2 (0.050 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
+The drawn blocks and the routed logic add up to about 51000 um2 (0.051 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
 
 ## Device voltages
 
@@ -122,11 +123,11 @@ No sg13_lv device sees more than 1.5 V between two terminals (1.45 V at most, ff
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
-SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ff_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-24). Relaxed mode keeps about 5 dB over Nd 0 at 2 kOhm, and both modes meet about 56 dB only with a stiff reference.
+SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ss_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-25 from 03:20 UTC). Relaxed mode keeps 10.7 dB over Nd 0 at 2 kOhm and holds 56 dB up to 2 kOhm. Nd 0 needs about 250 Ohm.
 
 ![Model spectrum](model_spectrum.png)
 
-Spectrum of the model's relaxed record at ff_cold, 4096 samples, 409 cycles, no window (`make model_spectrum`, from the ff_cold run of `make sndr_vs_ro`'s model bench, 2026-12-24).
+Spectrum of the model's relaxed record at ss_cold, 4096 samples, 409 cycles, no window (`make model_spectrum SPECTRUM_CORNER=ss_cold`, from the ss_cold run of `make sndr_vs_ro`'s model bench, 2026-12-25).
 
 ![Drawn core](core.png)
 
@@ -134,4 +135,19 @@ The drawn DAC array with its drivers and the decoupling array (`make layout`, la
 
 ## Open items
 
-The rows and parts still open are listed in signoff/pending with their best figures. In short: the two SNDR rows (bottom-plate coupling of the drawn DAC and the comparator's evaluation kick), the setup slack of the logic (the OUTP race), the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), the switch distortion row as its bench reads it, the area, and the routed logic's power.
+The rows and parts still open are listed in signoff/pending with their best figures. In short: the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), the switch distortion row as its bench reads it, the area, and the routed logic's power.
+
+## Choosing Nc and Nd
+
+`make nc_nd_search` searches the model for the Nc and Nd with the best SNDR at each Ro, among the settings that end every conversion before the rising CLK edge at ss_cold (scripts/model_search.py, doc/nc_nd_search.csv, 2026-12-25, parameters of the `make sndr_vs_ro` run above). Every setting of the pins ends in time at ss_cold. The settings are scored on 1024 samples at ss_cold, the worst corner, and the best one is converted again on 4096 samples:
+
+| Ro (Ohm) | Best Nc, Nd | Best (dB) | Relaxed, Nc 4, Nd 12 (dB) | Nd 0 (dB) |
+|---|---|---|---|---|
+| 250 | 6, 14 | 58.80 | 58.80 | 58.80 |
+| 500 | 4, 3 | 58.59 | 58.59 | 53.20 |
+| 1000 | 4, 9 | 57.95 | 57.91 | 46.82 |
+| 2000 | 4, 15 | 56.38 | 56.24 | 45.54 |
+| 4000 | 4, 11 | 52.33 | 52.26 | 44.82 |
+| 8000 | 4, 10 | 48.28 | 47.33 | 44.66 |
+
+Nc 4 wins from 500 Ohm up, and a longer wait buys 0.14 dB at 2 kOhm at most, so relaxed mode is close to the best setting up to 4 kOhm. At 250 Ohm the reference recovers within a loop cycle, so every setting gives the same codes. The 1024-sample scores differ by less than their own scatter there, and the listed choice means nothing.

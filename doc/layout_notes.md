@@ -29,7 +29,7 @@ The bottom plates of a row reach their drivers on tracks that run under the plat
 
 At the array edge the Metal2 tracks rise to Metal4. Between the array and the channel the even slots are Metal4 with Metal4 ground lines in the odd slots, and the Metal3 tracks rise to Metal5 just before the channel and cross it over those ground lines. The channel has a ground track between every two plate tracks, joined on a Metal4 strap below the crossing and tied to the ground lines that cross it.
 
-A falling bottom plate drags every plate that couples to it and still sits on VREF, and the reference pays for that charge (doc/model_notes.md, Attempts on the SNDR rows). With the tracks side by side on Metal4, the first drawn DAC had 976 fF between its bottom plates. The present one has 78 fF (extraction of 2026-12-25, capacitance only), most of it in the channel and the driver columns, and the tracks carry more to ground instead (bit 9 390 fF, bit 0 59 fF of wiring in all).
+A falling bottom plate drags every plate that couples to it and still sits on VREF, and the reference pays for that charge (Real-number model, Attempts on the SNDR rows). With the tracks side by side on Metal4, the first drawn DAC had 976 fF between its bottom plates. The present one has 78 fF (extraction of 2026-12-25, capacitance only), most of it in the channel and the driver columns, and the tracks carry more to ground instead (bit 9 390 fF, bit 0 59 fF of wiring in all).
 
 ### LSB node
 
@@ -54,14 +54,14 @@ The two cells alone take 27909 um2, which is above the 0.015 mm2 that the archit
 
 ## Results
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` on 2026-12-24 at about 20:00 UTC, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, LVS match (cdac 231 devices and 28 ports, decap 10 devices and 2 ports), and the planted layout fault caught.
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 03:47 UTC, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| capacitance.dac_pf (pF) | 1.269 | 1.384 | 1.154 | at least 1.0 |
-| capacitance.decap_ratio | 7.666 | 7.680 | 7.648 | at most 8 |
+| capacitance.dac_pf (pF) | 1.270 | 1.384 | 1.155 | at least 1.0 |
+| capacitance.decap_ratio | 7.663 | 7.678 | 7.646 | at most 8 |
 
-The extracted wiring is 3658 fF in cdac and 112 fF in decap.
+The extracted wiring is 4678 fF in cdac, 78 fF of it between bottom plates, and 112 fF in decap. The first drawn DAC had 3658 fF of wiring, 976 fF of it between bottom plates.
 
 ## Failures met
 

@@ -71,6 +71,8 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 | model_decoupling_pf | | 9.18 | 10.08 | 8.28 | 8.28 |
 | model_plate_pf | | 1.319 | 1.430 | 1.207 | 1.208 |
 
+The clean-clone CI run of 2026-12-25 from 03:47 UTC gave the same figures at the four corners. Its 8 mismatch samples at tt gave sfdr_db from 66.60 to 73.47 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.17 to 57.50 dB. Six of the eight samples stay above 56 dB; the row itself is judged without mismatch.
+
 No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread when the machine is idle. ngspice takes about 150 s of that, the comparator offset and noise decks 80 to 90 s of it, and each of the three model records about 20 s (up to 60 s under load).
 
 Both SNDR rows are met at every corner, relaxed mode by 0.24 dB at ss_cold and fast mode by 1.02 dB at ff_hot. Relaxed mode now gains 10.7 to 11.9 dB over Nd 0 at 2 kOhm, against about 5 dB in the first drawn DAC. Nd 0 lost about 2 dB in the change (46.95 to 44.68 dB at tt). The plates of bits 7 and 6 now carry about 120 fF more wiring to fixed nets each (228 to 253 fF against 106 to 136 fF). When the joined plates leave their common level at decision 3, the one that rises to VREF draws that charge from the reference. With only these four values set back to the first DAC's in the tt parameters, the model gives 48.99 dB for Nd 0 and 56.81 dB for relaxed mode, against 44.68 and 56.60 dB (model only, 2026-12-25). The rows and their margins rest on the model, whose agreement with the transistors is judged on the 64-sample record at tt only (Agreement with the transistors, below).
@@ -178,6 +180,21 @@ Relaxed mode is 5.4 to 11.1 dB ahead of Nd 0 from 500 Ohm to 4 kOhm, and the two
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
+## Search for Nc and Nd
+
+`make nc_nd_search` runs scripts/model_search.py on the corner runs of the last `make sndr_vs_ro`. The loop's timing does not depend on Ro. The script therefore first converts a 256-sample record at ss_cold, the slowest loop, for every Nc from 0 to 7 and every Nd from 0 to 15, and it keeps the settings whose conversions all end before the rising CLK edge. At each Ro of the sweep it scores every kept setting on 1024 samples (101 cycles) with the parameters of the worst corner for sndr_relaxed. It then converts the best setting again on the specification's 4096 samples, next to relaxed mode and Nd 0. Four model runs go at once (SEARCH_JOBS), one thread each. The run of 2026-12-25 (from 03:36 UTC, about 45 minutes beside other runs, model, ss_cold parameters) wrote doc/nc_nd_search.csv:
+
+| Ro (Ohm) | Best Nc, Nd | Best on 1024 (dB) | Best on 4096 (dB) | Relaxed on 4096 (dB) | Nd 0 on 4096 (dB) |
+|---|---|---|---|---|---|
+| 250 | 6, 14 | 58.84 | 58.80 | 58.80 | 58.80 |
+| 500 | 4, 3 | 58.67 | 58.59 | 58.59 | 53.20 |
+| 1000 | 4, 9 | 58.09 | 57.95 | 57.91 | 46.82 |
+| 2000 | 4, 15 | 56.69 | 56.38 | 56.24 | 45.54 |
+| 4000 | 4, 11 | 52.46 | 52.33 | 52.26 | 44.82 |
+| 8000 | 4, 10 | 48.43 | 48.28 | 47.33 | 44.66 |
+
+Every setting ends in time at ss_cold: NC 4 with ND 15 leaves 23.7 ns there on the transistors (longest_wait bench). Nc 4 wins from 500 Ohm up, and the wait that helps most grows with Ro up to 2 kOhm. Above that, the pins' longest wait no longer lets the reference recover, and a shorter one scores as well within the short record's scatter. At 250 Ohm every setting gives the same codes on 4096 samples, so the choice listed there means nothing. The search scores on 1024 samples, whose scatter is about 0.1 to 0.3 dB against 4096, so a setting within that of the best is as good.
+
 ## Planted fault
 
 tests/faults/missing_unit_128.patch leaves one unit of the 128-LSB group (bit 8) out on TOPP. The layout script draws its slot in the last outer row of the P side as a spare, and the schematic drops the same unit, so LVS still matches. The extracted step ratio of bit 8 on P falls from 0.2157 to 0.2050.
@@ -189,7 +206,7 @@ tests/faults/missing_unit_128.patch leaves one unit of the 128-LSB group (bit 8)
 | relaxed_gain_db | 5.14 | 0.41 | 5.01 | 0.28 |
 | sfdr_db | 64.89 | 43.16 | 61.68 | 43.20 |
 
-The fault runs are `signoff sim` of the model bench with `--samples 0` in a patched copy of the tree, after `make -f layout/layout.mk layout` (2026-12-24, 23:06 UTC). ss_cold and ff_hot were not run with the fault. The 8-LSB step error lies beyond the 7.5-LSB redundancy and costs about 13 dB in every mode, so the fault fails sndr_relaxed with a wide margin. The fault's entry in the configuration names sndr_fast, because a fault must turn a corner of a row from pass to fail. sndr_relaxed already fails at every corner without the fault, and relaxed_gain, which the fault takes from about 5 dB to 0.3 to 0.4 dB, is a stretch row that signoff does not judge (a first entry on it was refused in the clean-clone CI run of 2026-12-25 from 00:37 UTC). sndr_fast passes at tt and ss_cold without the fault (57.14 and 58.28 dB) and falls to about 39 dB with it.
+The figures in the table are `signoff sim` runs of the model bench with `--samples 0` in a patched copy of the tree, after `make -f layout/layout.mk layout`, on the first drawn DAC (2026-12-24, 23:06 UTC). The 8-LSB step error lies beyond the 7.5-LSB redundancy and costs about 13 dB in every mode. The fault's entry in the configuration names sndr_relaxed, which now passes at every corner without the fault. In the clean-clone CI run of 2026-12-25 from 03:47 UTC, on the present layout, the fault took sndr_relaxed to 39.18 to 39.55 dB at the four corners, and signoff counted it caught. Earlier entries named sndr_fast, and, while sndr_relaxed still failed, the stretch row relaxed_gain. signoff refused both, because the row failed without the fault at some corner (sndr_fast at ff_cold and ff_hot, CI run of 2026-12-25 from 02:00 UTC) or is not judged (relaxed_gain, CI run of 2026-12-25 from 00:37 UTC).
 
 ## Failures met
 
@@ -199,4 +216,5 @@ The fault runs are `signoff sim` of the model bench with `--samples 0` in a patc
 | The first estimate of the top-plate capacitance was twice too large | It came from the reference charge of the bit 9 step, which carries the coupled neighbours' charge too | The step deck pushes a known charge into each floating plate |
 | comparator_noise failed in one of eight mismatch samples at tt | The transient copy's fixed 1.92 mV input lay on the other side of that sample's offset | Our copy drives 1 LSB beyond the sample's own offset |
 | A 4096-sample record took 60 s once the coupling was in | Every state change summed all 123 coupled pairs | Pairs under 1 fF are dropped (7 fF of 980 fF), and the pairs are kept in a list |
-| sndr_relaxed misses 56 dB | See Results | Open |
+| sndr_relaxed missed 56 dB by 3 to 4 dB and sndr_fast 57 dB at ff_cold and ff_hot | The wiring between the bottom plates of the first drawn DAC, and the N side's LSB steps 9 % short | Attempts on the SNDR rows: tracks under ground, a bridge per side; both rows met |
+| `make nc_nd_search` counted no cut conversions and lost the last code where a wait was too long | The model stopped after the last sample's period, before the rising CLK edge that ends a cut conversion | The model gives one more rising CLK edge after the last sample |
