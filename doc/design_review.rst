@@ -232,8 +232,9 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        CI run of 2026-12-25 from 03:47 UTC the record gives 57.10 dB at tt on the transistors
        and 58.25 dB from the model. The model's ``sndr_relaxed`` is 56.24 to 56.60 dB over the
        corners, a margin of 0.24 dB, which is less than the model's 1.15 dB lead on the record.
-       The record at ff_cold was not run again after the change.
-     - The record at ff_cold outside CI (not rerun), ``record.model_gap_db`` and the model's
+       The record at ff_cold, rerun outside CI after the change, gives 57.39 dB on the
+       transistors and 57.73 dB from the model.
+     - The record at ff_cold outside CI, ``record.model_gap_db`` and the model's
        ``sndr_relaxed`` (met).
    * - R8
      - The comparator noise estimate left out the latch and the integration nodes' kT/C.

@@ -30,13 +30,13 @@ full_scale_error cannot be met with a fixed attenuation. A code error of at most
 
 The 64-sample record at tt gives 3 LSB, at the limit. Its errors have the sign of the input's slope. A refit of the same codes (record bench of the whole `signoff run` of 2026-12-24, tt, schematic) against the source delayed by 1.5 ns gives at most 1 LSB and 0.42 LSB rms (0.36 LSB with the first-cut comparator). The input therefore lags the source by about 1.5 ns, through the 100 Ohm driver and the switch resistance into the 1.2 pF top plate, plus the delay from the CLK pin to the switch's turn-off. At the record's steepest slope (1.5 LSB/ns) that lag is worth about 2 LSB. The measurement keeps reading the input at the CLK pin's falling edge, so the lag counts as code error. A lower switch resistance is the cure, since the lag costs no SNDR.
 
-On the present DAC the record at tt gives 3 LSB of code error and 51.41 dB SNDR (same signoff run), and at ff_cold 3 LSB and 50.81 dB (`signoff sim signoff/meredecap.toml record --corner ff_cold`, outside CI). A sine fitted to the codes leaves about 0.85 LSB rms at tt and 0.93 LSB rms at ff_cold, with no harmonic above -62 dBc, against about 0.3 LSB for quantization alone.
+On the first drawn DAC the record at tt gave 3 LSB of code error and 51.41 dB SNDR (same signoff run), and at ff_cold 3 LSB and 50.81 dB (`signoff sim signoff/meredecap.toml record --corner ff_cold`, outside CI). A sine fitted to the codes left about 0.85 LSB rms at tt and 0.93 LSB rms at ff_cold, with no harmonic above -62 dBc, against about 0.3 LSB for quantization alone. With the bottom-plate tracks under ground (layout notes, Bottom-plate tracks), the record gives 2 LSB and 57.10 dB at tt (clean-clone CI run of 2026-12-25 from 03:47 UTC) and 2 LSB and 57.39 dB at ff_cold (`signoff sim signoff/meredecap.toml record --corner ff_cold`, outside CI, 2026-12-25 from 04:35 UTC), with the model 1.15 and 0.34 dB above them.
 
 ### Where the residual comes from
 
 Two effects put the residual into the decisions, and neither is in the DAC's ratios or the sampling.
 
-The first is the reference droop, which the model breaks down (model notes, Agreement with the transistors). The bottom-plate tracks of the drawn DAC run side by side under each row and couple to each other by about 976 fF in all. A plate that falls to VSS drags its neighbours on VREF down with it, and their drivers refill them from the internal VREF, so a step draws about twice the charge that charge balance gives for bit 9, and 10 to 25 times for the LSB bits. With that wiring in the model, the model's record gives 52.22 dB against the transistors' 51.41 dB, with a stiff reference 58.3 dB, and the wiring alone is worth about 4 dB.
+The first is the reference droop, which the model breaks down (model notes, Agreement with the transistors). The rest of this section describes the first drawn DAC, whose record gave 51.41 dB; its bottom-plate tracks have since been put under ground. In that DAC the tracks ran side by side under each row and coupled to each other by about 976 fF in all. A plate that falls to VSS drags its neighbours on VREF down with it, and their drivers refill them from the internal VREF, so a step draws about twice the charge that charge balance gives for bit 9, and 10 to 25 times for the LSB bits. With that wiring in the model, the model's record gives 52.22 dB against the transistors' 51.41 dB, with a stiff reference 58.3 dB, and the wiring alone is worth about 4 dB.
 
 The second is the comparator's evaluation kick. We ran the record's own deck at tt once more with ngspice outside signoff (the deck that `signoff sim signoff/meredecap.toml record --corner tt` writes, with the top plates, the internal VREF, CLKC and the DAC bits saved as well, 2026-12-24, extracted DAC). It gave the same 64 codes and 51.41 dB.
 

@@ -82,7 +82,7 @@ Every figure in this section comes from the clean-clone CI run of 2026-12-25 fro
 | Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.113 | | | | OpenROAD, flow |
 | Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.153 | | | | OpenROAD, flow |
 
-The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.24 dB to spare at ss_cold. On the 64-sample record at tt the model reads 1.15 dB above the transistors, more than that margin (model notes, Agreement with the transistors). Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.17 to 57.50 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
+The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.24 dB to spare at ss_cold. On the 64-sample record at tt the model reads 1.15 dB above the transistors, more than that margin (model notes, Agreement with the transistors). At ff_cold, run outside CI on 2026-12-25, the same record gives 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.17 to 57.50 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
 
 The record's codes at tt give 2 LSB of code error against the source read at the CLK pin, most of it the lag of the input behind the source through the driver and the switch, which costs no SNDR.
 

@@ -28,9 +28,9 @@ scripts/model_extract.py writes small decks around $SIGNOFF_HEADER and $SIGNOFF_
 
 | Parameter | Deck | What is measured | tt, nominal |
 |---|---|---|---|
-| ratio_p0 to ratio_n9 | model_steps | each bit's step on the difference of the plates over VREF, one bit at a time, stiff reference, both switches and the comparator on the plates, the other side's bit 7 high so that the attenuating plates are driven | bit 9: 0.4322 (P), 0.4315 (N) |
-| total_p_f, total_n_f | model_steps | 100 fC pushed into each floating plate | 1.323 pF |
-| bottom_*_f, coupling_*_f | netlist | wiring of each bottom-plate node to fixed nets and to the other bottom plates, read from the extracted cdac | 976 fF between bottom plates |
+| ratio_p0 to ratio_n9 | model_steps | each bit's step on the difference of the plates over VREF, one bit at a time, stiff reference, both switches and the comparator on the plates, the other side's bit 7 high so that the attenuating plates are driven | bit 9: 0.4318 (P), 0.4305 (N) |
+| total_p_f, total_n_f | model_steps | 100 fC pushed into each floating plate | 1.319 pF (P), 1.325 pF (N) |
+| bottom_*_f, coupling_*_f | netlist | wiring of each bottom-plate node to fixed nets and to the other bottom plates, read from the extracted cdac | 78 fF between bottom plates (976 fF in the first drawn DAC) |
 | decoupling_f | model_reference | 100 fC drawn from the internal node with the array and its wire estimate | 9.18 pF |
 | offset_v, decision_ns | model_comparator (benches/comparator.sp) | offset at -0.06 V common mode, decision on 1 LSB | 0.05 mV, 0.79 ns |
 | noise_rms_v | model_noise (benches/comparator_noise.sp) | .noise estimate at -0.06 V common mode, an estimate and not a transient noise figure | 293 uV |
@@ -127,7 +127,7 @@ scripts/record.py runs the model on the same 64 samples as the transistor record
 
 In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that takes its decisions from the comparator rails, the record gave 51.41 dB on the transistors and 51.64 dB from the model, a gap of 0.23 dB.
 
-On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
+On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. At ff_cold the same record, run outside CI (`signoff sim signoff/meredecap.toml record --corner ff_cold`, 2026-12-25 from 04:35 UTC, about 27 minutes), gives 57.39 dB on the transistors and 57.73 dB from the model, a gap of 0.34 dB, with 2 LSB of code error. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
 
 | Case | SNDR (dB) | Sine-fit residual (rms LSB) | Residual off the transistors' (rms LSB) | Correlation with the transistors' residual |
 |---|---|---|---|---|
