@@ -786,10 +786,13 @@ def build_cdac(layout):
         side = "p" if any(net in t for t in track_u["p"]) else "n"
         reach.setdefault((side, set_of(side, net), net), []).append(cross_bottom)
 
-    # the channel's ground tracks meet on a Metal4 strap below the crossing, with the VSS track
+    # The channel's ground tracks meet on a Metal4 strap below the crossing, with the VSS track,
+    # and reach up as far as the higher of their two neighbours.
     strap_y = cross_bottom - 0.6
+    shield_tracks = {side: [(k, u, max(reach[(side, k, first)] + reach[(side, k, second)]) + 0.4)
+                            for k, u, first, second in channel_shields[side]] for side in ("p", "n")}
     for side in ("p", "n"):
-        for index in sorted(set(k for k, _, _, _ in channel_shields[side])):
+        for index in sorted(set(k for k, _, _ in shield_tracks[side])):
             reach[(side, index, "VSS")].append(strap_y)
 
     # channel tracks, drawn in the top cell
@@ -805,15 +808,14 @@ def build_cdac(layout):
                 gx = to_top(side, u)
                 ends = reach[(side, index, net)]
                 draw.box("m3", gx - TRACK / 2, min(ends) - 0.4, gx + TRACK / 2, max(ends) + 0.4)
-        for index in sorted(set(k for k, _, _, _ in channel_shields[side])):
+        for index in sorted(set(k for k, _, _ in shield_tracks[side])):
             xs = [to_top(side, track_u[side][index]["VSS"])]
             draw.via("via3", xs[0], strap_y)
-            for k, u, first, second in channel_shields[side]:
+            for k, u, top in shield_tracks[side]:
                 if k != index:
                     continue
                 gx = to_top(side, u)
                 xs.append(gx)
-                top = max(reach[(side, k, first)] + reach[(side, k, second)]) + 0.4
                 draw.box("m3", gx - TRACK / 2, strap_y - 0.4, gx + TRACK / 2, top)
                 draw.via("via3", gx, strap_y)
             draw.box("m4", min(xs) - 0.2, strap_y - LINE / 2, max(xs) + 0.2, strap_y + LINE / 2)
@@ -826,9 +828,7 @@ def build_cdac(layout):
         for net, y, x0, x1, layer in row_tracks[side]:
             gx = to_top(side, track_of(side, net))
             far = x1 if side == "p" else x0
-            if layer == "m4":
-                draw.box("m4", gx, y - LINE / 2, far, y + LINE / 2)
-            elif layer == "m2":
+            if layer == "m2":
                 draw.box("m4", gx, y - LINE / 2, edge + 0.25 if side == "p" else edge - 0.25, y + LINE / 2)
                 draw.box("m3", edge - 0.25, y - LINE / 2, edge + 0.25, y + LINE / 2)
                 draw.box("m2", edge - 0.15 if side == "p" else edge + 0.15, y - TRACK / 2, far, y + TRACK / 2)
@@ -843,7 +843,7 @@ def build_cdac(layout):
                     draw.via("via3", x, y)
                     draw.via("via4", x, y)
                 ends[y] = [turn, gx]
-            if layer != "m3":
+            if layer == "m2":
                 draw.box("m4", gx - 0.2 if side == "p" else gx + 0.2, y - LINE / 2, gx, y + LINE / 2)
             draw.via("via3", gx, y)
         # ground verticals of the channel that the ground lines can tie to
@@ -851,8 +851,7 @@ def build_cdac(layout):
         for index, tracks in enumerate(track_u[side]):
             ends_vss = reach[(side, index, "VSS")]
             ties.append((to_top(side, tracks["VSS"]), min(ends_vss) - 0.4, max(ends_vss) + 0.4))
-        for k, u, first, second in channel_shields[side]:
-            ties.append((to_top(side, u), strap_y - 0.4, max(reach[(side, k, first)] + reach[(side, k, second)]) + 0.4))
+        ties += [(to_top(side, u), strap_y - 0.4, top) for _, u, top in shield_tracks[side]]
         # the ground lines end beyond the grid column past the last unit, where they tie to it
         draw_shields(draw, shields, side, to_top(side, channel_end), edge,
                      -0.5 * PITCH - 0.4 if side == "n" else (COLUMNS - 0.5) * PITCH + 0.4, ends, ties)

@@ -54,6 +54,7 @@ model_spectrum:
 # before the rising CLK edge at ss_cold; takes the corner runs of the last sndr_vs_ro
 SEARCH_JOBS ?= 4
 
-nc_nd_search: $(MODEL_IMAGE)
+# the script compiles the model in its own work folder
+nc_nd_search:
 	python3 scripts/model_search.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/corners/$(corner)/spec/model/$(corner)) \
 	  --work $(MODEL_BUILD)/search --table doc/nc_nd_search.csv --jobs $(SEARCH_JOBS)

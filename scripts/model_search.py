@@ -37,13 +37,13 @@ def feasible_settings(cuts):
 
 def best_setting(scores, feasible):
     """The feasible (nc, nd) with the highest SNDR; on a tie the shorter wait, then the smaller Nc."""
-    candidates = [(setting, scores[setting]) for setting in feasible if setting in scores]
-    if not candidates:
+    if not feasible:
         raise m.MeasureError("no feasible setting was scored")
     missing = [setting for setting in feasible if setting not in scores]
     if missing:
         raise m.MeasureError(f"feasible settings without a score: {missing}")
-    return max(candidates, key=lambda item: (item[1], -item[0][1], -item[0][0]))
+    return max(((setting, scores[setting]) for setting in feasible),
+               key=lambda item: (item[1], -item[0][1], -item[0][0]))
 
 
 def _timing_job(arguments):
@@ -79,10 +79,10 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     mc.compile_model(work / "meredecap_model.vvp")
     results = [(pathlib.Path(path).name, *sweep.corner_result(path)) for path in arguments.corner_folders]
-    names = [name for name, _, _ in results]
-    if "ss_cold" not in names:
+    parameter_files = {name: path for name, path, _ in results}
+    if "ss_cold" not in parameter_files:
         raise m.MeasureError("the search needs the ss_cold run for the timing")
-    slow = sweep.read_parameters(dict((name, path) for name, path, _ in results)["ss_cold"])
+    slow = sweep.read_parameters(parameter_files["ss_cold"])
     corner, parameters, _ = sweep.worst_corner(results)
     values = sweep.read_parameters(parameters)
 
@@ -104,11 +104,13 @@ def main():
                           arguments.jobs)
         scores = {setting: sndr for setting, sndr, _ in scored}
         (nc, nd), short = best_setting(scores, feasible)
+        relaxed = (mc.RELAXED["nc"], mc.RELAXED["nd"])
+        no_wait = (mc.NO_WAIT["nc"], mc.NO_WAIT["nd"])
         full = run_jobs(_score_job, [(folder, dict(values, ro_ohm=float(resistance)), n, d,
                                       mc.RECORD_SAMPLES, mc.RECORD_CYCLES)
-                                     for n, d in dict.fromkeys(((nc, nd), (4, 12), (4, 0)))], 3)
+                                     for n, d in dict.fromkeys(((nc, nd), relaxed, no_wait))], 3)
         full = {setting: sndr for setting, sndr, _ in full}
-        best_full, relaxed_full, fast_full = full[(nc, nd)], full[(4, 12)], full[(4, 0)]
+        best_full, relaxed_full, fast_full = full[(nc, nd)], full[relaxed], full[no_wait]
         rows.append((resistance, nc, nd, short, best_full, relaxed_full, fast_full))
         print(f"{resistance} Ohm: best Nc {nc}, Nd {nd}: {short:.2f} dB on {SCORE_SAMPLES} samples, "
               f"{best_full:.2f} dB on {mc.RECORD_SAMPLES} (relaxed {relaxed_full:.2f}, "
@@ -122,8 +124,8 @@ def main():
              "# longest Nd that ends before the rising CLK edge at ss_cold: "
              + ", ".join(f"Nc {nc} Nd {nd}" for nc, nd in longest.items()),
              "ro_ohm,best_nc,best_nd,best_sndr_1024_db,best_sndr_db,relaxed_sndr_db,nd0_sndr_db"]
-    lines += [f"{r},{nc},{nd},{short:.2f},{best:.2f},{relaxed:.2f},{fast:.2f}"
-              for r, nc, nd, short, best, relaxed, fast in rows]
+    lines += [f"{r},{nc},{nd},{short:.2f},{best:.2f},{relaxed_db:.2f},{fast:.2f}"
+              for r, nc, nd, short, best, relaxed_db, fast in rows]
     pathlib.Path(arguments.table).write_text("\n".join(lines) + "\n")
 
 
