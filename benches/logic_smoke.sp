@@ -158,7 +158,7 @@ let smoke_failures = (abs(rst_en - 0) gt 0.1) + (abs(rst_unknown - 0) gt 0.1) +
 + (abs(c4_dout - 720) gt 0.5) + (abs(c5_en_hung - 1.2) gt 0.1) + (abs(c5_dp_hung - 128) gt 0.5) +
 + (abs(c5_dn_hung - 768) gt 0.5) + (abs(c5_dout - 192) gt 0.5) + (abs(c6_dout - 519) gt 0.5) +
 + (abs(c6_unknown - 0) gt 0.1)
-+ + (abs(rail_to_dp - 316p) gt 25p) + (abs(ready_to_en - 316p) gt 25p) + (abs(clk_to_en - 316p) gt 25p)
++ + (abs(rail_to_dp - 466p) gt 25p) + (abs(ready_to_en - 466p) gt 25p) + (abs(clk_to_en - 466p) gt 25p)
 let smoke_checks = 50
 echo smoke_checks = $&smoke_checks
 echo smoke_failures = $&smoke_failures

@@ -19,11 +19,12 @@ alogic [clk_d rst_n_d cmprdy_d outp_d outn_d nc2_d nc1_d nc0_d nd3_d nd2_d nd1_d
 + dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d done_d] sar_logic_rtl
 * OpenSTA on the synthesised netlist, typical Liberty (1.20 V, 25 C), 10 fF on every output, 0.1 ns
-* input slew: OUTP or OUTN to DP/DN is 0.315 ns worst (make logic_timing). The bridges add 1 ps and
-* half of the 130 ps output ramp, so the model delay is 0.315 - 0.001 - 0.065 = 0.25 ns. Every
+* input slew: OUTP or OUTN to DP/DN is 0.468 ns worst (make logic_timing), through the rail's half
+* gate, the decision gate and the set latch. The bridges add 1 ps and half of the 130 ps output
+* ramp, so the model delay is 0.468 - 0.001 - 0.065 = 0.40 ns. Every
 * output gets this one figure, which is early for EN (0.58 ns after the last CMPRDY fall, 0.71 ns
 * after the CLK fall) and for DOUT/DONE.
-.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=0.25n
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=0.40n
 
 * outputs
 aoutputs [en_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d

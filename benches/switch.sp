@@ -43,9 +43,12 @@ xswitch_p in_p topp clk vdd vss bootstrap_switch
 xswitch_n in_n topn clk vdd vss bootstrap_switch
 xdac topp topn bits_p bits_p bits_p bits_p bits_p bits_p bits_p vss vss vss
 + vss bits_n bits_n vss vss vss vss vss vss vss clk in_p in_n vref vdd vss cdac
-* comparator input pair stand-in, same size as its PMOS input devices
-xinput_p vdd topp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
-xinput_n vdd topn vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
+* The comparator loads the plates as in the converter: in reset (CLKC low) while the plates
+* track and hold the sine, so that its input pair, with the drains held low and the tail off,
+* shows no channel; and evaluating (CLKC high) through the droop case, where its input pair is
+* on and adds the most capacitance to the plates.
+vclkc clkc 0 pwl(0 0 735n 0 735.15n {vdd} 930n {vdd} 930.15n 0)
+xcomparator topp topn clkc comp_p comp_n vdd vss comparator
 
 .save v(topp) v(topn) v(in_p) v(in_n) v(source_p) v(source_n) v(clk) v(vdd) v(vss) v(vref)
 .save v(xswitch_p.clock_bar) v(xswitch_p.clock_late) v(xswitch_p.clamp_gate) v(xswitch_p.gate) v(xswitch_p.middle) v(xswitch_p.boost_top) v(xswitch_p.boost_bottom) v(xswitch_p.transfer_gate) v(xswitch_p.discharge_tail)

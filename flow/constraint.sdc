@@ -52,17 +52,28 @@ create_clock -name cmprdy -period $cmprdy_period \
 create_clock -name outp -period $cmprdy_period -waveform [list 0 $rail_high] [get_ports OUTP]
 create_clock -name outn -period $cmprdy_period -waveform [list 0 $rail_high] [get_ports OUTN]
 
+# rails behind their deciding gates, one gate for decisions 1 to 6 and one for 7 to 11
+foreach half {early late} {
+  create_generated_clock -name high_rail_$half -combinational -source [get_ports OUTP] \
+    [get_pins high_rail_gate_$half.and_gate/X]
+  create_generated_clock -name low_rail_$half -combinational -source [get_ports OUTN] \
+    [get_pins low_rail_gate_$half.and_gate/X]
+}
+
 # decision and wait clocks
-# decision1 to decision11 move the token, high and low set the P and N flop of each decision.
+# decision1 to decision11 move the token, high and low set the P and N latch of each decision.
 set decision_clocks {}
 set high_clocks {}
 set low_clocks {}
 for {set k 1} {$k <= 11} {incr k} {
   create_generated_clock -name decision$k -combinational -source [get_ports CMPRDY] \
     [get_pins [format {g_decision\[%d\].gate.and_gate/X} $k]]
-  create_generated_clock -name high$k -combinational -source [get_ports OUTP] \
+  set half [expr {$k > 6 ? "late" : "early"}]
+  create_generated_clock -name high$k -combinational \
+    -source [get_pins high_rail_gate_$half.and_gate/X] -master_clock high_rail_$half \
     [get_pins [format {g_decision\[%d\].high_gate.and_gate/X} $k]]
-  create_generated_clock -name low$k -combinational -source [get_ports OUTN] \
+  create_generated_clock -name low$k -combinational \
+    -source [get_pins low_rail_gate_$half.and_gate/X] -master_clock low_rail_$half \
     [get_pins [format {g_decision\[%d\].low_gate.and_gate/X} $k]]
   lappend decision_clocks decision$k
   lappend high_clocks high$k
@@ -86,7 +97,8 @@ create_generated_clock -name count3 -source [clock_driver [counter_clock 2]] \
 create_generated_clock -name conversion_end -source [get_pins {g_decision\[11\].gate.and_gate/X}] \
   -master_clock decision11 -divide_by 1 -invert [clock_driver [get_pins finish_toggle*/CLK]]
 
-set rail_clocks [concat outp outn $high_clocks $low_clocks]
+set rail_clocks [concat outp outn high_rail_early high_rail_late low_rail_early low_rail_late \
+  $high_clocks $low_clocks]
 set comparator_clocks [concat cmprdy $decision_clocks wait count1 count2 count3 $rail_clocks]
 
 # Gate enables. A generated clock on a gate output keeps OpenSTA from inferring the clock gating
@@ -98,7 +110,8 @@ set comparator_clocks [concat cmprdy $decision_clocks wait count1 count2 count3 
 # multicycle of -1 compares the enable with the fall in its own pulse, because the setup
 # multicycle would otherwise put that fall a period earlier.
 foreach gate [get_cells {g_decision*.gate.and_gate g_decision*.high_gate.and_gate
-                         g_decision*.low_gate.and_gate wait_gate.and_gate}] {
+                         g_decision*.low_gate.and_gate wait_gate.and_gate
+                         high_rail_gate_*.and_gate low_rail_gate_*.and_gate}] {
   set clock_pin [get_pins -of_objects $gate -filter "lib_pin_name == A"]
   set enable_pin [get_pins -of_objects $gate -filter "lib_pin_name == B"]
   set_data_check -rise_from $clock_pin -to $enable_pin -setup 0

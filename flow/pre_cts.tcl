@@ -14,17 +14,9 @@ insert_buffer -load_pins $code_clock_pins -buffer_cell sg13g2_dlygate4sd1_1 \
   -buffer_name code_clock_delay
 set_dont_touch [get_cells code_clock_delay*]
 
-# One buffer on each comparator rail, so that the comparator's output inverter sees one cell input
-# and not the eleven decision gates and their wire.
-foreach rail {OUTP OUTN} {
-  set rail_loads [get_pins -of_objects [get_nets $rail] -filter "direction == input"]
-  insert_buffer -load_pins $rail_loads -buffer_cell sg13g2_buf_4 -buffer_name ${rail}_buffer
-}
-set_dont_touch [get_cells {OUTP_buffer* OUTN_buffer*}]
-
 # Trees on CLK and on the end of conversion only. The gated CMPRDY and rail clocks get none,
-# because each gate drives one flop, and a tree on CMPRDY or a rail would only delay the DAC bits
-# and the token.
+# because each decision gate drives one flop or latch and each rail gate at most six decision
+# gates, and a tree on CMPRDY or a rail would only delay the DAC bits and the token.
 set conversion_end_net [get_full_name [get_nets -of_objects [get_pins finish_toggle*/CLK]]]
 set ::env(CTS_ARGS) [list -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $::env(CTS_BUF_DISTANCE) \

@@ -1,9 +1,9 @@
 // SAR logic of the meredecap converter. The falling CLK edge registers NC and ND and raises EN,
 // and each comparator ready pulse (CMPRDY) then moves a one-hot token on to the next of 11
 // decisions, except the first ND pulses of bit-cycle NC, which are only counted while the
-// reference recovers. Each decision owns a P and an N flop, and the comparator rail that rises
-// (OUTP or OUTN) sets its own flop through a gate opened by the token, so no flop samples a rail
-// against a clock made from that rail. After decision 11, or at the rising CLK edge if the
+// reference recovers. Each decision owns a P and an N set latch, and the comparator rail that
+// rises (OUTP or OUTN) sets its own latch through a gate opened by the token, so nothing samples a
+// rail against a clock made from that rail. After decision 11, or at the rising CLK edge if the
 // comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the next
 // falling CLK edge.
 
@@ -37,7 +37,8 @@ module sar_logic (
   logic [2:0] nc_held;
   logic [3:0] nd_held;
 
-  // Index k is decision k, so index 1 is the MSB decision.
+  // Index k is decision k, so index 1 is the MSB decision. high_rail[0] and low_rail[0] serve
+  // decisions 1 to 6, high_rail[1] and low_rail[1] decisions 7 to 11.
   logic [Decisions:1] taken;
   logic [Decisions:1] current;
   logic [Decisions:1] high_side;
@@ -55,6 +56,11 @@ module sar_logic (
   logic        in_wait_cycle;
   logic        waiting;
   logic        wait_clock;
+  logic        deciding;
+  logic [1:0]  high_rail;
+  logic [1:0]  low_rail;
+  logic        early_half;
+  logic        late_half;
   logic [10:0] sum;
   logic [9:0]  code;
 
@@ -124,13 +130,14 @@ module sar_logic (
 
   sar_clock_gate wait_gate (
       .clock (CMPRDY),
-      .enable(in_wait_cycle && (nd_held != 0)),
+      .enable(waiting),
       .gated (wait_clock)
   );
 
-  // A ripple counter, so that each stage is clocked only as often as it toggles. The count also
-  // steps on the deciding pulse and may wrap, which is harmless because the token leaves bit-cycle
-  // NC on the same falling edge. The ripple and the compare must settle in the CMPRDY low phase.
+  // A ripple counter, so that each stage is clocked only as often as it toggles. Its gate is open
+  // only while waiting, so the count stops at ND and the deciding pulse does not clock it. The
+  // ripple and the compare must settle in the CMPRDY low phase, where waiting, like every other
+  // gate enable, changes.
   always_ff @(negedge wait_clock or negedge clear_n)
     if (!clear_n) wait_count[0] <= 1'b0;
     else wait_count[0] <= ~wait_count[0];
@@ -141,10 +148,44 @@ module sar_logic (
       else wait_count[b] <= ~wait_count[b];
   end
 
-  // The rails set the decision flops and the falling CMPRDY edge moves the token. CMPRDY falls
+  // The rails set the decision latches and the falling CMPRDY edge moves the token. CMPRDY falls
   // only after both rails have, and every gate enable (current, waiting) changes only after a
   // falling CMPRDY edge, so the enables settle while all three gate inputs are low and no gate
   // can glitch.
+  // Each rail first passes a gate that is open only on the deciding pulses of its half of the
+  // decisions (1 to 6, 7 to 11), so the decision gates behind it and their wire see neither the
+  // reference wait, nor the other half, nor an idle comparator, and the rail itself drives only
+  // two gates. taken[6] changes after a falling CMPRDY edge like every enable. busy rises before
+  // the loop starts and falls after the last CMPRDY fall, both with the rails low; only a cut at
+  // the rising CLK edge can shorten a late rail, and the fill of the cut conversion stands then.
+  assign deciding   = busy & ~waiting;
+  assign early_half = deciding & ~taken[6];
+  assign late_half  = deciding & taken[6];
+
+  sar_clock_gate high_rail_gate_early (
+      .clock (OUTP),
+      .enable(early_half),
+      .gated (high_rail[0])
+  );
+
+  sar_clock_gate high_rail_gate_late (
+      .clock (OUTP),
+      .enable(late_half),
+      .gated (high_rail[1])
+  );
+
+  sar_clock_gate low_rail_gate_early (
+      .clock (OUTN),
+      .enable(early_half),
+      .gated (low_rail[0])
+  );
+
+  sar_clock_gate low_rail_gate_late (
+      .clock (OUTN),
+      .enable(late_half),
+      .gated (low_rail[1])
+  );
+
   for (genvar k = 1; k <= Decisions; k++) begin : g_decision
     assign decision_enable[k] = current[k] & ~waiting;
 
@@ -155,24 +196,28 @@ module sar_logic (
     );
 
     sar_clock_gate high_gate (
-        .clock (OUTP),
+        .clock (high_rail[k > 6]),
         .enable(decision_enable[k]),
         .gated (high_clock[k])
     );
 
     sar_clock_gate low_gate (
-        .clock (OUTN),
+        .clock (low_rail[k > 6]),
         .enable(decision_enable[k]),
         .gated (low_clock[k])
     );
 
-    always_ff @(posedge high_clock[k] or negedge clear_n)
-      if (!clear_n) high_side[k] <= 1'b0;
-      else high_side[k] <= 1'b1;
+    sar_set_latch high_latch (
+        .set    (high_clock[k]),
+        .clear_n(clear_n),
+        .q      (high_side[k])
+    );
 
-    always_ff @(posedge low_clock[k] or negedge clear_n)
-      if (!clear_n) low_side[k] <= 1'b0;
-      else low_side[k] <= 1'b1;
+    sar_set_latch low_latch (
+        .set    (low_clock[k]),
+        .clear_n(clear_n),
+        .q      (low_side[k])
+    );
 
     always_ff @(negedge decision_clock[k] or negedge clear_n)
       if (!clear_n) taken[k] <= 1'b0;
@@ -233,6 +278,29 @@ module sar_clock_gate (
   );
 `else
   assign gated = clock & enable;
+`endif
+
+endmodule
+
+// The P or N side of a decision is set while its gated rail is high and held until the clear.
+// A latch with its data tied high does this with one gate pulse and no clock edge.
+module sar_set_latch (
+    input  logic set,
+    input  logic clear_n,
+    output logic q
+);
+
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 latch (
+      .D      (1'b1),
+      .GATE   (set),
+      .RESET_B(clear_n),
+      .Q      (q)
+  );
+`else
+  always_latch
+    if (!clear_n) q = 1'b0;
+    else if (set) q = 1'b1;
 `endif
 
 endmodule

@@ -12,9 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "build" / "rtl" / "sar_logic_synth.v"
-ROUTED = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "meredecap_logic" / "base"
-ROUTED_NETLIST = ROUTED / "6_final.v"
-ROUTED_SPEF = ROUTED / "6_final.spef"
+FLOW_WORK = ROOT / "build" / "flow"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 STDCELL = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
 LIBERTY_NAME = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -42,6 +41,33 @@ TB_NAME = "logic_power_tb"
 
 class PowerError(Exception):
     pass
+
+
+def routed_files(work_home):
+    """Routed netlist and parasitics that the OpenROAD flow leaves under its WORK_HOME."""
+    results = Path(work_home) / "results" / "ihp-sg13g2" / "meredecap_logic" / "base"
+    return results / "6_final.v", results / "6_final.spef"
+
+
+def port_loads(sdc):
+    """The set_load lines of the flow's constraints, which stand for the blocks the outputs
+    drive: the DAC drivers behind DP and DN, and whatever reads EN, DOUT and DONE."""
+    try:
+        text = Path(sdc).read_text()
+    except OSError as error:
+        raise PowerError(f"cannot read the constraints {sdc}: {error.strerror}")
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith("set_load"):
+            continue
+        match = re.fullmatch(r"set_load\s+([0-9.]+)\s+(\[get_ports\s+\{[A-Za-z0-9_\[\]* ]+\}\])",
+                             line.strip())
+        if not match or not float(match.group(1)) > 0:
+            raise PowerError(f"{sdc}: unreadable load {line.strip()!r}")
+        lines.append(f"set_load {match.group(1)} {match.group(2)}")
+    if not lines:
+        raise PowerError(f"{sdc} sets no output load")
+    return lines
 
 
 class Vcd:
@@ -302,7 +328,7 @@ def parse_power(report):
 
 
 def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
-                   start_ns=None, stop_ns=None, spef=None):
+                   start_ns=None, stop_ns=None, spef=None, sdc=CONSTRAINTS):
     vcd = parse_vcd(vcd_path)
     nodes, done_node = find_logic_nodes(vcd, instance)
 
@@ -324,6 +350,7 @@ def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
         if not Path(path).exists():
             raise PowerError(f"{what} {path} not found")
 
+    loads = port_loads(sdc)
     workdir = Path(workdir)
     write_testbench(workdir / "replay_tb.v", vcd, nodes, start_ps, stop_ps)
     write_cell_models(Path(cell_dir), workdir / "cells.v")
@@ -347,6 +374,9 @@ def logic_power_uw(vcd_path, netlist, liberty, cell_dir, workdir, instance=None,
         f"read_verilog {Path(netlist).resolve()}",
         "link_design sar_logic",
         *parasitics,
+        # The output loads are those of the flow's constraints, so that the charge the outputs
+        # put on the next blocks' inputs is counted here, where the bench's ideal bridges drop it.
+        *loads,
         # read_vcd wants a clock to exist. A virtual one at the CLK rate claims no pin, so every
         # pin, CMPRDY included, takes its toggle rate from the VCD.
         f"create_clock -name sample -period {clock_period_ns:.6g}",
@@ -374,8 +404,11 @@ def main():
     parser.add_argument("--stop-ns", type=float, help="end of the averaging window")
     parser.add_argument("--netlist", default=str(DEFAULT_NETLIST))
     parser.add_argument("--routed", action="store_true",
-                        help="take the routed netlist and its parasitics from the OpenROAD flow")
+                        help="take the routed netlist and its parasitics from the flow bench's "
+                        "last run in build/flow")
     parser.add_argument("--spef", help="parasitics of the netlist")
+    parser.add_argument("--sdc", default=str(CONSTRAINTS),
+                        help="constraints whose set_load lines give the output loads")
     parser.add_argument("--liberty", help="default: the kit's typical 1.20 V, 25 C Liberty")
     parser.add_argument("--cells", help="folder of the kit's cell Verilog models")
     parser.add_argument("--workdir", help="keep the replay, its VCD and the OpenSTA report here")
@@ -383,7 +416,7 @@ def main():
 
     netlist, spef = args.netlist, args.spef
     if args.routed:
-        netlist, spef = str(ROUTED_NETLIST), str(ROUTED_SPEF)
+        netlist, spef = (str(path) for path in routed_files(FLOW_WORK))
 
     try:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -396,11 +429,11 @@ def main():
             workdir = Path(args.workdir)
             workdir.mkdir(parents=True, exist_ok=True)
             power = logic_power_uw(args.vcd, netlist, liberty, cells, workdir,
-                                   args.instance, args.start_ns, args.stop_ns, spef)
+                                   args.instance, args.start_ns, args.stop_ns, spef, args.sdc)
         else:
             with tempfile.TemporaryDirectory(prefix="logic_power_") as scratch:
                 power = logic_power_uw(args.vcd, netlist, liberty, cells, Path(scratch),
-                                       args.instance, args.start_ns, args.stop_ns, spef)
+                                       args.instance, args.start_ns, args.stop_ns, spef, args.sdc)
     except PowerError as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

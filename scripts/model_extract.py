@@ -17,6 +17,8 @@ SPACING = 20e-9
 SIDE_OFFSET = 270e-9
 # EN after the sampling edge, OpenSTA on the synthesised logic (typical Liberty)
 EN_DELAY_NS = 0.75
+# the logic block that every transistor bench uses, whose d_cosim delay the model takes
+LOGIC_INCLUDE = ROOT / "benches" / "sar_logic.inc"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -285,6 +287,23 @@ def loop_parameters(folder):
     return {"cycle_ns": figures["cycle_ns"], "start_ns": figures["start_ns"] + EN_DELAY_NS}, seconds
 
 
+def cosim_logic_delay_ns(include=LOGIC_INCLUDE):
+    """Delay of the logic's outputs in the benches, from the d_cosim model line, in ns."""
+    try:
+        text = pathlib.Path(include).read_text()
+    except OSError as error:
+        raise m.MeasureError(f"cannot read {include}: {error.strerror}")
+    found = re.findall(r"^\.model\s+\S+\s+d_cosim\b.*?\bdelay=([0-9.]+)(p|n)\s*$", text,
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise m.MeasureError(f"{include}: {len(found)} d_cosim lines with a delay, one expected")
+    value, unit = found[0]
+    delay = float(value) * (1e-3 if unit == "p" else 1.0)
+    if not 0 < delay < 5:
+        raise m.MeasureError(f"{include}: d_cosim delay of {delay} ns")
+    return delay
+
+
 def corner_parameters(folder, log=print):
     """Every model parameter at the corner and sample that the environment names."""
     folder = pathlib.Path(folder)
@@ -295,7 +314,7 @@ def corner_parameters(folder, log=print):
     values = {
         "vref_source": vref,
         "ro_ohm": 2000.0,
-        "logic_delay_ns": 0.25,
+        "logic_delay_ns": cosim_logic_delay_ns(),
         "reset_ns": 0.2,
         "noise_on": 1.0,
         "attenuation_on": 1.0,

@@ -155,3 +155,38 @@ def test_replay_that_disagrees_with_ngspice_fails(tmp_path):
     edited = tmp_path / "done_missing.vcd"
     edited.write_text("\n".join(lines) + "\n")
     assert_fails(run_power(edited), r"ngspice does not")
+
+
+def loads_file(folder, dac_pf, other_pf):
+    sdc = folder / f"loads_{dac_pf}_{other_pf}.sdc"
+    sdc.write_text("# output loads only\n"
+                   f"set_load {dac_pf} [get_ports {{DP[*] DN[*]}}]\n"
+                   f"set_load {other_pf} [get_ports {{EN DOUT[*] DONE}}]\n")
+    return sdc
+
+
+def test_output_loads_are_counted(tmp_path):
+    # The DAC bits rise once for every decision of their side and fall at each clear, so 1 pF
+    # more on each costs far more than the cells, and twice the extra costs twice as much.
+    base = power_of(CASES.smoke, "--sdc", str(loads_file(tmp_path, 0.02, 0.01)))
+    heavy = power_of(CASES.smoke, "--sdc", str(loads_file(tmp_path, 1.02, 0.01)))
+    heavier = power_of(CASES.smoke, "--sdc", str(loads_file(tmp_path, 2.02, 0.01)))
+    assert heavy > base + 50.0
+    assert (heavier - base) / (heavy - base) == pytest.approx(2.0, rel=0.02)
+
+
+def test_constraints_without_loads_fail(tmp_path):
+    sdc = tmp_path / "no_loads.sdc"
+    sdc.write_text("set_input_transition 0.1 [all_inputs]\n")
+    assert_fails(run_power(CASES.smoke, "--sdc", str(sdc)), r"sets no output load")
+
+
+def test_garbled_load_fails(tmp_path):
+    sdc = tmp_path / "garbled_load.sdc"
+    sdc.write_text("set_load 0,02 [get_ports {DP[*] DN[*]}]\n")
+    assert_fails(run_power(CASES.smoke, "--sdc", str(sdc)), r"unreadable load")
+
+
+def test_missing_constraints_fail(tmp_path):
+    assert_fails(run_power(CASES.smoke, "--sdc", str(tmp_path / "absent.sdc")),
+                 r"cannot read the constraints")

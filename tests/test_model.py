@@ -147,3 +147,26 @@ def test_bit_weight_fit_finds_a_heavy_bit():
 def test_sine_residual_of_a_pure_tone_is_zero():
     n = np.arange(64)
     assert np.max(np.abs(breakdown.sine_residual(300 * np.sin(2 * np.pi * 7 * n / 64 + 0.4) + 512))) < 1e-9
+
+
+def test_logic_delay_comes_from_the_cosim_line(tmp_path):
+    include = tmp_path / "logic.inc"
+    include.write_text('.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["x.vvp"] delay=0.40n\n')
+    assert extract.cosim_logic_delay_ns(include) == pytest.approx(0.40)
+    include.write_text('.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["x.vvp"] delay=250p\n')
+    assert extract.cosim_logic_delay_ns(include) == pytest.approx(0.25)
+    # the bench's own file reads as it is written there
+    assert 0.1 < extract.cosim_logic_delay_ns() < 1.0
+
+
+def test_logic_delay_missing_or_doubled_fails(tmp_path):
+    include = tmp_path / "logic.inc"
+    include.write_text('.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["x.vvp"]\n')
+    with pytest.raises(m.MeasureError):
+        extract.cosim_logic_delay_ns(include)
+    line = '.model a d_cosim simulation="ivlng" delay=0.4n\n'
+    include.write_text(line + line)
+    with pytest.raises(m.MeasureError):
+        extract.cosim_logic_delay_ns(include)
+    with pytest.raises(m.MeasureError):
+        extract.cosim_logic_delay_ns(tmp_path / "absent.inc")

@@ -24,19 +24,19 @@ RST_N clears every flop, and every output is then low. It must be low at some po
 
 While CLK is high, EN, DP and DN are low, so every bottom plate sits on VREF. At the falling CLK edge NC and ND are registered and held for the whole conversion, and EN rises. Decision k (1 to 10) switches DP[10-k] when OUTP is 1 and DN[10-k] otherwise, so decision 1 drives bit 9 and decision 10 drives bit 0. Decision 11 selects no capacitor.
 
-Each decision has its own P and N flop. A one-hot token opens three AND gates for the decision in hand, one each on OUTP, OUTN and CMPRDY. The rail that rises sets its own flop, so the DAC bit switches straight from the comparator's answer, and the falling edge of the gated CMPRDY moves the token on. The enables therefore change only after CMPRDY has fallen, and because CMPRDY falls after both rails, all three gate inputs are low by then and no gate can glitch.
+Each decision has its own P and N set latch (sg13g2_dlhrq_1 with its data tied high, cleared between conversions). A one-hot token opens three AND gates for the decision in hand, one each on CMPRDY and on the two gated rails. Each rail first passes one of two half gates, open only on the deciding pulses of decisions 1 to 6 or of decisions 7 to 11, so that the decision gates behind them and their wire see neither the wait pulses, nor the other half's decisions, nor an idle comparator. The rail that rises opens its own latch, so the DAC bit switches straight from the comparator's answer, and the falling edge of the gated CMPRDY moves the token on. The enables (the token, the wait, taken[6] for the halves, and busy) therefore change only after CMPRDY has fallen, and because CMPRDY falls after both rails, all gate inputs are low by then and no gate can glitch.
 
-In bit-cycle NC the first ND pulses only step a 4-bit ripple counter, and pulse ND+1 is the decision. With NC = 4 and ND = 12 a conversion therefore takes 23 pulses: decisions 1 to 3, twelve wait pulses, then decisions 4 to 11. ND = 0, or NC outside 1 to 6, turns the wait off.
+In bit-cycle NC the first ND pulses only step a 4-bit ripple counter, whose gate closes once the count reaches ND, and pulse ND+1 is the decision. With NC = 4 and ND = 12 a conversion therefore takes 23 pulses: decisions 1 to 3, twelve wait pulses, then decisions 4 to 11. ND = 0, or NC outside 1 to 6, turns the wait off.
 
 The falling CMPRDY edge after decision 11 ends the conversion. EN falls, DOUT is registered, DP and DN clear, and DONE rises and stays high until the next falling CLK edge. DOUT holds from that DONE to the next one, and it changes together with the rising DONE edge, so a bench should sample it while DONE is high.
 
 ## Decision capture
 
-The rails set the decision flops because CMPRDY is made from them. The ready detector puts CMPRDY out as the OR of OUTP and OUTN (Self-oscillation loop), so OUTP leads CMPRDY only by the detector's delay, 0.11 ns at ff_cold and 0.23 ns at ss_cold in the schematic loop runs. An earlier version of this logic sampled OUTP on a clock gated from CMPRDY. At the slow Liberty corner that flop needed about 0.48 ns of lead, so a decision where the P side won could be registered as an N decision (SAR logic through OpenROAD, Results). The d_cosim runs never showed it, because the RTL has no internal delay. With each rail clocking its own flop no data pin races its clock, and the one order left to hold, both rails low before CMPRDY falls, is given by the detector itself.
+The rails set the decision latches because CMPRDY is made from them. The ready detector puts CMPRDY out as the OR of OUTP and OUTN (Self-oscillation loop), so OUTP leads CMPRDY only by the detector's delay, 0.11 ns at ff_cold and 0.23 ns at ss_cold in the schematic loop runs. An earlier version of this logic sampled OUTP on a clock gated from CMPRDY. At the slow Liberty corner that flop needed about 0.48 ns of lead, so a decision where the P side won could be registered as an N decision (SAR logic through OpenROAD, Results). The d_cosim runs never showed it, because the RTL has no internal delay. With each rail setting its own latch (a flop in the version before the power trim of 2026-12-25) no data pin races its clock, and the one order left to hold, both rails low before CMPRDY falls, is given by the detector itself.
 
 A comparator that decides close to metastability could in principle lift the losing rail for a moment before the latch resolves. The comparator's output stage (circuits/comparator.sp) makes that unlikely. Each output inverter has a weak PMOS, which puts its trip point low, so an output only rises once its latch node has been pulled well below mid-supply, and both latch nodes sagging together early in the evaluation lift neither output. A latch that hangs holds its two nodes together in the same way, and once one node leads, the cross-coupled pair pulls the other back up, so only the winning node reaches the trip point. In the comparator runs the losing output peaks near 0.1 V, at ff_hot with a -0.06 V common mode (Comparator, Design), well under the logic's input threshold. Those runs did not aim at metastability, and no run here has.
 
-If a runt on the losing rail did reach the logic, both flops of that decision would be set. The logic does not detect or repair this. The DAC then switches that bit on both sides, which leaves the differential top-plate voltage where it was, and the decode reads the decision as a 1, because DOUT counts the P flops only. Nothing hangs and the conversion ends normally, but the code comes out high by about that decision's step (half its weight), from 256 LSB for decision 1 down to 1 LSB for decision 10. These figures come from a short Python model of the search with the decode's weights, run once outside the project for inputs that leave the residue within half an LSB of zero at that decision. We accept this, since a runt needs the losing output to pass mid-supply, which the output stage does not allow, and any scheme that picks one side after the fact would need a time window of its own and bring the race back.
+If a runt on the losing rail did reach the logic, both latches of that decision would be set. The logic does not detect or repair this. The DAC then switches that bit on both sides, which leaves the differential top-plate voltage where it was, and the decode reads the decision as a 1, because DOUT counts the P latches only. Nothing hangs and the conversion ends normally, but the code comes out high by about that decision's step (half its weight), from 256 LSB for decision 1 down to 1 LSB for decision 10. These figures come from a short Python model of the search with the decode's weights, run once outside the project for inputs that leave the residue within half an LSB of zero at that decision. We accept this, since a runt needs the losing output to pass mid-supply, which the output stage does not allow, and any scheme that picks one side after the fact would need a time window of its own and bring the race back.
 
 ## Decode
 
@@ -56,15 +56,17 @@ If CLK rises while a conversion still runs (a hung comparator), the logic ends i
 
 ## Timing
 
-The d_cosim wrapper (benches/sar_logic.inc) gives every output one delay. Its figures come from OpenSTA on the synthesised netlist with the typical Liberty (1.20 V, 25 C), 10 fF on every output and 0.1 ns input slew. `make logic_timing` gives the first two rows. The others come from OpenSTA runs by hand on the same netlist and Liberty, with clocks on CLK, CMPRDY and the rails (2026-12-24, not kept).
+The d_cosim wrapper (benches/sar_logic.inc) gives every output one delay. Its figures come from OpenSTA on the synthesised netlist with the typical Liberty (1.20 V, 25 C), 10 fF on every output and 0.1 ns input slew. `make logic_timing` gives the first two rows, on the logic with the rail half gates and set latches (2026-12-25). The others come from OpenSTA runs by hand on the netlist before that change, with clocks on CLK, CMPRDY and the rails (2026-12-24, not kept), and were not repeated; the paths to EN and into the code flops did not change.
 
 | Figure | Value | Where it is used |
 |---|---|---|
-| OUTP or OUTN to DP/DN, worst | 0.315 ns | d_cosim delay 0.25 ns plus half the output ramp |
-| DP/DN slew, 20 to 80 % | 80 ps | dac_bridge ramp 130 ps |
-| last CMPRDY fall to EN fall | 0.58 ns | modelled as 0.32 ns |
-| CLK fall to EN rise | 0.71 ns | modelled as 0.32 ns |
+| OUTP or OUTN to DP/DN, worst | 0.468 ns (0.315 ns with the earlier flops and no half gates) | d_cosim delay 0.40 ns plus half the output ramp |
+| DP/DN slew, 20 to 80 % | 83 ps | dac_bridge ramp 130 ps |
+| last CMPRDY fall to EN fall | 0.58 ns | modelled as 0.47 ns |
+| CLK fall to EN rise | 0.71 ns | modelled as 0.47 ns |
 | rail of decision 11 to the DOUT flops | 0.43 ns | needs that much time from the last rail to the fall of CMPRDY |
+
+The half gate costs 0.15 ns on the way from a rail to its DAC bit at the typical corner (0.147 ns for the gate and its six loads). The model takes its logic delay from the same d_cosim line, so both see 0.40 ns.
 
 In bit-cycle NC the ripple counter and its compare must settle while CMPRDY is low. Adding up the stage delays from OpenSTA (about 0.23 ns for each of four stages, then the compare and the gate enable) gives about 1.5 ns at the typical corner. The flow times this path as a check of each gate enable against the next rising CMPRDY edge, and it had 1.43 ns of slack at the slow Liberty corner in the flow bench run of 2026-12-24, 22:29 UTC, before the decision capture moved to the rails (flow notes).
 
@@ -80,17 +82,17 @@ eprvcd xcore.xlogic.clk_d xcore.xlogic.rst_n_d xcore.xlogic.cmprdy_d xcore.xlogi
 
 It then runs `python3 scripts/logic_power.py logic.vcd`, with `--start-ns` and `--stop-ns` to average over the same window as the supply power. The script prints `logic_power_uw = X` and exits non-zero on any missing file, broken VCD or tool failure. Only the twelve inputs are needed, and done_d adds the check against the replay.
 
-| Stimulus | Power |
-|---|---|
-| smoke deck, 7 conversions in 1.4 us (2 relaxed, 2 cut) | 41.0 uW |
-| 10 conversions at 5 MS/s, ND = 0 | 37.8 uW |
-| 10 conversions at 5 MS/s, NC = 4 and ND = 12 | 52.7 uW |
+| Stimulus | Synthesised netlist | Routed netlist with SPEF |
+|---|---|---|
+| smoke deck, 7 conversions in 1.4 us (2 relaxed, 2 cut) | 37.8 uW | |
+| 10 conversions at 5 MS/s, ND = 0 | 35.5 uW | 46.7 uW |
+| 10 conversions at 5 MS/s, NC = 4 and ND = 12 | 49.1 uW | 60.7 uW |
 
-The last two are synthetic stimuli from tests/logic_stimulus.py with random decisions, in which OUTP or OUTN rises and falls 0.1 ns ahead of CMPRDY. The relaxed one is above the 40 uW that the meredecap architecture gives the logic (Budgets). These figures are from 2026-12-24, on the netlist with the rail-set decision flops. The sampling version read 42.9, 41.2 and 59.0 uW, and its synthetic stimuli had only OUTP. A flop that is set and cleared once per conversion still costs about 0.5 uW at 5 MS/s in this library, and there are 58 of them. The wait counter alone takes about 12 uW in relaxed mode, because each counted pulse clocks its first stage.
+The last two are synthetic stimuli from tests/logic_stimulus.py with random decisions, in which OUTP or OUTN rises and falls 0.1 ns ahead of CMPRDY. The figures are from 2026-12-25, on the logic with the rail half gates and set latches, with the output loads of the flow's constraints (20 fF on each DAC bit, 10 fF on the other outputs). The relaxed one is above the 40 uW that the meredecap architecture gives the logic (Budgets); the converter's power row is met all the same (Converter runs below). Before the power trim the same stimuli read 41.0, 37.8 and 52.7 uW synthesised without output loads, and the routed relaxed one 75.6 uW. The trim and its steps are in the flow notes (Power from the routed netlist, The power trim). A flop that is set and cleared once per conversion still costs about 0.5 uW at 5 MS/s in this library, and a set latch about a third of that. The wait counter alone takes about 12 uW in relaxed mode, because each counted pulse clocks its first stage.
 
 ## Smoke test
 
-`make logic_smoke` runs benches/logic_smoke.sp in plain ngspice with ideal sources, then the power script on its VCD. The comparator stand-in raises OUTP or OUTN in each ready pulse, 0.1 ns ahead of its rising edge, and drops it 0.1 ns ahead of its falling edge. The deck checks 50 node values and delays at fixed instants and prints `smoke_failures`. The three delays (OUTP to DP, last CMPRDY fall to EN, CLK fall to EN) must each be the wrapper's 0.316 ns within 25 ps.
+`make logic_smoke` runs benches/logic_smoke.sp in plain ngspice with ideal sources, then the power script on its VCD. The comparator stand-in raises OUTP or OUTN in each ready pulse, 0.1 ns ahead of its rising edge, and drops it 0.1 ns ahead of its falling edge. The deck checks 50 node values and delays at fixed instants and prints `smoke_failures`. The three delays (OUTP to DP, last CMPRDY fall to EN, CLK fall to EN) must each be the wrapper's 0.466 ns within 25 ps.
 
 | Conversion | Setting | Decisions | DOUT |
 |---|---|---|---|
@@ -165,7 +167,7 @@ Icarus ignores the cell models' specify blocks without -gspecify, so the netlist
 
 `make logic_bench` runs scripts/logic_bench.py into build/rtl/bench and fails unless both figures are 0. The script takes the work folder as its argument, or $SIGNOFF_DIR, and prints one line per group, the first five failure messages of each group, then the two figures. It exits non-zero if the netlist is missing (`make synth` builds it), if either run fails to compile or to finish, or if its log has a line that it does not understand, a missing group, or a total line that is missing or disagrees with the groups. A limit of 50 ms of simulated time ends a run that gets stuck, without its total line.
 
-The results below are from `make logic_bench` on 2026-12-24, on the RTL with the rail-set decision flops and its netlist. The logic has no process corner. Both runs together take about 10 s on one thread. Each decision pulse now also counts its rail check, so every group has more checks than before.
+The results below are from `make logic_bench` on 2026-12-25, on the RTL with the rail half gates and set latches and its netlist; the counts are the same as on 2026-12-24 with the rail-set decision flops. The logic has no process corner. Both runs together take about 10 s on one thread. Each decision pulse now also counts its rail check, so every group has more checks than before.
 
 | Group | Checks | Failures |
 |---|---|---|
