@@ -18,8 +18,11 @@ rin_p source_p in_p 100
 rin_n source_n in_n 100
 
 * clock
-* Four 30 ns tracks at 200 ns spacing, then sixteen at 125 ns spacing so that the held
-* samples cover exactly one period of the sine.
+* Four 30 ns tracks at 200 ns spacing, then seventeen at 125 ns spacing. The first of them
+* only leads in: it follows the droop case, whose bits leave the attenuating bottom plates far
+* from mid-range, while in the converter every track starts from plates that the join has left
+* near mid-range, as it does here from the second track on. The sixteen held samples after it
+* cover exactly one period of the sine.
 vclock clock_source 0 pwl(0 0
 + 100n 0 100.15n {vdd} 130n {vdd} 130.15n 0
 + 300n 0 300.15n {vdd} 330n {vdd} 330.15n 0
@@ -55,7 +58,7 @@ xcomparator topp topn clkc comp_p comp_n vdd vss comparator
 .save v(xswitch_n.clock_bar) v(xswitch_n.clock_late) v(xswitch_n.clamp_gate) v(xswitch_n.gate) v(xswitch_n.middle) v(xswitch_n.boost_top) v(xswitch_n.boost_bottom) v(xswitch_n.transfer_gate) v(xswitch_n.discharge_tail)
 
 .control
-tran 0.5n 3020n uic
+tran 0.5n 3080n uic
 
 * device voltages
 * Each group of four nodes is one device. A main switch half is entered twice, without its
@@ -160,11 +163,11 @@ let lag_1 = (input[before_1] - held[before_1])/slope_1
 let lag_2 = (input[before_2] - held[before_2])/slope_2
 let lag_ns = (lag_1 + lag_2)/2*1e9
 
-* distortion from 16 held samples, 10 ns after each sampling edge
+* distortion from 16 held samples, 10 ns after each sampling edge from the second on
 let samples = vector(16)
 let k = 0
 while k lt 16
-  let samples[k] = held[floor((1060n + k*125n)/step + 0.5)]
+  let samples[k] = held[floor((1185n + k*125n)/step + 0.5)]
   let k = k + 1
 end
 let harmonic_power = 0

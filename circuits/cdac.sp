@@ -33,20 +33,20 @@ xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ half the PMOS
 * in common mode, so the differential steps are those of the driven array from decision 1
 * on. The join waits until the input gates are off (track low), which is after the top plates
 * float, and opens on the rising CLK edge before the plates follow the input again.
-xshort_on_p1 short_on_x CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series four of a NOR, the turn-on is not critical
-xshort_on_p2 short_on_y track short_on_x VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
-xshort_on_p3 short_on_z DP7 short_on_y VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
-xshort_on_p4 short_on DN7 short_on_z VDD sg13_lv_pmos w=1.2u l=0.13u $ series four
-xshort_on_n1 short_on CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ opens the join at the rising CLK edge
-xshort_on_n2 short_on track VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds it open while the input gates are on
-xshort_on_n3 short_on DP7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ decision 3 opens the join one gate after it sets a driver
-xshort_on_n4 short_on DN7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as n3
-xshort_off_p short_off short_on VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ gate of the PMOS halves
-xshort_off_n short_off short_on VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
-xjoin7_n bottom7_n short_on bottom7_p VSS sg13_lv_nmos w=2u l=0.13u $ the plates sit near mid-supply, where both halves are weak; settles before decision 2
-xjoin7_p bottom7_n short_off bottom7_p VDD sg13_lv_pmos w=4u l=0.13u $ carries the join where the plates sit above mid-supply
-xjoin6_n bottom6_n short_on bottom6_p VSS sg13_lv_nmos w=1u l=0.13u $ half of bit 7's, half the load
-xjoin6_p bottom6_n short_off bottom6_p VDD sg13_lv_pmos w=2u l=0.13u $ half of bit 7's
+xshort_on_p1 short_on_x CLK VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=2 $ series four of a NOR into 120 fF of extracted wire; 1.2u left the join open until 10 ns after sampling at ss_cold
+xshort_on_p2 short_on_y track short_on_x VDD sg13_lv_pmos w=9.6u l=0.13u ng=2 $ series four
+xshort_on_p3 short_on_z DP7 short_on_y VDD sg13_lv_pmos w=9.6u l=0.13u ng=2 $ series four
+xshort_on_p4 short_on DN7 short_on_z VDD sg13_lv_pmos w=9.6u l=0.13u ng=2 $ series four
+xshort_on_n1 short_on CLK VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ opens the join at the rising CLK edge; three times 0.3u, as the join's gates
+xshort_on_n2 short_on track VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ holds it open while the input gates are on
+xshort_on_n3 short_on DP7 VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ decision 3 opens the join one gate after it sets a driver; three times 0.6u, as the join's gates
+xshort_on_n4 short_on DN7 VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ as n3
+xshort_off_p short_off short_on VDD VDD sg13_lv_pmos w=1.8u l=0.13u $ gate of the PMOS halves, three times theirs
+xshort_off_n short_off short_on VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ half the PMOS
+xjoin7_n bottom7_n short_on bottom7_p VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ the plates sit near mid-supply, where both halves are weak; 2u settled in 3.5 ns at ss_cold
+xjoin7_p bottom7_n short_off bottom7_p VDD sg13_lv_pmos w=12u l=0.13u ng=3 $ carries the join where the plates sit above mid-supply
+xjoin6_n bottom6_n short_on bottom6_p VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ half of bit 7's, half the load
+xjoin6_p bottom6_n short_off bottom6_p VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ half of bit 7's
 
 * TOPP side
 

@@ -61,12 +61,12 @@ CLOCKS_P = [
      ("late_load_p", "p", 1.0, 1.0, 1, "VDD", "clock_late", "VDD")],
     # the join of the floating bottom plates of bits 7 and 6; its gate signals and the N plates
     # of the two bits cross from the other side
-    [("short_off_n", "n", 0.3, 0.13, 1, "short_off", "short_on", "VSS"),
-     ("short_off_p", "p", 0.6, 0.13, 1, "short_off", "short_on", "VDD")],
-    [("join7_n", "n", 2.0, 0.13, 1, "bottom7_n", "short_on", "bottom7_p"),
-     ("join7_p", "p", 4.0, 0.13, 1, "bottom7_n", "short_off", "bottom7_p")],
-    [("join6_n", "n", 1.0, 0.13, 1, "bottom6_n", "short_on", "bottom6_p"),
-     ("join6_p", "p", 2.0, 0.13, 1, "bottom6_n", "short_off", "bottom6_p")],
+    [("short_off_n", "n", 0.9, 0.13, 1, "short_off", "short_on", "VSS"),
+     ("short_off_p", "p", 1.8, 0.13, 1, "short_off", "short_on", "VDD")],
+    [("join7_n", "n", 6.0, 0.13, 3, "bottom7_n", "short_on", "bottom7_p"),
+     ("join7_p", "p", 12.0, 0.13, 3, "bottom7_n", "short_off", "bottom7_p")],
+    [("join6_n", "n", 3.0, 0.13, 3, "bottom6_n", "short_on", "bottom6_p"),
+     ("join6_p", "p", 6.0, 0.13, 3, "bottom6_n", "short_off", "bottom6_p")],
 ]
 CLOCKS_N = [
     [("ref_nor_n1", "n", 0.6, 0.13, 1, "ref_off", "DP7", "VSS"),
@@ -81,14 +81,14 @@ CLOCKS_N = [
      ("track_inv_p", "p", 2.4, 0.13, 1, "track", "track_bar", "VDD")],
     # the join of the floating bottom plates of bits 7 and 6, from the end of the track to
     # decision 3
-    [("short_on_n1", "n", 0.3, 0.13, 1, "short_on", "CLK", "VSS"),
-     ("short_on_n2", "n", 0.3, 0.13, 1, "short_on", "track", "VSS"),
-     ("short_on_n3", "n", 0.6, 0.13, 1, "short_on", "DP7", "VSS"),
-     ("short_on_n4", "n", 0.6, 0.13, 1, "short_on", "DN7", "VSS"),
-     ("short_on_p1", "p", 1.2, 0.13, 1, "short_on_x", "CLK", "VDD"),
-     ("short_on_p2", "p", 1.2, 0.13, 1, "short_on_y", "track", "short_on_x"),
-     ("short_on_p3", "p", 1.2, 0.13, 1, "short_on_z", "DP7", "short_on_y"),
-     ("short_on_p4", "p", 1.2, 0.13, 1, "short_on", "DN7", "short_on_z")],
+    [("short_on_n1", "n", 0.9, 0.13, 1, "short_on", "CLK", "VSS"),
+     ("short_on_n2", "n", 0.9, 0.13, 1, "short_on", "track", "VSS"),
+     ("short_on_n3", "n", 1.8, 0.13, 1, "short_on", "DP7", "VSS"),
+     ("short_on_n4", "n", 1.8, 0.13, 1, "short_on", "DN7", "VSS"),
+     ("short_on_p1", "p", 9.6, 0.13, 2, "short_on_x", "CLK", "VDD"),
+     ("short_on_p2", "p", 9.6, 0.13, 2, "short_on_y", "track", "short_on_x"),
+     ("short_on_p3", "p", 9.6, 0.13, 2, "short_on_z", "DP7", "short_on_y"),
+     ("short_on_p4", "p", 9.6, 0.13, 2, "short_on", "DN7", "short_on_z")],
 ]
 
 # joined plates: (P net, N net), the N net crosses to the join

@@ -11,7 +11,7 @@ code_error_lsb compares each code with a 10-bit mid-rise quantizer whose gain is
 The sampled difference is attenuated so that the converter spans the 2 Vpp range. The drawn top plates carry about 85 fF of wiring each besides the 65 units, the comparator and the switch, so the attenuation now takes all of bits 7 and 6, twelve units a side (circuits/cdac.sp).
 
 1. While CLK is high, the bottom plates of bits 7 and 6 follow the input of their own side through a transmission gate (track high), so those units hold no input charge.
-2. The gate opens shortly after the falling CLK edge, once the top plates float. From then on the two sides' bottom plates of each bit are joined by a transmission gate (short_on, a NOR of CLK, track, DP7 and DN7).
+2. The gate opens shortly after the falling CLK edge, once the top plates float. From then on the two sides' bottom plates of each bit are joined by a transmission gate (short_on, a NOR of CLK, track, DP7 and DN7). Its gate carries about 120 fF of extracted wire, so the NOR's series PMOS are 9.6 um each; with 1.2 um the join came on only 5 to 10 ns after the sampling edge at ss_cold (Switch distortion on the drawn DAC, in the switch and DAC notes).
 3. Decision 3 sets DP7 or DN7. The join opens one gate later, and the plates are driven: bit 7 of the side that switched to VSS, every other plate of bits 7 and 6 to VREF through a gate in series with its driver (ref_off, a NOR of DP7 and DN7).
 
 From the top plates' side the charge is the same as if the units had gone to VREF at the sampling edge: the sampled difference is scaled by 1 - 12 Cu / Ctot while the steps keep their size. Three things make this order better than driving the plates at the sampling edge:
@@ -24,7 +24,7 @@ The join moves the bottom plates after sampling, and the top plates follow throu
 
 The full scale lies between 2.002 Vpp (ff_cold) and 2.065 Vpp (ss_cold) over the four corners, against the 2.0 Vpp row and the 2.08 Vpp aim, and the code error is 2 to 3 LSB at every corner and over the four mismatch samples (`signoff run signoff/meredecap.toml` of 2026-12-24 from 20:09 UTC, extracted DAC and decoupling array).
 
-full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6 %, while the top-plate parasitics spread it by about 3 % over the corners here (the MIM corners move the units and not the wiring). The row stays open with its best figure.
+full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6 %, while the top-plate parasitics spread it by about 3 % over the corners here (the MIM corners move the units and not the wiring). The full scale is 2 VREF Csw / (Ctot - Catt), with Csw the 64 switched units, Ctot everything on a top plate and Catt the attenuating units. For 2.0 Vpp the denominator is pinned at about 64 units, whatever the split between more attenuation and more fixed load, so its share that does not follow the MIM corners (the comparator's gates, the switch junctions and the wiring, about 10 units' worth) sets the sensitivity: about 0.16 of the MIM corner's own spread, which is about +-9 % here (dac_pf 1.155 to 1.384 pF). Adding MIM load on the top plates and attenuating more cancels out, and shrinking the comparator's input pair to cut the fixed share five times would raise its offset, which already misses its own row. Without a trim the row is out of reach on this DAC; no design attempt at it has been recorded, so it stays on the pending list with its best figure.
 
 ## The record's code error
 

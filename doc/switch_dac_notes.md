@@ -75,7 +75,7 @@ The array is ten cap_cmim units of 24.5 um square (about 900 fF each) plus a 40 
 | Bench | What it does |
 |---|---|
 | capacitance | DAC in its reset state (bits low, CLK high), 1 V AC on TOPP at 1 MHz with every other node on a source. `dac_pf` is the imaginary part of the current over 2 pi f. `decap_ratio` is the array measured the same way over `dac_pf`. |
-| switch | Both switches with the real DAC (its attenuating units follow `in_p` and `in_n`), a PMOS stand-in of the comparator input pair (24/0.8 um), VREF behind 250 Ohm with the decoupling array, inputs behind 100 Ohm and clock edges of 150 ps. Supplies ramp from zero with every node at zero. |
+| switch | Both switches with the real DAC (its attenuating units follow `in_p` and `in_n`), the comparator itself on the plates (in reset through the tracks and the sine, evaluating through the droop case; a PMOS stand-in of its input pair, 24/0.8 um, until 2026-12-25), VREF behind 250 Ohm with the decoupling array, inputs behind 100 Ohm and clock edges of 150 ps. Supplies ramp from zero with every node at zero. |
 | dac_settling | Both switches sample 0.5 V (the attenuating units follow the switch inputs), then DP9 rises 5 ns later through 200 Ohm. VREF is fed through 2 kOhm with the decoupling array on the internal node. |
 
 The switch testbench prints these figures:
@@ -83,7 +83,7 @@ The switch testbench prints these figures:
 - `settle_lsb` is the worse of two full-scale steps (2 V differential, one each way) at the end of the 30 ns track, in LSB of 1.92 mV differential.
 - `droop_lsb` is the change of the held difference over 160 ns. Both plates are first brought near -0.06 V (64 units switched on P and 24 on N, input 0.722 and 0.178 V, so 0.45 V common mode). The droop depends steeply on the plate voltages, so the testbench prints them, and they must land within a few mV of each other.
 - `lag_ns` is the tracking lag, the difference between input and plates just before the sampling edges at 1050 and 2050 ns over the input's slope there, averaged over the two edges (opposite slopes, so an offset cancels).
-- `thd_db` comes from 16 held samples, one per 125 ns, of a full-scale 500 kHz sine at 0.55 V common mode. The samples cover exactly one period, so harmonics 2 to 8 fall in their own DFT bins. The pins then reach 1.05 V, which also sets the worst case for the device voltages. The method returns -72.0 dB for an added cubic term of 0.001, as expected.
+- `thd_db` comes from 16 held samples, one per 125 ns and each 10 ns after its sampling edge, of a full-scale 500 kHz sine at 0.55 V common mode. The samples cover exactly one period, so harmonics 2 to 8 fall in their own DFT bins. One track before them only leads in (since 2026-12-25): it follows the droop case, after which the attenuating bottom plates sit far from mid-range, while in the converter, and here from the second track on, every track starts from plates that the join left near mid-range. The pins then reach 1.05 V, which also sets the worst case for the device voltages. The method returns -72.0 dB for an added cubic term of 0.001, as expected.
 - `vmax_v` is the largest voltage between any two terminals of any MOS in either switch over the whole transient, the gate of the main halves against the substrate left out. That one is printed as `vgate_sub_v`.
 
 In `dac_settling` the reference recovers with a 20 ns time constant and drags both plates with it, so the raw difference never settles to 0.5 LSB within a loop cycle. We take this out with the slope of the held difference against VREF, fitted between 20 and 60 ns after the edge, and `settle_ns` is the last time the rest lies outside 0.96 mV, counted from the DP9 edge at the DAC pin. `droop_mv` is the largest VREF drop after the edge.
@@ -109,6 +109,33 @@ Each testbench runs in about 10 s a corner. With mismatch, `switch` at ff_hot ov
 
 At ss_cold the switch reaches 0.25 LSB about 22 ns into the track (private copy of the switch testbench), so about 8 ns of the track are left. The DAC drivers have about twice the speed they need and could be made smaller once the loop cycle is known.
 
+## Switch distortion on the drawn DAC
+
+On the drawn DAC the clean-clone CI run of 2026-12-25 from 03:47 UTC read `thd_db` at -51.4, -38.7, -48.6 and -53.9 dBc at tt, ss_cold, ff_cold and ff_hot, against -70. The transistor record's codes at tt had their second to fifth harmonics at -70.9, -71.9, -71.7 and -80.4 dBc (64 samples, -1 dBFS, run of 2026-12-25 07:27 UTC), so most of that was in the bench and not in the conversion. The attempts, each with `signoff sim signoff/meredecap.toml switch --corner C` on the extracted DAC on 2026-12-25:
+
+| Attempt | tt | ss_cold | ff_cold | ff_hot | Kept |
+|---|---|---|---|---|---|
+| before (stand-in of the comparator input) | -51.4 | -38.7 | -48.6 | -53.9 | |
+| 1. the comparator itself on the plates, in reset while they track and hold | -73.0 | -38.5 | -73.9 | -77.6 | yes |
+| 2. the join of the attenuating plates driven harder (below) | -73.1 | -57.1 | | | yes |
+| 3. one lead-in track before the 16 samples | -73.3 | -60.8 | | | yes |
+| 4. attenuating input gates three times wider (bit 6 four times) and their drivers twice | | -65.9 | | | no |
+| 5. attenuating input gates six times wider (bit 6 eight times) and their drivers four times | | -67.2 | | | no |
+| 6. a charge readout in place of the held voltage (both plates held at 0.55 V from 10 to 80 ns after each edge, charge from the current) | (-58.2) | | | | no |
+| kept: attempts 1 to 3, with the NOR's NMOS also three times wider | -73.2 | -60.9 | -74.2 | -77.8 | |
+
+Attempts 2 and 3 were run with the NOR's NMOS still at 0.3 and 0.6 um; the last row is the design as it stands. Attempts 4 and 5 were run on copies of the project with attempt 3's bench.
+
+The stand-in held its source, drain and bulk at VDD, so with the plates between 0.05 and 1.05 V its channel turned on and off within the sine. The comparator in reset holds its pair's drains low with the tail off, and the pair shows no channel, as in the converter's track phase. In the droop case the comparator evaluates, which adds the most capacitance to the plates and raises the droop at ff_hot from 0.002 to 0.106 LSB, against 0.25.
+
+At ss_cold the join of the attenuating bottom plates turned on only 5 to 10 ns after the sampling edge, and settled with a time constant of about 3.5 ns. The extracted join gate (short_on) carries 122 fF of wire, and the NOR that drives it had four 1.2 um PMOS in series. At 10 ns the two plates of bit 7 still differed by 0.13 V for a full-scale input, and the held difference moved by 2.8 % until 30 ns. The NOR's PMOS are now 9.6 um (two fingers each), its NMOS three times wider, the join devices three times wider and the inverter for their PMOS halves as well (circuits/cdac.sp); the drawn DAC grew from 253.26 to 257.34 um in width. In a conversion at ss_cold decisions 2 and 3 are taken in that window, so they too now see plates that have nearly settled; no conversion figure moved at ss_cold (code error 2 LSB before and after, conversions bench).
+
+The first of the 16 samples followed the droop case, whose bits leave the attenuating plates at 0.26 V, and at ss_cold the input gates left that plate 15 mV short after the track. In a conversion no track starts there: after the last decision DP7 and DN7 are low, the join closes again and the plates meet near mid-range, as they do here after every later sample.
+
+What is left at ss_cold is the attenuating plates' tracking near mid-range, where both halves of their input gates are weak at the cold slow corner: up to 5 mV on bit 7 and 12 mV on bit 6 at mid-range on the steep part of the sine, 0.1 to 0.6 mV at the ends. Wider input gates help less than their width (attempts 4 and 5), because the switch itself reads -70.5 dBc at ss_cold in the held voltage 1 to 3 ns after the edge, before the join (waveforms of the attempt-1 run), which is the same trade of tracking lag against charge injection through the body effect as in the problems below. Attempts 4 and 5 are not kept: they miss the row, widen the DAC, and put more junction capacitance on the inputs.
+
+The charge readout (attempt 6) was meant to read what the conversion reads at balance. It gave -58.2 dBc at tt, worse than the held voltage, while the record's codes show no harmonic above -70.9 dBc, so the readout disturbs something that the conversion does not (the comparator's floating tail and the joined plates both move when the plates are forced), and it was dropped.
+
 ## Problems met on the way
 
 | Problem | Cause | Fix |
@@ -125,10 +152,11 @@ At ss_cold the switch reaches 0.25 LSB about 22 ns into the track (private copy 
 | Record code error of 3 LSB, mostly a tracking lag of 1.71 ns | 3 um and 1 um halves into 1.2 pF behind 100 Ohm | Halves 9 um and 2 um, boost capacitor 600 fF. Lag 0.62 to 0.92 ns. The droop under mismatch at ff_hot now reaches 0.290 LSB in one of 4 samples, still open |
 | Droop testbench landed the plates at -0.04 and 0.00 V with the attenuating DAC | The attenuating units lift each plate by their share of VREF minus the input | 24 units on N and inputs 0.722 and 0.178 V, plates now -0.063 and -0.064 V |
 | DAC testbench showed a 32 mV VREF dip before the step | The supply ramp left the plates near VREF, and the first track pulled them down | A first track clears the plates before the measured one |
+| Distortion -51.4 dBc at tt on the drawn DAC while the record's codes had no harmonic above -70.9 dBc | The stand-in of the comparator input held its channel at VDD, so its gate capacitance switched between inversion and depletion within the sine | The comparator itself loads the plates, in reset as in the track phase: -73.0 dBc |
+| Join of the attenuating plates on only 5 to 10 ns after the sampling edge at ss_cold | 122 fF of extracted wire on its gate behind four 1.2 um PMOS in series | NOR PMOS 9.6 um, NMOS, join devices and their inverter three times wider |
 
 ## Not covered yet
 
-- Only a stand-in of the comparator input loads the switch. The real comparator may bias its input pair differently in track, and that bias changes the distortion figure.
 - The crossings are in doc/crossings.md. At ff transistors with wcs passives and 95 C the droop reads 0.346 LSB, over the limit, and the distortion misses -70 dBc at every crossing for the reason above.
 - A power-up with CLK held high was not run. The testbench keeps CLK low while the supplies ramp.
 - The LSB node reset and the isolated wells need checking again after extraction, because their parasitics are estimates.
