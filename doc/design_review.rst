@@ -233,7 +233,12 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        and 58.25 dB from the model. The model's ``sndr_relaxed`` is 56.24 to 56.60 dB over the
        corners, a margin of 0.24 dB, which is less than the model's 1.15 dB lead on the record.
        The record at ff_cold, rerun outside CI after the change, gives 57.39 dB on the
-       transistors and 57.73 dB from the model.
+       transistors and 57.73 dB from the model. After the logic's power trim and the wider
+       join of the attenuating plates, the clean-clone CI run of 2026-12-25 from 08:52 UTC
+       gives 56.82 dB on the transistors and 57.28 dB from the model (a gap of 0.46 dB), and
+       ``sndr_relaxed`` 56.23 to 56.58 dB; a record run between the two changes had given a
+       gap of 1.73 dB, so the gap on the 64-sample record is known to several tenths of a dB
+       only, which is more than the relaxed row's margin.
      - The record at ff_cold outside CI, ``record.model_gap_db`` and the model's
        ``sndr_relaxed`` (met).
    * - R8
@@ -253,3 +258,15 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        end of conversion (logic notes, Decision capture). The flow then gives 0.113 ns of
        setup and 0.153 ns of hold slack.
      - ``flow_setup_slack`` and ``flow_hold_slack`` (met), the race group of the logic bench.
+   * - R10
+     - The power row took the logic's power from the synthesised netlist. Routed, with its
+       parasitics, the logic read 75.6 uW against 52.7 uW on the relaxed stimulus, which would
+       have put the total near 207 uW at tt against 200.
+     - Serious
+     - The conversions bench now runs the OpenROAD flow in its own folder and takes the routed
+       netlist with its SPEF and the constraints' output loads. The logic was trimmed: each
+       rail passes a half gate open only on deciding pulses, the DAC bits sit in set latches,
+       and the wait gate closes at ND (flow notes, Power from the routed netlist). The total is
+       193.2 uW at tt in the clean-clone CI run of 2026-12-25 from 08:52 UTC, with 61.6 uW of
+       logic, and the flow keeps 0.109 ns of setup and 0.153 ns of hold slack.
+     - ``conversions.power_uw`` at tt (met), ``flow_setup_slack`` and ``flow_hold_slack``.

@@ -37,8 +37,8 @@ NC and ND are registered at the falling CLK edge and held for the whole conversi
 | Loop cycle, mean | 4.70 (ff_cold) to 6.43 ns (ss_cold) | schematic, loop bench |
 | Loop cycle, longest | 6.44 ns (ss_cold) | schematic, loop bench |
 | Comparator decision, 1 LSB at tt | 0.787 ns | schematic, comparator bench |
-| Margin from the 11th decision to the rising CLK edge, relaxed | 42.0 ns (ss_cold) to 67.8 ns (ff_cold) | extracted, conversions bench |
-| Same margin, NC 4 with ND 15 | 23.7 ns (ss_cold) to 53.6 ns (ff_cold) | extracted, longest_wait bench |
+| Margin from the 11th decision to the rising CLK edge, relaxed | 41.9 ns (ss_cold) to 67.7 ns (ff_cold) | extracted, conversions bench |
+| Same margin, NC 4 with ND 15 | 23.3 ns (ss_cold) to 53.5 ns (ff_cold) | extracted, longest_wait bench |
 
 The timing figures come from the same CI run.
 
@@ -46,74 +46,76 @@ A conversion still running at the rising CLK edge (a comparator that does not de
 
 ## Performance
 
-Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 03:47 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
+Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 08:52 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 56.60 | 56.24 | 56.52 | 56.40 | model |
-| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 58.85 | 58.80 | 59.19 | 58.02 | model |
-| SNDR, relaxed, 8 mismatch samples at tt (dB) | | 53.17 to 57.50 | | | | model |
-| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 11.92 | 10.70 | 11.42 | 11.35 | model |
-| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.86 | 69.77 | 70.07 | 71.44 | model |
-| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.60 to 73.47 | | | | model |
-| Record SNDR, 64 samples, comparator noise off (dB) | | 57.10 | | | | extracted, record |
-| Model on the same 64 samples (dB) | | 58.25 | | | | model, record |
-| Model against the record (dB) | at most 2 | 1.15 | | | | record |
+| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 56.58 | 56.23 | 56.47 | 56.40 | model |
+| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 58.87 | 58.89 | 59.13 | 57.98 | model |
+| SNDR, relaxed, 8 mismatch samples at tt (dB) | | 53.22 to 57.05 | | | | model |
+| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 12.10 | 10.87 | 11.49 | 11.57 | model |
+| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.22 | 70.02 | 70.15 | 71.63 | model |
+| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.04 to 72.92 | | | | model |
+| Record SNDR, 64 samples, comparator noise off (dB) | | 56.82 | | | | extracted, record |
+| Model on the same 64 samples (dB) | | 57.28 | | | | model, record |
+| Model against the record (dB) | at most 2 | 0.46 | | | | record |
 | Record code error (LSB) | at most 3 | 2 | | | | extracted, record |
 | Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 2 | 2 | 2 | extracted, conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
-| Full scale from the fitted gain (Vpp) | at least 2 | 2.051 | 2.076 | 2.018 | 2.017 | extracted, conversions |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 3 | | | | extracted, conversions |
+| Full scale from the fitted gain (Vpp) | at least 2 | 2.051 | 2.077 | 2.017 | 2.017 | extracted, conversions |
 | Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 13 | 19 | 6 | 6 | extracted, conversions, open |
-| Margin to the rising CLK edge (ns) | at least 10 | 50.5 | 42.0 | 67.8 | 53.0 | extracted, conversions |
-| Start-up code error (LSB) | at most 3 | 1 | 2 | 0 | 0 | extracted, startup |
-| DAC step error, stiff reference (LSB) | at most 0.25 | 0.142 | 0.174 | 0.156 | 0.148 | extracted, dac_steps |
+| Margin to the rising CLK edge (ns) | at least 10 | 50.2 | 41.9 | 67.7 | 52.8 | extracted, conversions |
+| Start-up code error (LSB) | at most 3 | 1 | 1 | 0 | 1 | extracted, startup |
+| DAC step error, stiff reference (LSB) | at most 0.25 | 0.144 | 0.167 | 0.158 | 0.150 | extracted, dac_steps |
 | DAC capacitance per side (pF) | at least 1.0 | 1.270 | 1.384 | 1.154 | 1.155 | extracted, capacitance |
 | Decoupling over DAC capacitance | at most 8 | 7.16 | 7.22 | 7.09 | 7.09 | extracted, capacitance |
 | Comparator noise, .noise estimate (uV rms) | at most 500 | 293 | 203 | 283 | 420 | schematic, comparator_noise |
 | Comparator decision, 1 LSB (ns) | at most 0.8 | 0.787 | | | | schematic, comparator |
 | Comparator kickback, balanced DAC (LSB) | at most 0.25 | 0.012 | 0.013 | 0.012 | 0.010 | schematic, comparator |
-| Switch settling (LSB) | at most 0.25 | 0.002 | 0.001 | 0.002 | 0.007 | extracted DAC as load, switch |
-| Switch hold droop (LSB) | at most 0.25 | 0.003 | 0.005 | 0.002 | 0.002 | extracted DAC as load, switch |
-| Switch distortion, held voltage (dBc) | below -70 | -51.4 | -38.7 | -48.6 | -53.9 | extracted DAC as load, switch, open |
+| Switch settling (LSB) | at most 0.25 | 0.001 | 0.002 | 0.001 | 0.006 | extracted DAC as load, switch |
+| Switch hold droop, comparator evaluating (LSB) | at most 0.25 | 0.018 | 0.000 | 0.038 | 0.106 | extracted DAC as load, switch |
+| Switch distortion, held voltage (dBc) | below -70 | -73.2 | -60.9 | -74.2 | -77.8 | extracted DAC as load, switch, open at ss_cold |
 | Largest device voltage (V) | at most 1.5 | 1.41 | 1.41 | 1.45 | 1.45 | extracted DAC as load, switch |
 | Logic bench failures | 0 | 0 | | | | Icarus, logic |
 | Outputs unknown after reset, netlist | 0 | 0 | | | | Icarus, logic |
 | Routing violations of the logic | 0 | 0 | | | | OpenROAD, flow |
-| Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.113 | | | | OpenROAD, flow |
+| Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.109 | | | | OpenROAD, flow |
 | Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.153 | | | | OpenROAD, flow |
 
-The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.24 dB to spare at ss_cold. On the 64-sample record at tt the model reads 1.15 dB above the transistors, more than that margin (model notes, Agreement with the transistors). At ff_cold, run outside CI on 2026-12-25, the same record gives 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.17 to 57.50 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
+The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.23 dB to spare at ss_cold. On the 64-sample record at tt the model reads 0.46 dB above the transistors (model notes, Agreement with the transistors); in the run before the logic's power trim and the wider join of the attenuating plates (clean-clone CI run of 2026-12-25 from 03:47 UTC) the gap was 1.15 dB, with 57.10 dB on the transistors and 58.25 dB from the model, so the 64-sample figure moves by several tenths of a dB with small changes and the margin of the relaxed row is smaller than that spread. At ff_cold, run outside CI on 2026-12-25 before those changes, the same record gave 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.22 to 57.05 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
+
+The switch bench loads the plates with the comparator itself (in reset while they track and hold, evaluating through the droop case) since 2026-12-25; with the earlier stand-in of its input pair the distortion read -51.4 to -38.7 dBc and the droop 0.002 to 0.005 LSB (switch and DAC notes, Switch distortion on the drawn DAC).
 
 The record's codes at tt give 2 LSB of code error against the source read at the CLK pin, most of it the lag of the input behind the source through the driver and the switch, which costs no SNDR.
 
 ## Offset
 
-The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.44 LSB at ss_cold and -0.54 to -0.61 LSB at the other corners (extracted, CI run of 2026-12-25 from 03:47 UTC). Over the four mismatch samples of the same bench at tt it is +0.55, -0.23, -1.13 and +0.10 LSB, a mean of -0.18 LSB and a sample sigma of 0.71 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
+The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.46 LSB at ss_cold and -0.55 to -0.58 LSB at the other corners (extracted, the clean-clone CI run of 2026-12-25 from 08:52 UTC). Over the four mismatch samples of the same bench at tt it is -1.57, -0.27, +0.32 and -1.38 LSB, a mean of -0.73 LSB and a sample sigma of 0.90 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
 
 ## Power
 
-Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run (extracted DAC and decoupling array, other blocks schematic). The logic's share is computed by OpenSTA with the typical Liberty on the synthesised netlist, with the switching activity of the same run.
+Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run (extracted DAC and decoupling array, other blocks schematic). The logic's share is computed by OpenSTA with the typical Liberty on the routed netlist with its parasitics, which the bench's post script takes through the OpenROAD flow in its own run folder, with the switching activity of the same run and the output loads of the flow's constraints.
 
 | Part | Power (uW) | Source |
 |---|---|---|
-| VDD, analog core | 118.4 | extracted, conversions |
-| VREF | 12.2 | extracted, conversions |
-| Logic | 53.3 | synthesised netlist, conversions |
-| Total | 184.0 (limit 200) | |
+| VDD, analog core | 119.4 | extracted, conversions |
+| VREF | 12.3 | extracted, conversions |
+| Logic | 61.6 | routed netlist with parasitics, conversions |
+| Total | 193.2 (limit 200) | |
 
-Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 30 uW, is the DAC drivers and the sampling switches. The total is 168.1 uW at ss_cold, 203.5 uW at ff_cold and 213.8 uW at ff_hot, and the row is judged at tt. The routed logic reads higher than the synthesised one (75.6 against 52.7 uW on the relaxed stimulus, scripts/logic_power.py with and without --routed, 2026-12-24), which would put the total at about 207 uW, so the routed figure is on the pending list.
+Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 31 uW, is the DAC drivers and the sampling switches. The total is 177.1 uW at ss_cold, 213.3 uW at ff_cold and 223.5 uW at ff_hot, and the row is judged at tt. Over the four mismatch samples at tt it is 192.0 to 194.3 uW. Before the logic's power trim the routed logic read 75.6 uW on the relaxed synthetic stimulus and would have put the total at about 207 uW; the trim (rail half gates, set latches for the DAC bits, the wait gate closed at ND) is in the flow notes (Power from the routed netlist).
 
 ## Area
 
 | Part | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| DAC array with its drivers (cdac) | 253.26 x 80.30 | 20337 | drawn |
+| DAC array with its drivers (cdac) | 257.34 x 80.30 | 20664 | drawn |
 | Decoupling array (decap) | 139.70 x 54.20 | 7572 | drawn |
-| Logic, routed die with the margin for its power rings | | 23174 | OpenROAD flow |
-| Logic, standard cells alone (366 cells) | | 5501 | OpenROAD flow |
+| Logic, routed die with the margin for its power rings | | 21264 | OpenROAD flow |
+| Logic, standard cells alone (374 cells) | | 5195 | OpenROAD flow |
 | Sampling switches, comparator, loop | | not drawn | |
 
-The drawn blocks and the routed logic add up to about 51000 um2 (0.051 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
+The drawn blocks and the routed logic add up to about 49500 um2 (0.050 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
 
 ## Device voltages
 
@@ -123,7 +125,7 @@ No sg13_lv device sees more than 1.5 V between two terminals (1.45 V at most, ff
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
-SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ss_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-25 from 03:20 UTC). Relaxed mode keeps 10.7 dB over Nd 0 at 2 kOhm and holds 56 dB up to 2 kOhm. Nd 0 needs about 250 Ohm.
+SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ss_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-25 from 03:20 UTC). Relaxed mode keeps 10.7 dB over Nd 0 at 2 kOhm and holds 56 dB up to 2 kOhm. Nd 0 needs about 250 Ohm. This sweep, the spectrum below and the Nc and Nd search were made before the logic's power trim and the wider join of 2026-12-25 and were not run again; at ss_cold the CI rows moved from 56.24 to 56.23 dB (relaxed) and from 58.80 to 58.89 dB (fast) with those changes.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -131,11 +133,11 @@ Spectrum of the model's relaxed record at ss_cold, 4096 samples, 409 cycles, no 
 
 ![Drawn core](core.png)
 
-The drawn DAC array with its drivers and the decoupling array (`make layout`, layout/core_png.py).
+The drawn DAC array with its drivers and the decoupling array (`make layout`, layout/core_png.py, redrawn on 2026-12-25 with the wider join).
 
 ## Open items
 
-The rows and parts still open are listed in signoff/pending with their best figures. In short: the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), the switch distortion row as its bench reads it, the area, and the routed logic's power.
+The rows and parts still open are listed in signoff/pending with their best figures. In short: the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), the switch distortion at ss_cold (-60.9 dBc against -70, met at the other corners), and the area.
 
 ## Choosing Nc and Nd
 

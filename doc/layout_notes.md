@@ -54,14 +54,14 @@ The two cells alone take 28236 um2, which is above the 0.015 mm2 that the archit
 
 ## Results
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 03:47 UTC, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 08:52 UTC (the same figures as the run from 03:47 UTC, before the join was widened), extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | capacitance.dac_pf (pF) | 1.270 | 1.384 | 1.155 | at least 1.0 |
 | capacitance.decap_ratio | 7.663 | 7.678 | 7.646 | at most 8 |
 
-The extracted wiring is 4678 fF in cdac, 78 fF of it between bottom plates, and 112 fF in decap. The first drawn DAC had 3658 fF of wiring, 976 fF of it between bottom plates.
+The extracted wiring is 4745 fF in cdac, 83 fF of it between bottom plates (sum of the capacitors in the extracted netlist of the 08:52 UTC run; 4678 and 78 fF before the join was widened), and 112 fF in decap. The first drawn DAC had 3658 fF of wiring, 976 fF of it between bottom plates.
 
 ## Failures met
 

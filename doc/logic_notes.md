@@ -193,6 +193,17 @@ The whole converter was run with this logic on 2026-12-24 with `signoff sim sign
 
 With the sampling logic the same bench had given 2 LSB and 50.353 ns at tt, and 3 LSB, 67.805 ns and 60.55 uW of logic power at ff_cold. The ff_cold row of power stays over 200 uW, as it was before the change.
 
+With the trimmed logic (rail half gates, set latches, the wait gate closed at ND) and the logic delay at 0.40 ns, the clean-clone CI run of 2026-12-25 from 08:52 UTC gives, with the logic's power now from its routed netlist with parasitics and output loads:
+
+| Corner | code_error_lsb | decision_margin_ns | power_logic_uw | power_uw |
+|---|---|---|---|---|
+| tt | 1 | 50.240 | 61.59 | 193.22 |
+| ss_cold | 2 | 41.871 | 61.48 | 177.14 |
+| ff_cold | 2 | 67.654 | 61.97 | 213.25 |
+| ff_hot | 2 | 52.836 | 61.94 | 223.54 |
+
+The power row is judged at tt. The deck ran through at ff_cold with the new delay, as it did with the earlier ones.
+
 At ff_cold the deck first stopped at 4.874 us, in conversion 24, with a time step of 2.5e-22 s. Copies of the deck run by hand all went through and gave the same 2 LSB: with the logic delay at the earlier 0.28 ns, with reltol at 1e-4, and with gmin at 1e-10. The stop therefore depends on tens of picoseconds of edge timing and not on the logic's function, and benches/conversions.sp now sets gmin to 1e-10. The tt figures above are with that option, and they match a run without it (50.458 ns, the rest the same).
 
 ### Planted bugs

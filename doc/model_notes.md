@@ -12,7 +12,7 @@ The ratio r_k is the group's capacitance over everything on the top plate (units
 
 The internal VREF node is the decoupling array behind Ro. The reference net is the array plus every bottom plate that sits on VREF, with its unit capacitors, its own wiring to ground and its wiring to the other bottom plates. We keep the charge of that net. When a driver moves a plate off VREF, the plate leaves with its charge and the node is solved again for the new state. This gives the droop of every step from the charge that the bottom-plate moves really take, including the top plate's move and the neighbours that a falling plate drags along. Between events the node recovers with the exact exponential exp(-t / (Ro C)), where C is the capacitance that the net presents in that state (about the array alone while the top plates float). The reset of the bits after decision 11 and the rising CLK edge, where the switches take over the top plates, are charge steps of the same kind.
 
-The comparator compares the two plates at each rising CLKC edge, minus its offset, plus a seeded Gaussian noise sample. OUTP or OUTN and CMPRDY follow together after the decision time, and the loop starts the next evaluation one loop cycle after the last one, counted from the decision. DP and DN reach the drivers 0.25 ns after the rail, which is the logic delay that the d_cosim bridge uses (the runs quoted below were made with the earlier logic, which took its decisions on CMPRDY, and 0.28 ns after it), and EN starts the first evaluation 0.75 ns after the sampling edge plus the loop's start delay. kT/C noise of each top plate is added at the sampling edge.
+The comparator compares the two plates at each rising CLKC edge, minus its offset, plus a seeded Gaussian noise sample. OUTP or OUTN and CMPRDY follow together after the decision time, and the loop starts the next evaluation one loop cycle after the last one, counted from the decision. DP and DN reach the drivers a logic delay after the rail, which the model reads from the d_cosim line that the transistor benches use (0.40 ns since the power trim of 2026-12-25, through the rail's half gate, the decision gate and the set latch; 0.25 ns before it, and 0.28 ns with the earlier logic that took its decisions on CMPRDY; the runs quoted below from before 2026-12-25 06:00 UTC used 0.25 or 0.28 ns), and EN starts the first evaluation 0.75 ns after the sampling edge plus the loop's start delay. kT/C noise of each top plate is added at the sampling edge.
 
 | File | Module | Contents |
 |---|---|---|
@@ -128,6 +128,8 @@ scripts/record.py runs the model on the same 64 samples as the transistor record
 In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that takes its decisions from the comparator rails, the record gave 51.41 dB on the transistors and 51.64 dB from the model, a gap of 0.23 dB.
 
 On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. At ff_cold the same record, run outside CI (`signoff sim signoff/meredecap.toml record --corner ff_cold`, 2026-12-25 from 04:35 UTC, about 27 minutes), gives 57.39 dB on the transistors and 57.73 dB from the model, a gap of 0.34 dB, with 2 LSB of code error. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
+
+In the clean-clone CI run of 2026-12-25 from 08:52 UTC, after the logic's power trim (logic delay 0.40 ns in both the d_cosim line and the model) and the wider join of the attenuating plates, the record gives 56.82 dB on the transistors and 57.28 dB from the model, a gap of 0.46 dB, with 2 LSB of code error. In a run of the record bench alone at tt on the trimmed logic but the earlier join (2026-12-25 from 07:27 UTC) it had given 56.53 and 58.25 dB, a gap of 1.73 dB. Between these three runs the 64-sample figure moved by up to 1 dB on each side for changes that moved the model's 4096-sample rows by 0.1 dB at most, so the gap on this short record is known only to several tenths of a dB. The table below is from the 03:12 UTC run.
 
 | Case | SNDR (dB) | Sine-fit residual (rms LSB) | Residual off the transistors' (rms LSB) | Correlation with the transistors' residual |
 |---|---|---|---|---|
