@@ -16,6 +16,8 @@ slow_cold is the same as ss_cold and is kept so that the run is complete by itse
 
 Run with `make -j6 crossings` on 2026-12-24 in two parts of the same tree: the comparator, comparator_noise and loop benches from 19:00 UTC (`CROSSINGS_BENCHES="comparator comparator_noise loop"`, blocks not changed since), and the switch, dac_settling, dac_steps and capacitance benches from 20:43 UTC on the DAC as committed with these notes. The DAC and the decoupling array are extracted from the drawn layout, as in signoff/meredecap.toml; every other block is a schematic, without mismatch. Values that miss a limit are marked "miss".
 
+The switch rows below were made with a PMOS stand-in of the comparator's input pair on the plates and before the join of the attenuating plates was widened. Since 2026-12-25 the switch bench loads the plates with the comparator itself and the join settles faster at the slow corners (switch and DAC notes, Switch distortion on the drawn DAC); the crossings were not run again.
+
 | Figure | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|
 | switch.settle_lsb | at most 0.25 | 0.0014 | 0.0061 | 0.0017 | 0.0065 | 0.0008 |

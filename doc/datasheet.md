@@ -125,11 +125,11 @@ No sg13_lv device sees more than 1.5 V between two terminals (1.45 V at most, ff
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
-SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ss_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-25 from 03:20 UTC). Relaxed mode keeps 10.7 dB over Nd 0 at 2 kOhm and holds 56 dB up to 2 kOhm. Nd 0 needs about 250 Ohm. This sweep, the spectrum below and the Nc and Nd search were made before the logic's power trim and the wider join of 2026-12-25 and were not run again; at ss_cold the CI rows moved from 56.24 to 56.23 dB (relaxed) and from 58.80 to 58.89 dB (fast) with those changes.
+SNDR against the reference's source resistance for both modes, from the model with the parameters extracted at ss_cold, the worst corner for the relaxed row (`make sndr_vs_ro`, doc/sndr_vs_ro.csv, 2026-12-25 from 09:33 UTC). Relaxed mode keeps 10.9 dB over Nd 0 at 2 kOhm and holds 56 dB up to 2 kOhm. Nd 0 needs about 250 Ohm.
 
 ![Model spectrum](model_spectrum.png)
 
-Spectrum of the model's relaxed record at ss_cold, 4096 samples, 409 cycles, no window (`make model_spectrum SPECTRUM_CORNER=ss_cold`, from the ss_cold run of `make sndr_vs_ro`'s model bench, 2026-12-25).
+Spectrum of the model's relaxed record at ss_cold, 4096 samples, 409 cycles, no window (`make model_spectrum SPECTRUM_CORNER=ss_cold`, from the ss_cold run of `make sndr_vs_ro`'s model bench, 2026-12-25 from 09:33 UTC).
 
 ![Drawn core](core.png)
 
@@ -141,15 +141,15 @@ The rows and parts still open are listed in signoff/pending with their best figu
 
 ## Choosing Nc and Nd
 
-`make nc_nd_search` searches the model for the Nc and Nd with the best SNDR at each Ro, among the settings that end every conversion before the rising CLK edge at ss_cold (scripts/model_search.py, doc/nc_nd_search.csv, 2026-12-25, parameters of the `make sndr_vs_ro` run above). Every setting of the pins ends in time at ss_cold. The settings are scored on 1024 samples at ss_cold, the worst corner, and the best one is converted again on 4096 samples:
+`make nc_nd_search` searches the model for the Nc and Nd with the best SNDR at each Ro, among the settings that end every conversion before the rising CLK edge at ss_cold (scripts/model_search.py, doc/nc_nd_search.csv, 2026-12-25 from 09:49 UTC, parameters of the `make sndr_vs_ro` run above). Every setting of the pins ends in time at ss_cold. The settings are scored on 1024 samples at ss_cold, the worst corner, and the best one is converted again on 4096 samples:
 
 | Ro (Ohm) | Best Nc, Nd | Best (dB) | Relaxed, Nc 4, Nd 12 (dB) | Nd 0 (dB) |
 |---|---|---|---|---|
-| 250 | 6, 14 | 58.80 | 58.80 | 58.80 |
-| 500 | 4, 3 | 58.59 | 58.59 | 53.20 |
-| 1000 | 4, 9 | 57.95 | 57.91 | 46.82 |
-| 2000 | 4, 15 | 56.38 | 56.24 | 45.54 |
-| 4000 | 4, 11 | 52.33 | 52.26 | 44.82 |
-| 8000 | 4, 10 | 48.28 | 47.33 | 44.66 |
+| 250 | 6, 9 | 58.81 | 58.88 | 58.89 |
+| 500 | 4, 3 | 58.65 | 58.64 | 52.45 |
+| 1000 | 4, 13 | 57.92 | 57.93 | 46.50 |
+| 2000 | 4, 15 | 56.38 | 56.23 | 45.36 |
+| 4000 | 4, 11 | 52.32 | 52.24 | 44.78 |
+| 8000 | 4, 10 | 48.25 | 47.25 | 44.62 |
 
-Nc 4 wins from 500 Ohm up, and a longer wait buys 0.14 dB at 2 kOhm at most, so relaxed mode is close to the best setting up to 4 kOhm. At 250 Ohm the reference recovers within a loop cycle, so every setting gives the same codes. The 1024-sample scores differ by less than their own scatter there, and the listed choice means nothing.
+Nc 4 wins from 500 Ohm up, and a longer wait buys 0.15 dB at 2 kOhm at most, so relaxed mode is close to the best setting up to 4 kOhm. At 250 Ohm the reference recovers within a loop cycle, so every setting gives about the same codes; there and at 1 kOhm the setting picked on 1024 samples scores a little below relaxed mode or Nd 0 on 4096, which is the short record's scatter, and the listed choice means nothing.

@@ -11,7 +11,8 @@ Timing is judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Libe
 | clk | CLK | 200 ns, high 0 to 30 ns | 5 MS/s, the falling edge samples |
 | outp, outn | OUTP, OUTN | 4.70 ns, high 0 to 0.51 ns | the comparator rails, which lead CMPRDY |
 | cmprdy | CMPRDY | 4.70 ns, high 0.11 to 0.63 ns | shortest loop cycle and shortest CMPRDY pulse, both at ff_cold |
-| high1 to high11, low1 to low11 | output of each rail gate | as outp and outn, combinational | set the P and N flop of each decision |
+| high_rail_early, high_rail_late, low_rail_early, low_rail_late | output of each rail's half gate | as outp and outn, combinational | carry the deciding pulses of decisions 1 to 6 and 7 to 11 |
+| high1 to high11, low1 to low11 | output of each decision's rail gate | as the half gate's clock, combinational | set the P and N latch of each decision |
 | decision1 to decision11 | output of each CMPRDY gate | as cmprdy, combinational | move the token, one flop each |
 | wait | output of the wait gate | as cmprdy, combinational | clocks the wait counter |
 | count1 to count3 | inverter ahead of counter stage 1, 2, 3 | divided by 2 at each stage, on the falling edges of wait | ripple counter |
@@ -27,7 +28,7 @@ conversion_end stands for the normal end of a conversion, the fall of CMPRDY aft
 
 | Port | Constraint | Reason |
 |---|---|---|
-| OUTP, OUTN | clocks outp and outn | the rails set the decision flops, and the ready detector puts CMPRDY 0.11 ns behind them |
+| OUTP, OUTN | clocks outp and outn, and behind the half gates high_rail_early, high_rail_late, low_rail_early, low_rail_late | the rails set the decision latches, and the ready detector puts CMPRDY 0.11 ns behind them |
 | NC, ND | input, at most 25 ns after the rising CLK edge | settled 5 ns before the sampling edge that registers them |
 | RST_N | input, as NC and ND | released in the track phase |
 | DP, DN | output, within 1.1 ns of the rising rail of their side (outp for DP, outn for DN), 20 fF | the DAC settles in 0.85 ns at ss_cold and gets 2 ns together with the logic (DAC notes, Results), counted from the CMPRDY edge, so timing from the rail keeps the rail lead in hand |
@@ -88,7 +89,7 @@ The slowest enable, from the token through the wait compare, reaches its gates a
 
 An earlier version of the logic sampled OUTP in flops clocked through the CMPRDY gates. Setup failed on those paths only, by 0.385 ns at the slow corner and 0.059 ns at the fast one, because CMPRDY is made from OUTP and trails it by only 0.11 ns at ff_cold. At the slow corner OUTP needed 0.39 ns through its input buffer and the gate ahead of D, and the flop 0.19 ns of setup, against 0.10 ns of clock path. A fixed delay on CMPRDY could not fix it, since the window in which OUTP is valid (0.51 ns at ff_cold) was too short for one delay to suit both corners. The rails now set the decision flops themselves (Decision capture in the SAR logic notes), so no data pin is timed against a clock made from it.
 
-The same constraints without the rail buffers gave 0.278 ns of setup slack at the slow corner and 0.586 ns at the fast one, with hold at 0.371 and 0.153 ns, in a run on one thread on the same day. That run did not yet have the hold checks on the gate enables.
+With the decision flops of that time, the same constraints without the rail buffers gave 0.278 ns of setup slack at the slow corner and 0.586 ns at the fast one, with hold at 0.371 and 0.153 ns, in a run on one thread on the same day. That run did not yet have the hold checks on the gate enables.
 
 EN is not timed. Each taken flop closes its own gate, and busy clocks the finish toggle that ends it, so the timing graph has loops through clock pins. OpenSTA cuts them at arcs of its own choosing (report_disabled_edges), among them the busy gate's input from converting, which is the path from the sampling edge to EN, and each taken flop's path into its own gate enable. Naming other arcs with set_disable_timing does not move these cuts. In the earlier version, added up from OpenSTA's stage delays, EN rose about 1.4 ns after the sampling edge at the slow corner and 0.6 ns at the fast one, inside its 1.8 ns budget. That path (CLK, start toggle, busy gate, EN) is unchanged, and it was not added up again for this run.
 

@@ -18,7 +18,7 @@ The SAR logic (rtl/sar_logic.sv) runs one conversion per CLK period. The falling
 | DOUT[9:0] | out | offset-binary code |
 | DONE | out | one pulse per conversion |
 
-RST_N clears every flop, and every output is then low. It must be low at some point before the first conversion (holding it low from time zero is fine), otherwise the flops start unknown.
+RST_N clears every flop and latch, and every output is then low. It must be low at some point before the first conversion (holding it low from time zero is fine), otherwise the flops start unknown.
 
 ## Normal operation
 

@@ -157,6 +157,6 @@ The charge readout (attempt 6) was meant to read what the conversion reads at ba
 
 ## Not covered yet
 
-- The crossings are in doc/crossings.md. At ff transistors with wcs passives and 95 C the droop reads 0.346 LSB, over the limit, and the distortion misses -70 dBc at every crossing for the reason above.
+- The crossings are in doc/crossings.md. At ff transistors with wcs passives and 95 C the droop reads 0.346 LSB, over the limit, and the distortion misses -70 dBc at every crossing. Those runs had the stand-in of the comparator input on the plates and the earlier join, and they were not run again after the changes of 2026-12-25.
 - A power-up with CLK held high was not run. The testbench keeps CLK low while the supplies ramp.
 - The LSB node reset and the isolated wells need checking again after extraction, because their parasitics are estimates.
