@@ -121,7 +121,7 @@ On the drawn DAC the clean-clone CI run of 2026-12-25 from 03:47 UTC read `thd_d
 | 3. one lead-in track before the 16 samples | -73.3 | -60.8 | | | yes |
 | 4. attenuating input gates three times wider (bit 6 four times) and their drivers twice | | -65.9 | | | no |
 | 5. attenuating input gates six times wider (bit 6 eight times) and their drivers four times | | -67.2 | | | no |
-| 6. a charge readout in place of the held voltage (both plates held at 0.55 V from 10 to 80 ns after each edge, charge from the current) | (-58.2) | | | | no |
+| 6. a charge readout in place of the held voltage (both plates held at 0.55 V from 10 to 80 ns after each edge, charge from the current), with attempt 1 | (-58.2) | | | | no |
 | kept: attempts 1 to 3, with the NOR's NMOS also three times wider | -73.2 | -60.9 | -74.2 | -77.8 | |
 
 Attempts 2 and 3 were run with the NOR's NMOS still at 0.3 and 0.6 um; the last row is the design as it stands. Attempts 4 and 5 were run on copies of the project with attempt 3's bench.
@@ -132,9 +132,9 @@ At ss_cold the join of the attenuating bottom plates turned on only 5 to 10 ns a
 
 The first of the 16 samples followed the droop case, whose bits leave the attenuating plates at 0.26 V, and at ss_cold the input gates left that plate 15 mV short after the track. In a conversion no track starts there: after the last decision DP7 and DN7 are low, the join closes again and the plates meet near mid-range, as they do here after every later sample.
 
-What is left at ss_cold is the attenuating plates' tracking near mid-range, where both halves of their input gates are weak at the cold slow corner: up to 5 mV on bit 7 and 12 mV on bit 6 at mid-range on the steep part of the sine, 0.1 to 0.6 mV at the ends. Wider input gates help less than their width (attempts 4 and 5), because the switch itself reads -70.5 dBc at ss_cold in the held voltage 1 to 3 ns after the edge, before the join (waveforms of the attempt-1 run), which is the same trade of tracking lag against charge injection through the body effect as in the problems below. Attempts 4 and 5 are not kept: they miss the row, widen the DAC, and put more junction capacitance on the inputs.
+What is left at ss_cold is the attenuating plates' tracking near mid-range, where both halves of their input gates are weak at the cold slow corner: up to 5 mV on bit 7 and 12 mV on bit 6 at mid-range on the steep part of the sine, 0.1 to 0.6 mV at the ends (waveforms of the attempt-3 run). Wider input gates help less than their width (attempts 4 and 5), because the switch itself reads -70.5 dBc at ss_cold in the held voltage 1 to 3 ns after the edge, before the join (waveforms of the attempt-1 run); that floor is probably the trade of tracking lag against charge injection through the body effect from the problems below, which was not run down at ss_cold. Attempts 4 and 5 are not kept: they miss the row, widen the DAC, and put more junction capacitance on the inputs.
 
-The charge readout (attempt 6) was meant to read what the conversion reads at balance. It gave -58.2 dBc at tt, worse than the held voltage, while the record's codes show no harmonic above -70.9 dBc, so the readout disturbs something that the conversion does not (the comparator's floating tail and the joined plates both move when the plates are forced), and it was dropped.
+The charge readout (attempt 6) was meant to read what the conversion reads at balance. It gave -58.2 dBc at tt, worse than the held voltage, while the record's codes show no harmonic above -70.9 dBc, which points to the readout disturbing something that the conversion does not; the comparator's floating tail and the joined plates both move when the plates are forced, and which of them it is was not run down. The readout was dropped.
 
 ## Problems met on the way
 
