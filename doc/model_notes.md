@@ -73,6 +73,98 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 
 The clean-clone CI run of 2026-12-25 from 08:52 UTC gave the same figures at the four corners. Its 8 mismatch samples at tt gave sfdr_db from 66.04 to 72.92 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.22 to 57.05 dB. Six of the eight samples stay above 56 dB; the row itself is judged without mismatch. The same run on the layout of attempt 3c before the join was widened and with the earlier logic (`make sndr_vs_ro` of 2026-12-25 from 03:20 UTC, and the clean-clone CI run from 03:47 UTC) had given 56.60, 56.24, 56.52 and 56.40 dB relaxed and 58.85, 58.80, 59.19 and 58.02 dB fast.
 
+No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread when the machine is idle. ngspice takes about 150 s of that, the comparator offset and noise decks 80 to 90 s of it, and each of the three model records about 20 s (up to 60 s under load).
+
+Both SNDR rows are met at every corner, relaxed mode by 0.23 dB at ss_cold and fast mode by 0.98 dB at ff_hot (0.24 and 1.02 dB in the run from 03:20 UTC, to which the rest of this paragraph refers). Relaxed mode now gains 10.9 to 12.1 dB over Nd 0 at 2 kOhm, against about 5 dB in the first drawn DAC. Nd 0 lost about 2 dB in the change (46.95 to 44.68 dB at tt). The plates of bits 7 and 6 now carry about 120 fF more wiring to fixed nets each (228 to 253 fF against 106 to 136 fF). When the joined plates leave their common level at decision 3, the one that rises to VREF draws that charge from the reference. With only these four values set back to the first DAC's in the tt parameters, the model gives 48.99 dB for Nd 0 and 56.81 dB for relaxed mode, against 44.68 and 56.60 dB (model only, 2026-12-25). The rows and their margins rest on the model, whose agreement with the transistors is judged on the 64-sample record at tt only (Agreement with the transistors, below).
+
+## Attempts on the SNDR rows
+
+In the first drawn DAC, sndr_relaxed missed 56 dB at every corner (51.78 to 53.08 dB) and sndr_fast missed 57 dB at ff_cold (56.13) and ff_hot (55.62). These figures come from the clean-clone CI run of 2026-12-25 from 02:00 UTC, and they match the run of 2026-12-24. Before anything was drawn, we varied the tt parameters of that run in the model alone (4096-sample records, 2026-12-25, build outside the tree), to see which term the rows wait on:
+
+| Variant of the tt parameters | Relaxed (dB) | Fast (dB) |
+|---|---|---|
+| as extracted | 52.11 | 57.14 |
+| no wiring between bottom plates | 55.29 | 57.15 |
+| that wiring a tenth | 55.31 | 57.16 |
+| that wiring moved to ground on both plates | 56.40 (with the LSB array below) | |
+| LSB array (bits 2 to 0) at the plan's ratios, stiff reference | 60.18 (57.84 without) | |
+| no bottom-plate wiring and the LSB array at the plan's ratios | 56.54 (ff_hot 56.34, ss_cold 56.93) | 58.91 (ff_hot 57.67) |
+| decoupling array 0.5 to 0.9 times, wiring removed | flat within 0.3 dB | |
+
+Two terms stand out. The first is the wiring between bottom plates, which the reference pays for at every fall while the neighbour is on VREF; wiring to ground draws nothing while the plates only fall. The second is the N side's LSB array, 9 % short. A larger decoupling array does not help. It takes less droop per step, but it recovers more slowly during the wait, and the two effects cancel. Each attempt below is `signoff sim signoff/meredecap.toml model --corner C --samples 0` on the rebuilt layout (2026-12-25, model with parameters from the extracted DAC and decoupling array). The last column is the extracted wiring between all bottom plates.
+
+| Attempt | Change | Relaxed tt / ss_cold / ff_cold / ff_hot (dB) | Fast tt / ss_cold / ff_cold / ff_hot (dB) | Between plates (fF) |
+|---|---|---|---|---|
+| 0 | first drawn DAC (CI run above) | 52.11 / 53.08 / 51.78 / 51.85 | 57.14 / 58.28 / 56.13 / 55.62 | 976 |
+| 1 | Metal4 and Metal3 tracks in a checkerboard with ground lines | 54.41 / - / - / - | 56.51 / - / - / - | 252 |
+| 1b | and a bridge of its own size on each side (4.30 and 4.50 um) | 55.73 / - / - / - | 58.76 / - / - / - | |
+| 2 | and a ground track between the plate tracks in the channel | 55.89 / - / - / - | 58.77 / - / - / - | 145 |
+| 2b | and the Metal3 tracks across the channel on Metal5 over ground | 56.31 / 56.51 / 55.79 / 55.72 | 58.80 / 59.39 / 58.30 / 57.37 | 103 |
+| 2c | bridges 4.33 and 4.53 um, between the corners | - / 56.22 / 56.05 / 55.96 | - / 59.12 / 58.70 / 57.59 | |
+| 3 | Metal2 and Metal3 tracks under a Metal4 ground plane | 56.64 / 56.54 / 56.32 / 56.03 | 59.10 / 59.28 / 58.75 / 57.66 | 83 |
+| 3b | and the LSB lines on Metal2 | 56.31 / 55.64 / 56.65 / 56.56 | 58.54 / 57.88 / 59.35 / 58.24 | 78 |
+| 3c | bridges 4.28 and 4.48 um (the layout as it stands) | 56.60 / 56.24 / 56.52 / 56.40 | 58.85 / 58.80 / 59.19 / 58.02 | 78 |
+
+Attempt 1 lost 0.6 dB in fast mode at first, because the N side's LSB steps fell to 10 % short (the new pads and lines loaded the node). The bridges of attempt 1b brought the LSB steps to within 1 % of the plan at tt. From attempt 2b on, the wiring left between the plates costs under 0.4 dB (0.12 dB at ff_hot on attempt 3, with that wiring set to zero in the model). What remains at ff_hot is comparator noise (1.2 dB with noise off, on attempt 2b) and the LSB steps' spread over the corners, since their node's wiring does not follow the units' capacitor corner. Attempt 3b made the node lighter, which moved the LSB steps up at every corner, and attempt 3c sets the bridges back between ss_cold and ff. Both rows are met at every corner with attempt 3c. The margins are 0.24 dB (relaxed, ss_cold) and 1.02 dB (fast, ff_hot).
+
+## Check against the plan
+
+Before trusting the rows we ran the model with the plan's DAC and ideal parts: 65 units of 18 fF a side and no attenuating units, no parasitics, the table's loop cycles, 300 uV of comparator noise, no offset and no kT/C. Ro Cdec is the table's, and the unit capacitance follows the same capacitor corner (18 fF times Ro Cdec over 18.5 ns). The decision and logic delays are those of tt. Each cell gives the model's SNDR in dB, with the plan's estimate in parentheses (`make model_plan`, 2026-12-24, model only).
+
+| Corner, loop cycle | Relaxed, 2 kOhm | Fast, 250 Ohm | Nd 0, 2 kOhm |
+|---|---|---|---|
+| ff_cold, 3.3 ns | 56.0 (56.5) | 59.9 (59.9) | 49.3 (50.6) |
+| ff_cold, 4.5 ns | 57.1 (57.1) | 60.0 (59.7) | 50.7 (51.0) |
+| tt, 5.0 ns | 57.1 (57.2) | 60.0 (59.8) | 50.7 (51.0) |
+| ss_cold, 6.6 ns | 57.9 (57.6) | 60.1 (59.8) | 51.8 (52.2) |
+| ff transistors with cap wcs, 3.3 ns | 55.2 (55.7) | 59.7 (59.6) | 48.8 (49.1) |
+
+Only one cell differs by more than 1 dB, Nd 0 at ff_cold with a 3.3 ns cycle (1.3 dB). The plan weighed every code equally, while the specification's record is a sine, which spends more of its samples near its peaks, where the droop errors of Nd 0 gather (decision 3 near codes 890 and 134). The same model on a ramp that visits every code evenly, scored against the sine's power, gives 50.3 dB for that cell, and 56.8 dB relaxed. The rest is timing. The model moves the DAC 1.1 ns after the comparator's clock edge (decision time plus logic delay), which leaves the reference 2.2 ns of a 3.3 ns cycle to recover. Moving the switch to the clock edge itself gives 49.7 dB on the sine. Neither number is wrong, but the sine record is the specification's figure, so the plan's estimate is about 1 dB optimistic for Nd 0 at the shortest cycle. These runs are from the model only (build/model/planx, 2026-12-24).
+
+## Agreement with the transistors
+
+scripts/record.py runs the model on the same 64 samples as the transistor record (7 cycles, relaxed mode, 2 kOhm), read from the sources at each falling CLK edge, with comparator noise and kT/C off and with parameters that it extracts itself at its corner. It prints model_gap_db, the magnitude of the difference of the two SNDRs. `signoff sim signoff/meredecap.toml record --corner tt` on 2026-12-24 (from 22:38 UTC, 25 minutes) gave 51.41 dB on the transistors (extracted DAC and decoupling array) and 52.22 dB from the model, a gap of 0.81 dB against the 2 dB limit. That run's model kept the couplings under 1 fF, which the present extraction drops. On the same parameters that changes the tt record by about 0.1 dB.
+
+In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that takes its decisions from the comparator rails, the record gave 51.41 dB on the transistors and 51.64 dB from the model, a gap of 0.23 dB.
+
+On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. At ff_cold the same record, run outside CI (`signoff sim signoff/meredecap.toml record --corner ff_cold`, 2026-12-25 from 04:35 UTC, about 27 minutes), gives 57.39 dB on the transistors and 57.73 dB from the model, a gap of 0.34 dB, with 2 LSB of code error. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
+
+In the clean-clone CI run of 2026-12-25 from 08:52 UTC, after the logic's power trim (logic delay 0.40 ns in both the d_cosim line and the model) and the wider join of the attenuating plates, the record gives 56.82 dB on the transistors and 57.28 dB from the model, a gap of 0.46 dB, with 2 LSB of code error. In a run of the record bench alone at tt on the trimmed logic but the earlier join (2026-12-25 from 07:27 UTC) it had given 56.53 and 58.25 dB, a gap of 1.73 dB. Between these three runs the 64-sample figure moved by up to 1 dB on each side for changes that moved the model's 4096-sample rows by 0.1 dB at most, so the gap on this short record is known only to several tenths of a dB. The table below is from the 03:12 UTC run.
+
+| Case | SNDR (dB) | Sine-fit residual (rms LSB) | Residual off the transistors' (rms LSB) | Correlation with the transistors' residual |
+|---|---|---|---|---|
+| transistors, extracted DAC | 57.10 | 0.44 | 0 | 1 |
+| model as extracted | 58.25 | 0.38 | 0.47 | 0.36 |
+| reference stiff (Ro 1 Ohm) | 60.53 | 0.30 | 0.53 | 0.01 |
+| capacitor ratios ideal | 57.26 | 0.43 | 0.59 | 0.08 |
+| no wiring between bottom plates | 56.89 | 0.45 | 0.59 | 0.11 |
+| ratios ideal and reference stiff | 60.84 | 0.28 | 0.55 | -0.10 |
+
+Sixty-four samples are too few to rank terms of a few tenths of a dB, so removing a term can even lower the SNDR. The output-bit weights fitted to the transistors' codes show bit 6 0.41 LSB heavy and bit 3 0.33 LSB light, and the model's fit does not (0.05 and -0.01 LSB). The candidates are where the model simplifies: the join of the attenuating plates of bits 7 and 6, which opens at decision 3, the redundant step of bit 3, and the comparator's evaluation kick, which the model does not have. None of them was measured separately. The first record's breakdown, below, found the wiring between the bottom plates; it is kept because it led to attempts 1 to 3.
+
+`make model_breakdown RECORD_RUN=...` runs the model on that record with one term made ideal at a time. The residual is what a sine of the record's frequency leaves of the codes.
+
+| Case | SNDR (dB) | Residual (rms LSB) | Residual minus the transistors' (rms LSB) | Correlation with the transistors' residual |
+|---|---|---|---|---|
+| transistors, extracted DAC | 51.41 | 0.85 | 0 | 1 |
+| model as extracted | 52.22 | 0.78 | 0.96 | 0.31 |
+| reference stiff (Ro 1 Ohm) | 58.32 | 0.38 | 0.88 | 0.14 |
+| capacitor ratios ideal | 51.97 | 0.80 | 0.96 | 0.33 |
+| N side ratios equal to P side | 51.90 | 0.81 | 0.84 | 0.49 |
+| no wiring between bottom plates | 56.27 | 0.48 | 0.90 | 0.19 |
+| no bottom-plate wiring to fixed nets | 51.35 | 0.86 | 0.87 | 0.48 |
+| no comparator offset | 52.22 | 0.78 | 0.96 | 0.31 |
+| ratios ideal and reference stiff | 60.28 | 0.30 | 0.90 | 0.03 |
+
+The first model, without the wiring between bottom plates, gave 56.27 dB and a gap of 4.9 dB. The term that it lacked is that wiring. We found it in the step deck: the reference delivered 512 fC for the bit 9 step on P, against 254 fC from the charge balance of the plates, and 106 fC for bit 1 against 4 fC. The extracted cdac puts about 225 fF between bottom9_p and the other P bottom plates (50 fF to bottom7_p and 49 fF to bottom6_p, for example) and 976 fF between all bottom plates. Taken into the charge of the reference net, it brings the model to 52.22 dB, and the residual rises from 0.48 to 0.78 LSB rms against 0.85 LSB on the transistors.
+
+The rest of the breakdown, on the transistors' record at tt:
+
+- Droop on the reference costs the most, about 6 dB (52.2 against 58.3 dB with a stiff reference), and the coupled wiring makes up about 4 dB of it.
+- The capacitor ratios cost little. The step deck shows the N side's LSB array (bits 2 to 0) about 9 % short of the P side's, which dac_steps cannot see because it steps the P side only. Made equal to the P side, it gained 2.1 dB in the first model without the coupling, and nothing once the coupling is in (51.9 against 52.2 dB).
+- The attenuating units are in every row. Their charge at decision 3 is part of the droop, and the tracking lag only shifts the sine's phase, which the fit takes out.
+- What the model still lacks leaves the two residuals correlated by only 0.31 and 0.96 LSB rms apart on single codes, while the SNDRs agree within 0.8 dB. The candidates are the DAC drivers' settling (the model steps at once), the comparator's kick on the plates and through the DAC onto VREF, the join of the attenuating plates before decision 3, and the top plates' voltage-dependent capacitance. The record's largest errors (2.8 and 2.3 LSB) sit near codes 887 and 160, where decision 3 runs out of redundancy, so the droop there is larger on the transistors than in the model. None of these was measured separately.
+
 ## SNDR against Ro
 
 `make sndr_vs_ro` runs the model bench at the four corners without mismatch samples. It takes the parameters of the corner with the lowest sndr_relaxed_db and sweeps Ro for both modes, then writes doc/sndr_vs_ro.csv and doc/sndr_vs_ro.png. matplotlib draws the figure, and the CI environment does not install it, so MODEL_PYTHON must name a Python that has it. The run of 2026-12-25 (from 09:33 UTC, model, extracted DAC and decoupling array) took ss_cold (56.23 dB) and gave:
