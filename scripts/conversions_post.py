@@ -61,21 +61,18 @@ def main():
 
     # The logic's power is that of the routed logic with its parasitics. The flow runs here, in
     # this run's own folder, so that no other bench's files are read.
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (pathlib.Path(flow_home) / "Makefile").is_file():
-        raise logic_power.PowerError("FLOW_HOME does not point at the OpenROAD flow scripts")
     flow_work = folder / "flow"
     try:
-        flow_run.run_flow(pathlib.Path(flow_home), flow_work, folder / "flow.log")
+        flow_run.run_flow(flow_run.flow_home(), flow_work, folder / "flow.log")
     except flow_run.FlowError as error:
         raise logic_power.PowerError(str(error))
-    netlist, spef = logic_power.routed_files(flow_work)
+    netlist, spef = flow_run.routed_files(flow_work)
     logic = logic_power.logic_power_uw(
         folder / args.activity, netlist, LIBERTY, CELLS, workdir, instance="xlogic",
         start_ns=start * 1e9, stop_ns=stop * 1e9, spef=spef)
     print(f"power_core_uw = {core * 1e6:.2f}")
     print(f"power_reference_uw = {reference * 1e6:.2f}")
-    print(f"power_logic_uw = {logic:.2f}")  # routed, with parasitics and output loads
+    print(f"power_logic_uw = {logic:.2f}")
     print(f"power_uw = {core * 1e6 + reference * 1e6 + logic:.2f}")
 
 

@@ -119,6 +119,20 @@ def design_size(metrics):
     return figures[0], int(figures[1]), figures[2]
 
 
+def flow_home():
+    """The OpenROAD flow scripts that FLOW_HOME names."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at the OpenROAD flow scripts")
+    return Path(home)
+
+
+def routed_files(work_home):
+    """Routed netlist and parasitics that the flow leaves under its WORK_HOME."""
+    results = Path(work_home) / "results" / PLATFORM / NICKNAME / "base"
+    return results / "6_final.v", results / "6_final.spef"
+
+
 def run_flow(flow_home, work_home, log_path):
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work_home / folder / PLATFORM / NICKNAME, ignore_errors=True)
@@ -145,11 +159,9 @@ def main():
     reports = WORK_HOME / "reports" / PLATFORM / NICKNAME / "base"
     try:
         if not args.reports_only:
-            flow_home = os.environ.get("FLOW_HOME")
-            if not flow_home or not (Path(flow_home) / "Makefile").is_file():
-                raise FlowError("FLOW_HOME does not point at the OpenROAD flow scripts")
+            home = flow_home()
             start = time.monotonic()
-            run_flow(Path(flow_home), WORK_HOME, WORK_HOME / "flow.log")
+            run_flow(home, WORK_HOME, WORK_HOME / "flow.log")
             print(f"flow_minutes = {(time.monotonic() - start) / 60:.1f}")
 
         violations = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")

@@ -10,9 +10,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+import flow_run
+
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "build" / "rtl" / "sar_logic_synth.v"
-FLOW_WORK = ROOT / "build" / "flow"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 STDCELL = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
 LIBERTY_NAME = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -41,12 +42,6 @@ TB_NAME = "logic_power_tb"
 
 class PowerError(Exception):
     pass
-
-
-def routed_files(work_home):
-    """Routed netlist and parasitics that the OpenROAD flow leaves under its WORK_HOME."""
-    results = Path(work_home) / "results" / "ihp-sg13g2" / "meredecap_logic" / "base"
-    return results / "6_final.v", results / "6_final.spef"
 
 
 def port_loads(sdc):
@@ -416,7 +411,7 @@ def main():
 
     netlist, spef = args.netlist, args.spef
     if args.routed:
-        netlist, spef = (str(path) for path in routed_files(FLOW_WORK))
+        netlist, spef = (str(path) for path in flow_run.routed_files(flow_run.WORK_HOME))
 
     try:
         pdk_root = os.environ.get("PDK_ROOT")
