@@ -12,7 +12,9 @@ vtopn topn 0 0.5
 vtopp topp 0 dc 0.5 ac 1
 vinp inp 0 0.5
 vinn inn 0 0.5
-xdac topp topn low low low low low low low low low low low low low low low low low low low low clk inp inn vref vdd vss cdac
+* the switches' boosted gates in track over the 0.5 V inputs
+vboost boost 0 {vdd+0.5}
+xdac topp topn low low low low low low low low low low low low low low low low low low low low clk inp inn boost boost vref vdd vss cdac
 
 * decoupling array alone
 vdecap decap_node 0 dc {vref} ac 1

@@ -15,14 +15,14 @@ rin_p source_p in_p 100
 rin_n source_n in_n 100
 vclock clock_source 0 pwl(0 0 100n 0 100.15n {vdd} 130n {vdd} 130.15n 0 300n 0 300.15n {vdd} 330n {vdd} 330.15n 0)
 rclock clock_source clk 100
-xswitch_p in_p topp clk vdd vss bootstrap_switch
-xswitch_n in_n topn clk vdd vss bootstrap_switch
+xswitch_p in_p topp clk vdd vss boost_p bootstrap_switch
+xswitch_n in_n topn clk vdd vss boost_n bootstrap_switch
 
 * first decision: DP9 rises 5 ns after sampling
 vbit bit_source 0 pwl(0 0 335n 0 335.15n {vdd})
 rbit bit_source dp9 200
 xdac topp topn dp9 vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss clk in_p in_n vref vdd vss cdac
++ vss vss vss vss vss vss vss vss vss vss clk in_p in_n boost_p boost_n vref vdd vss cdac
 * comparator input pair stand-in, same size as its PMOS input devices
 xinput_p vdd topp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12
 xinput_n vdd topn vdd vdd sg13_lv_pmos w=24u l=0.8u ng=12

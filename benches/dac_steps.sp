@@ -13,8 +13,8 @@ rinp inpsrc inp 100
 rinn innsrc inn 100
 vclk clksrc 0 pwl(0 0 5n 0 5.15n {vdd} {tfall} {vdd} {tfall+0.15n} 0)
 rclk clksrc clk 200
-xswitchp inp topp clk vdd 0 bootstrap_switch
-xswitchn inn topn clk vdd 0 bootstrap_switch
+xswitchp inp topp clk vdd 0 boostp bootstrap_switch
+xswitchn inn topn clk vdd 0 boostn bootstrap_switch
 
 * one bit at a time, high for 10 ns, MSB first
 vdp9 dp9s 0 pwl(0 0 {tfall+1*spacing} 0 {tfall+1*spacing+0.1n} {vdd} {tfall+1*spacing+10n} {vdd} {tfall+1*spacing+10.1n} 0)
@@ -45,7 +45,7 @@ vdn7 dn7s 0 pwl(0 0 {tfall+5n} 0 {tfall+5.1n} {vdd})
 rdn7 dn7s dn7 200
 
 xdac topp topn dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ low low dn7 low low low low low low low clk inp inn vref vdd 0 cdac
++ low low dn7 low low low low low low low clk inp inn boostp boostn vref vdd 0 cdac
 
 .save v(topp)
 .tran 50p 260n

@@ -38,7 +38,7 @@ VN2 dn2 0 {n2*vdd}
 VN1 dn1 0 {n1*vdd}
 VN0 dn0 0 {n0*vdd}
 XDAC topp topn dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk inp inn vref vdd 0 cdac
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk inp inn 0 0 vref vdd 0 cdac
 
 * top plates float at the decision level
 * 1 GOhm sets their DC level and holds it for milliseconds, so a kick stays put over the run.

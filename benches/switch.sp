@@ -42,10 +42,10 @@ rbits_p bits_source bits_p 200
 rbits_n bits_source bits_n 200
 
 * switches and their load
-xswitch_p in_p topp clk vdd vss bootstrap_switch
-xswitch_n in_n topn clk vdd vss bootstrap_switch
+xswitch_p in_p topp clk vdd vss boost_p bootstrap_switch
+xswitch_n in_n topn clk vdd vss boost_n bootstrap_switch
 xdac topp topn bits_p bits_p bits_p bits_p bits_p bits_p bits_p vss vss vss
-+ vss bits_n bits_n vss vss vss vss vss vss vss clk in_p in_n vref vdd vss cdac
++ vss bits_n bits_n vss vss vss vss vss vss vss clk in_p in_n boost_p boost_n vref vdd vss cdac
 * The comparator loads the plates as in the converter: in reset (CLKC low) while the plates
 * track and hold the sine, so that its input pair, with the drains held low and the tail off,
 * shows no channel; and evaluating (CLKC high) through the droop case, where its input pair is
@@ -54,8 +54,9 @@ vclkc clkc 0 pwl(0 0 735n 0 735.15n {vdd} 930n {vdd} 930.15n 0)
 xcomparator topp topn clkc comp_p comp_n vdd vss comparator
 
 .save v(topp) v(topn) v(in_p) v(in_n) v(source_p) v(source_n) v(clk) v(vdd) v(vss) v(vref)
-.save v(xswitch_p.clock_bar) v(xswitch_p.clock_late) v(xswitch_p.clamp_gate) v(xswitch_p.gate) v(xswitch_p.middle) v(xswitch_p.boost_top) v(xswitch_p.boost_bottom) v(xswitch_p.transfer_gate) v(xswitch_p.discharge_tail)
-.save v(xswitch_n.clock_bar) v(xswitch_n.clock_late) v(xswitch_n.clamp_gate) v(xswitch_n.gate) v(xswitch_n.middle) v(xswitch_n.boost_top) v(xswitch_n.boost_bottom) v(xswitch_n.transfer_gate) v(xswitch_n.discharge_tail)
+.save v(xdac.bottom7_p) v(xdac.bottom6_p) v(xdac.bottom7_n) v(xdac.bottom6_n)
+.save v(xswitch_p.clock_bar) v(xswitch_p.clock_late) v(xswitch_p.clamp_gate) v(boost_p) v(xswitch_p.middle) v(xswitch_p.boost_top) v(xswitch_p.boost_bottom) v(xswitch_p.transfer_gate) v(xswitch_p.discharge_tail)
+.save v(xswitch_n.clock_bar) v(xswitch_n.clock_late) v(xswitch_n.clamp_gate) v(boost_n) v(xswitch_n.middle) v(xswitch_n.boost_top) v(xswitch_n.boost_bottom) v(xswitch_n.transfer_gate) v(xswitch_n.discharge_tail)
 
 .control
 tran 0.5n 3080n uic
@@ -72,20 +73,20 @@ set terminals = ( $terminals xswitch_p.clamp_gate xswitch_p.clock_late vdd vdd )
 set terminals = ( $terminals xswitch_p.clamp_gate xswitch_p.clock_late vss vss )
 set terminals = ( $terminals vss xswitch_p.clamp_gate vss vss )
 set terminals = ( $terminals vdd xswitch_p.clamp_gate vdd vdd )
-set terminals = ( $terminals in_p xswitch_p.gate xswitch_p.middle in_p )
+set terminals = ( $terminals in_p boost_p xswitch_p.middle in_p )
 set terminals = ( $terminals in_p xswitch_p.middle vss vss )
-set terminals = ( $terminals xswitch_p.middle xswitch_p.gate topp topp )
+set terminals = ( $terminals xswitch_p.middle boost_p topp topp )
 set terminals = ( $terminals xswitch_p.middle topp vss vss )
 set terminals = ( $terminals xswitch_p.middle xswitch_p.clamp_gate vss vss )
-set terminals = ( $terminals xswitch_p.boost_top xswitch_p.gate vdd xswitch_p.boost_top )
+set terminals = ( $terminals xswitch_p.boost_top boost_p vdd xswitch_p.boost_top )
 set terminals = ( $terminals xswitch_p.boost_bottom xswitch_p.clock_bar vss vss )
 set terminals = ( $terminals xswitch_p.boost_bottom xswitch_p.clamp_gate vss vss )
-set terminals = ( $terminals xswitch_p.boost_top xswitch_p.transfer_gate xswitch_p.gate xswitch_p.boost_top )
-set terminals = ( $terminals in_p xswitch_p.gate xswitch_p.boost_bottom xswitch_p.boost_bottom )
-set terminals = ( $terminals xswitch_p.transfer_gate xswitch_p.gate xswitch_p.boost_bottom xswitch_p.boost_bottom )
+set terminals = ( $terminals xswitch_p.boost_top xswitch_p.transfer_gate boost_p xswitch_p.boost_top )
+set terminals = ( $terminals in_p boost_p xswitch_p.boost_bottom xswitch_p.boost_bottom )
+set terminals = ( $terminals xswitch_p.transfer_gate boost_p xswitch_p.boost_bottom xswitch_p.boost_bottom )
 set terminals = ( $terminals xswitch_p.transfer_gate xswitch_p.clock_late xswitch_p.boost_bottom vss )
 set terminals = ( $terminals xswitch_p.transfer_gate xswitch_p.clock_late vdd vdd )
-set terminals = ( $terminals xswitch_p.gate vdd xswitch_p.discharge_tail xswitch_p.discharge_tail )
+set terminals = ( $terminals boost_p vdd xswitch_p.discharge_tail xswitch_p.discharge_tail )
 set terminals = ( $terminals xswitch_p.discharge_tail xswitch_p.clock_bar vss vss )
 set terminals = ( $terminals xswitch_p.discharge_tail xswitch_p.clock_bar vdd vdd )
 set terminals = ( $terminals xswitch_n.clock_bar clk vdd vdd )
@@ -96,25 +97,34 @@ set terminals = ( $terminals xswitch_n.clamp_gate xswitch_n.clock_late vdd vdd )
 set terminals = ( $terminals xswitch_n.clamp_gate xswitch_n.clock_late vss vss )
 set terminals = ( $terminals vss xswitch_n.clamp_gate vss vss )
 set terminals = ( $terminals vdd xswitch_n.clamp_gate vdd vdd )
-set terminals = ( $terminals in_n xswitch_n.gate xswitch_n.middle in_n )
+set terminals = ( $terminals in_n boost_n xswitch_n.middle in_n )
 set terminals = ( $terminals in_n xswitch_n.middle vss vss )
-set terminals = ( $terminals xswitch_n.middle xswitch_n.gate topn topn )
+set terminals = ( $terminals xswitch_n.middle boost_n topn topn )
 set terminals = ( $terminals xswitch_n.middle topn vss vss )
 set terminals = ( $terminals xswitch_n.middle xswitch_n.clamp_gate vss vss )
-set terminals = ( $terminals xswitch_n.boost_top xswitch_n.gate vdd xswitch_n.boost_top )
+set terminals = ( $terminals xswitch_n.boost_top boost_n vdd xswitch_n.boost_top )
 set terminals = ( $terminals xswitch_n.boost_bottom xswitch_n.clock_bar vss vss )
 set terminals = ( $terminals xswitch_n.boost_bottom xswitch_n.clamp_gate vss vss )
-set terminals = ( $terminals xswitch_n.boost_top xswitch_n.transfer_gate xswitch_n.gate xswitch_n.boost_top )
-set terminals = ( $terminals in_n xswitch_n.gate xswitch_n.boost_bottom xswitch_n.boost_bottom )
-set terminals = ( $terminals xswitch_n.transfer_gate xswitch_n.gate xswitch_n.boost_bottom xswitch_n.boost_bottom )
+set terminals = ( $terminals xswitch_n.boost_top xswitch_n.transfer_gate boost_n xswitch_n.boost_top )
+set terminals = ( $terminals in_n boost_n xswitch_n.boost_bottom xswitch_n.boost_bottom )
+set terminals = ( $terminals xswitch_n.transfer_gate boost_n xswitch_n.boost_bottom xswitch_n.boost_bottom )
 set terminals = ( $terminals xswitch_n.transfer_gate xswitch_n.clock_late xswitch_n.boost_bottom vss )
 set terminals = ( $terminals xswitch_n.transfer_gate xswitch_n.clock_late vdd vdd )
-set terminals = ( $terminals xswitch_n.gate vdd xswitch_n.discharge_tail xswitch_n.discharge_tail )
+set terminals = ( $terminals boost_n vdd xswitch_n.discharge_tail xswitch_n.discharge_tail )
 set terminals = ( $terminals xswitch_n.discharge_tail xswitch_n.clock_bar vss vss )
 set terminals = ( $terminals xswitch_n.discharge_tail xswitch_n.clock_bar vdd vdd )
+* the DAC's attenuating input gates, on the boosted gates
+set terminals = ( $terminals xdac.bottom7_p boost_p in_p xdac.bottom7_p )
+set terminals = ( $terminals xdac.bottom7_p in_p vss vss )
+set terminals = ( $terminals xdac.bottom6_p boost_p in_p xdac.bottom6_p )
+set terminals = ( $terminals xdac.bottom6_p in_p vss vss )
+set terminals = ( $terminals xdac.bottom7_n boost_n in_n xdac.bottom7_n )
+set terminals = ( $terminals xdac.bottom7_n in_n vss vss )
+set terminals = ( $terminals xdac.bottom6_n boost_n in_n xdac.bottom6_n )
+set terminals = ( $terminals xdac.bottom6_n in_n vss vss )
 let vmax_v = 0
 let device = 0
-while device lt 48
+while device lt 56
   let a = device*4 + 1
   while a lt device*4 + 4
     let b = a + 1
@@ -130,8 +140,8 @@ while device lt 48
   let device = device + 1
 end
 echo "vmax_v = $&vmax_v"
-let gate_p = vecmax(v(xswitch_p.gate) - v(vss))
-let gate_n = vecmax(v(xswitch_n.gate) - v(vss))
+let gate_p = vecmax(v(boost_p) - v(vss))
+let gate_n = vecmax(v(boost_n) - v(vss))
 let vgate_sub_v = (gate_p + gate_n + abs(gate_p - gate_n))/2
 echo "vgate_sub_v = $&vgate_sub_v"
 

@@ -1,5 +1,5 @@
 * differential capacitive DAC, top-plate sampling, downward switching
-.subckt cdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK INP INN VREF VDD VSS
+.subckt cdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK INP INN BOOSTP BOOSTN VREF VDD VSS
 
 * LSB node reset clock
 xreset_inv_p clock_bar CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives two small reset gates
@@ -10,6 +10,9 @@ xreset_inv_n clock_bar CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
 * sampling edge on, and go to VREF once decision 3 has set DP7 or DN7. The plate charge is
 * the same as if they had gone to VREF at the sampling edge, but the 220 fC that they draw
 * now falls at the start of the wait, so decisions 1 to 3 no longer see it.
+* Their input gates sit on the sampling switches' boosted gates (BOOSTP, BOOSTN), so they see a
+* constant gate drive and open at the same edge as the top plates. A CMOS pair on CLK was weak
+* near mid-range at ss_cold and left the plates up to 12 mV behind a fast input (-60.9 dBc).
 xlate_inv_p clock_late clock_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, forms the delay with the load below
 xlate_inv_n clock_late clock_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak, forms the delay with the load below
 xlate_load_n VSS clock_late VSS VSS sg13_lv_nmos w=1u l=1u $ gate load, a few hundred ps with the weak inverter
@@ -22,7 +25,7 @@ xtrack_nand_p1 track_bar CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ parallel pull
 xtrack_nand_p2 track_bar clock_late VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ parallel pull-up
 xtrack_nand_n1 track_bar CLK track_nand_a VSS sg13_lv_nmos w=1.2u l=0.13u $ series pair, twice the inverter NMOS
 xtrack_nand_n2 track_nand_a clock_late VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ series pair, twice the inverter NMOS
-xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ drives the four input-gate NMOS, 6 um in all
+xtrack_inv_p track track_bar VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ drives the join's NOR, 10.5 um of gate in all
 xtrack_inv_n track track_bar VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ half the PMOS
 
 * While they float, the bottom plates of bits 7 and 6 are joined across the sides, from
@@ -110,8 +113,7 @@ xc8_p_16 TOPP bottom8_p cap_cmim w=3.41u l=3.41u
 xdrive7_p_p bottom7_p DP7 ref7_p VDD sg13_lv_pmos w=6u l=0.13u $ twice the plain driver, in series with the VREF gate
 xgate7_p ref7_p ref_off VREF VDD sg13_lv_pmos w=6u l=0.13u $ off while the plates follow the input
 xdrive7_p_n bottom7_p DP7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
-xfollow7_p_n bottom7_p track INP VSS sg13_lv_nmos w=2u l=0.13u $ input gate, low end of the range
-xfollow7_p_p bottom7_p track_bar INP VDD sg13_lv_pmos w=4u l=0.13u $ input gate, high end of the range
+xfollow7_p bottom7_p BOOSTP INP VSS sg13_lv_nmos w=2u l=0.13u $ input gate, as wide as the switch's output half for a fifth of its load
 xc7_p_01 TOPP bottom7_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_p_02 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xc7_p_03 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
@@ -125,8 +127,7 @@ xc7_p_08 TOPP bottom7_p cap_cmim w=3.41u l=3.41u
 xdrive6_p_p bottom6_p DP6 ref6_p VDD sg13_lv_pmos w=3u l=0.13u $ twice the plain driver, in series with the VREF gate
 xgate6_p ref6_p ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plates follow the input
 xdrive6_p_n bottom6_p DP6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
-xfollow6_p_n bottom6_p track INP VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
-xfollow6_p_p bottom6_p track_bar INP VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
+xfollow6_p bottom6_p BOOSTP INP VSS sg13_lv_nmos w=1u l=0.13u $ half of bit 7's, half the load
 xc6_p_01 TOPP bottom6_p cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_p_02 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
 xc6_p_03 TOPP bottom6_p cap_cmim w=3.41u l=3.41u
@@ -237,8 +238,7 @@ xc8_n_16 TOPN bottom8_n cap_cmim w=3.41u l=3.41u
 xdrive7_n_p bottom7_n DN7 ref7_n VDD sg13_lv_pmos w=6u l=0.13u $ twice the plain driver, in series with the VREF gate
 xgate7_n ref7_n ref_off VREF VDD sg13_lv_pmos w=6u l=0.13u $ off while the plates follow the input
 xdrive7_n_n bottom7_n DN7 VSS VSS sg13_lv_nmos w=1u l=0.13u $ scaled by weight
-xfollow7_n_n bottom7_n track INN VSS sg13_lv_nmos w=2u l=0.13u $ input gate, low end of the range
-xfollow7_n_p bottom7_n track_bar INN VDD sg13_lv_pmos w=4u l=0.13u $ input gate, high end of the range
+xfollow7_n bottom7_n BOOSTN INN VSS sg13_lv_nmos w=2u l=0.13u $ as on TOPP
 xc7_n_01 TOPN bottom7_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc7_n_02 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xc7_n_03 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
@@ -252,8 +252,7 @@ xc7_n_08 TOPN bottom7_n cap_cmim w=3.41u l=3.41u
 xdrive6_n_p bottom6_n DN6 ref6_n VDD sg13_lv_pmos w=3u l=0.13u $ twice the plain driver, in series with the VREF gate
 xgate6_n ref6_n ref_off VREF VDD sg13_lv_pmos w=3u l=0.13u $ off while the plates follow the input
 xdrive6_n_n bottom6_n DN6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled by weight
-xfollow6_n_n bottom6_n track INN VSS sg13_lv_nmos w=1u l=0.13u $ input gate, low end of the range
-xfollow6_n_p bottom6_n track_bar INN VDD sg13_lv_pmos w=2u l=0.13u $ input gate, high end of the range
+xfollow6_n bottom6_n BOOSTN INN VSS sg13_lv_nmos w=1u l=0.13u $ half of bit 7's, half the load
 xc6_n_01 TOPN bottom6_n cap_cmim w=3.41u l=3.41u $ 18 fF unit
 xc6_n_02 TOPN bottom6_n cap_cmim w=3.41u l=3.41u
 xc6_n_03 TOPN bottom6_n cap_cmim w=3.41u l=3.41u

@@ -5,12 +5,12 @@
 + OUTP OUTN CMPRDY VDD VSS
 
 * sampling
-xswitchp INP TOPP CLK VDD VSS bootstrap_switch
-xswitchn INN TOPN CLK VDD VSS bootstrap_switch
+xswitchp INP TOPP CLK VDD VSS BOOSTP bootstrap_switch
+xswitchn INN TOPN CLK VDD VSS BOOSTN bootstrap_switch
 
 * DAC
 xdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
-+ DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK INP INN VREF VDD VSS cdac
++ DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CLK INP INN BOOSTP BOOSTN VREF VDD VSS cdac
 
 * comparator and loop
 xcomparator TOPP TOPN CLKC OUTP OUTN VDD VSS comparator

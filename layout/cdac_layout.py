@@ -26,23 +26,22 @@ def plain(bit, side, wp, wn, ngp=1, ngn=1):
             (f"drive{bit}_{side}_p", "p", wp, 0.13, ngp, bottom, pin, "VREF")]
 
 
-def attenuating(bit, side, wp, wn, wfn, wfp):
+def attenuating(bit, side, wp, wn, wf):
     pin = ("DP" if side == "p" else "DN") + str(bit)
     bottom = f"bottom{bit}_{side}"
     ref = f"ref{bit}_{side}"
     source = "INP" if side == "p" else "INN"
     return [(f"drive{bit}_{side}_n", "n", wn, 0.13, 1, bottom, pin, "VSS"),
-            (f"follow{bit}_{side}_n", "n", wfn, 0.13, 1, bottom, "track", source),
+            (f"follow{bit}_{side}", "n", wf, 0.13, 1, bottom, "BOOST" + side.upper(), source),
             (f"drive{bit}_{side}_p", "p", wp, 0.13, 1, bottom, pin, ref),
-            (f"gate{bit}_{side}", "p", wp, 0.13, 1, ref, "ref_off", "VREF"),
-            (f"follow{bit}_{side}_p", "p", wfp, 0.13, 1, bottom, "track_bar", source)]
+            (f"gate{bit}_{side}", "p", wp, 0.13, 1, ref, "ref_off", "VREF")]
 
 
 def side_bands(side):
     return [plain(9, side, 12, 4, 4, 2),
             plain(8, side, 6, 2, 2),
-            attenuating(7, side, 6, 1, 2, 4),
-            attenuating(6, side, 3, 0.5, 1, 2),
+            attenuating(7, side, 6, 1, 2),
+            attenuating(6, side, 3, 0.5, 1),
             plain(5, side, 0.8, 0.3),
             plain(4, side, 0.5, 0.3),
             plain(3, side, 0.5, 0.3),
@@ -768,7 +767,7 @@ def build_cdac(layout):
 
     # channel track ends, from every line that lands on a track
     ports = [f"DP{b}" for b in range(10)] + [f"DN{b}" for b in range(10)] + \
-        ["CLK", "INP", "INN", "VREF", "VDD", "VSS"]
+        ["CLK", "INP", "INN", "BOOSTP", "BOOSTN", "VREF", "VDD", "VSS"]
     jumper_bottom = column_top + 1.0
     for key, ends in reach.items():
         reach[key] = [y + column_bottom for _, y in ends]

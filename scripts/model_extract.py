@@ -99,8 +99,8 @@ def step_deck():
              "vclk clksrc 0 pwl(0 0 5n 0 5.15n {vdd} 35n {vdd} 35.15n 0 "
              "275n 0 275.15n {vdd} 305n {vdd} 305.15n 0)",
              "rclk clksrc clk 200",
-             "xswitchp inp topp clk vdd 0 bootstrap_switch",
-             "xswitchn inn topn clk vdd 0 bootstrap_switch",
+             "xswitchp inp topp clk vdd 0 boostp bootstrap_switch",
+             "xswitchn inn topn clk vdd 0 boostn bootstrap_switch",
              "xcomparator topp topn 0 outp outn vdd 0 comparator",
              "xwvref vref 0 cparasitic c=20f",
              ".option rshunt=1e10"]
@@ -123,7 +123,7 @@ def step_deck():
             lines.append(f"rd{side}{bit} d{side}{bit}t d{side}{bit} 200")
     pins_p = " ".join(f"dp{bit}" for bit in range(9, -1, -1))
     pins_n = " ".join(f"dn{bit}" for bit in range(9, -1, -1))
-    lines.append(f"xdac topp topn {pins_p} {pins_n} clk inp inn vref vdd 0 cdac")
+    lines.append(f"xdac topp topn {pins_p} {pins_n} clk inp inn boostp boostn vref vdd 0 cdac")
     # 100 fC into each floating plate after the last step, for the plates' own capacitance
     lines.append("iinjectp 0 topp pulse(0 1m 537n 10p 10p 90p 1)")
     lines.append("iinjectn 0 topn pulse(0 1m 540n 10p 10p 90p 1)")
