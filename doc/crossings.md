@@ -16,16 +16,16 @@ slow_cold is the same as ss_cold and is kept so that the run is complete by itse
 
 Run with `make -j6 crossings` on 2026-12-24 in two parts of the same tree: the comparator, comparator_noise and loop benches from 19:00 UTC (`CROSSINGS_BENCHES="comparator comparator_noise loop"`, blocks not changed since), and the switch, dac_settling, dac_steps and capacitance benches from 20:43 UTC on the DAC as committed with these notes. The DAC and the decoupling array are extracted from the drawn layout, as in signoff/meredecap.toml; every other block is a schematic, without mismatch. Values that miss a limit are marked "miss".
 
-The switch rows below were made with a PMOS stand-in of the comparator's input pair on the plates and before the join of the attenuating plates was widened. Since 2026-12-25 the switch bench loads the plates with the comparator itself and the join settles faster at the slow corners (switch and DAC notes, Switch distortion on the drawn DAC); the crossings were not run again.
+The switch rows below were run again on 2026-12-25 (`make -j2 crossings CROSSINGS_BENCHES=switch`), with the comparator itself on the plates, the wider join and the attenuating input gates on the switches' boosted gates (switch and DAC notes, Switch distortion on the drawn DAC). The earlier run, with a PMOS stand-in of the comparator's input pair, read -39.5 to -55.0 dBc of distortion and up to 0.119 LSB of droop.
 
 | Figure | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|
-| switch.settle_lsb | at most 0.25 | 0.0014 | 0.0061 | 0.0017 | 0.0065 | 0.0008 |
-| switch.droop_lsb | at most 0.25 | 0.002 | 0.012 | 0.010 | 0.119 | 0.000 |
-| switch.thd_db | below -70 | -39.5 miss | -51.0 miss | -49.7 miss | -55.0 miss | -40.0 miss |
-| switch.vmax_v | at most 1.5 | 1.408 | 1.322 | 1.453 | 1.450 | 1.384 |
-| switch.vgate_sub_v | stated exception | 2.122 | 2.099 | 2.227 | 2.226 | 2.111 |
-| switch.lag_ns |  | 0.96 | 0.89 | 0.78 | 0.90 | 0.86 |
+| switch.settle_lsb | at most 0.25 | 0.032 | 0.012 | 0.002 | 0.011 | 0.016 |
+| switch.droop_lsb | at most 0.25 | 0.000 | 0.096 | 0.040 | 0.134 | 0.003 |
+| switch.thd_db | below -70 | -80.7 | -84.7 | -89.2 | -84.8 | -82.3 |
+| switch.vmax_v | at most 1.5 | 1.452 | 1.334 | 1.480 | 1.470 | 1.433 |
+| switch.vgate_sub_v | stated exception | 2.060 | 2.026 | 2.175 | 2.162 | 2.041 |
+| switch.lag_ns |  | 0.97 | 0.83 | 0.72 | 0.83 | 0.86 |
 | dac_settling.settle_ns | about 1.7 | 3.44 | 0.76 | 0.96 | 0.60 | 3.52 |
 | dac_settling.droop_mv |  | 29.6 | 31.9 | 30.7 | 30.5 | 30.6 |
 | dac_steps.dac_step_error_lsb | at most 0.25 | 0.117 | 0.131 | 0.117 | 0.110 | 0.140 |
@@ -51,6 +51,6 @@ The comparator noise is under 500 uV at every crossing (405 uV at fast_hot_low, 
 
 The DAC steps hold at every crossing (at most 0.140 LSB), and so do the capacitance rows and the switch's settling, droop and device voltages.
 
-The switch's distortion misses -70 dBc at every crossing, as at every corner, and most at the slow ones (-39.5 dBc). The bench reads the held voltage 10 ns after the sampling edge, while the joined bottom plates of bits 7 and 6 move and, at the slow crossings, are still moving (doc/converter_notes.md, Input range). switch_distortion is on the pending list.
+The switch's distortion is below -80 dBc at every crossing, -80.7 dBc at slow_cold the worst, and its droop is 0.134 LSB at most (ff_wcs_hot). In the first run of the crossings it missed -70 dBc at every one, with a stand-in of the comparator's input on the plates, a slower join and CMOS input gates on the attenuating plates (switch and DAC notes).
 
 dac_settling takes 3.4 to 3.5 ns at the two slow crossings against about 1.7 ns in the plan's budget, and 0.6 to 1.0 ns elsewhere. The bench steps DP9 5 ns after the sampling edge. Its waveforms were not examined; the likely cause is the join of the attenuating plates, whose transmission gate sits near mid-supply where both halves are weak at ss transistors and 1.14 V, still settling then (before the join the same bench gave 0.85 ns at slow_cold). The converter took 2 LSB at ss_cold with it (conversions, `signoff run` of 2026-12-24 from 20:09 UTC), so the redundancy covers it, but the join is slower than the step it precedes. A wider join or one that closes earlier is the mend; it is not made yet, and this figure has no locked row.

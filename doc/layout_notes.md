@@ -47,10 +47,10 @@ Each side has two stacks of driver bands beside the array with a channel of vert
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| cdac | 257.34 x 80.30 | 20664 |
+| cdac | 252.62 x 79.20 | 20008 |
 | decap | 139.70 x 54.20 | 7572 |
 
-The two cells alone take 28236 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open. The DAC was 253.26 um wide (20337 um2) until the join of the attenuating plates and its NOR were widened on 2026-12-25 (Switch distortion on the drawn DAC, in the switch and DAC notes).
+The two cells alone take 27580 um2, which is above the 0.015 mm2 that the architecture (Budgets) gives the whole macro. This stays open. The DAC was 253.26 um wide (20337 um2) until the join of the attenuating plates and its NOR were widened on 2026-12-25, and then 257.34 um (20664 um2) until the attenuating input gates became single NMOS on the switches' boosted gates, which took the four PMOS halves out of the bit-7 and bit-6 bands (Switch distortion on the drawn DAC, in the switch and DAC notes).
 
 ## Results
 

@@ -4,20 +4,21 @@ These notes cover the three analog blocks in front of the comparator: the bootst
 
 ## Sampling switch
 
-The switch is a bootstrapped NMOS split into two halves in series (a T-switch). While CLK is high, a 600 fF MIM boost capacitor sits between the input and the common gate of both halves, so the gate follows VIN with about 0.9 VDD on top. On the falling edge of CLK the gate is discharged through a cascode, and a short delay later the node between the halves (`middle`) is clamped to VSS. The boost capacitor is recharged to VDD during hold.
+The switch is a bootstrapped NMOS split into two halves in series (a T-switch). While CLK is high, an 800 fF MIM boost capacitor sits between the input and the common gate of both halves, so the gate follows VIN with about 0.9 VDD on top. The same boosted gate (BOOST) also drives the input gates of the DAC's attenuating units on that side (Attenuating input gates, below). On the falling edge of CLK the gate is discharged through a cascode, and a short delay later the node between the halves (`middle`) is clamped to VSS. The boost capacitor is recharged to VDD during hold.
 
 | Pin | Description |
 |---|---|
 | VIN | input pin, 0 to 1.05 V |
 | VOUT | DAC top plate |
 | CLK | logic level, high tracks, falling edge samples |
+| BOOST | boosted gate, to the DAC's attenuating input gates (BOOSTP, BOOSTN) |
 | VDD, VSS | supply |
 
 We split the switch because of hold leakage at ff_hot. At the end of a conversion the top plates sit near -0.06 V, so an off switch with its gate at VSS has Vgs = +0.06 V. A single device leaks about 10 nA/um at that point with 1 V across it, and much less when the input is close to the plate, so the leakage would depend on the input and show up as a differential error of a few LSB. With the middle node clamped, the output half always sees the same 60 mV across it on both sides, and its leakage becomes common mode.
 
 The halves are sized unequally. The input half (9 um) has its channel charge go back to the input and its hold leakage into the clamp, so it can be wide. The output half (2 um) sets most of the on-resistance, but its charge injection and its leakage land on the top plate, and under mismatch its leakage turns differential. It was doubled from 1 um to cut the tracking lag (below), and the droop under mismatch at ff_hot still stays under the limit at that width. Minimum length is used throughout, because in this kit the minimum-length NMOS leaks the least (2.7 nA/um at ff_hot with 60 mV across, against 33 nA/um at 0.5 um).
 
-The tracking lag is the time by which the top plate follows a moving input, through the 100 Ohm driver and the switch into the 1.2 pF plate. The first cut (3 um and 1 um halves, 300 fF boost capacitor) lagged 1.71 ns at tt, which was most of the 64-sample record's code error of 3 LSB. The present sizes lag 0.78 ns at tt and at most 0.92 ns at ss_cold (`lag_ns`, switch testbench). The boost capacitor grew with the gate load so that the gate still sits about 0.9 VDD above the input.
+The tracking lag is the time by which the top plate follows a moving input, through the 100 Ohm driver and the switch into the 1.2 pF plate. The first cut (3 um and 1 um halves, 300 fF boost capacitor) lagged 1.71 ns at tt, which was most of the 64-sample record's code error of 3 LSB. The present sizes lag 0.78 ns at tt and at most 0.92 ns at ss_cold (`lag_ns`, switch testbench) with the 600 fF boost capacitor of that step. The boost capacitor grew with the gate load so that the gate still sits about 0.9 VDD above the input, last to 800 fF when the DAC's attenuating gates and about 25 fF of their extracted route came onto the gate. The lag is now 0.79 ns at tt and 0.97 ns at ss_cold.
 
 The wider output half adds junction and overlap capacitance on the top plate. In hold at tt the switch presents 1.83 fF on VOUT against 0.92 fF before, so about 0.9 fF more per side (AC run of the switch alone with CLK low and VIN at 0.5 V, outside signoff). Against about 1.2 pF of plate this moves the full scale by under 0.1 %.
 
@@ -34,6 +35,7 @@ At the falling edge the gate discharges through the cascode, which sets the samp
 Every node that reaches VIN + VDD (the gate and the boost top plate) touches only these devices:
 
 - the gates of the two main halves, whose gate-to-substrate voltage is the stated exception (about 2.2 V at ff corners)
+- the gates of the DAC's four attenuating input NMOS, whose channels carry the input as the main halves' do, with the same exception
 - PMOS devices whose n-well is tied to the boost top plate
 - three NMOS devices in p-wells isolated by nBuLay and tied to their own sources: `xfollow` and `xtransfer_on` share one well on `boost_bottom`, and `xcascode` has its own well on `discharge_tail`
 
@@ -122,9 +124,10 @@ On the drawn DAC the clean-clone CI run of 2026-12-25 from 03:47 UTC read `thd_d
 | 4. attenuating input gates three times wider (bit 6 four times) and their drivers twice | | -65.9 | | | no |
 | 5. attenuating input gates six times wider (bit 6 eight times) and their drivers four times | | -67.2 | | | no |
 | 6. a charge readout in place of the held voltage (both plates held at 0.55 V from 10 to 80 ns after each edge, charge from the current), with attempt 1 | (-58.2) | | | | no |
-| kept: attempts 1 to 3, with the NOR's NMOS also three times wider | -73.2 | -60.9 | -74.2 | -77.8 | |
+| attempts 1 to 3, with the NOR's NMOS also three times wider | -73.2 | -60.9 | -74.2 | -77.8 | yes |
+| 7. the attenuating input gates as single NMOS on the switches' boosted gates (below) | -86.7 | -80.7 | -88.3 | -84.8 | yes |
 
-Attempts 2 and 3 were run with the NOR's NMOS still at 0.3 and 0.6 um; the last row is the design as it stands. Attempts 4 and 5 were run on copies of the project with attempt 3's bench.
+Attempts 2 and 3 were run with the NOR's NMOS still at 0.3 and 0.6 um; the last row is the design as it stands, with attempts 1 to 3 and 7 in it. Attempts 4 and 5 were run on copies of the project with attempt 3's bench.
 
 The stand-in held its source, drain and bulk at VDD, so with the plates between 0.05 and 1.05 V its channel turned on and off within the sine. The comparator in reset holds its pair's drains low with the tail off, and the pair shows no channel, as in the converter's track phase. In the droop case the comparator evaluates, which adds the most capacitance to the plates and raises the droop at ff_hot from 0.002 to 0.106 LSB, against 0.25.
 
@@ -132,9 +135,38 @@ At ss_cold the join of the attenuating bottom plates turned on only 5 to 10 ns a
 
 The first of the 16 samples followed the droop case, whose bits leave the attenuating plates at 0.26 V, and at ss_cold the input gates left that plate 15 mV short after the track. In a conversion no track starts there: after the last decision DP7 and DN7 are low, the join closes again and the plates meet near mid-range, as they do here after every later sample.
 
-What is left at ss_cold is the attenuating plates' tracking near mid-range, where both halves of their input gates are weak at the cold slow corner: up to 5 mV on bit 7 and 12 mV on bit 6 at mid-range on the steep part of the sine, 0.1 to 0.6 mV at the ends (waveforms of the attempt-3 run). Wider input gates help less than their width (attempts 4 and 5), because the switch itself reads -70.5 dBc at ss_cold in the held voltage 1 to 3 ns after the edge, before the join (waveforms of the attempt-1 run); that floor is probably the trade of tracking lag against charge injection through the body effect from the problems below, which was not run down at ss_cold. Attempts 4 and 5 are not kept: they miss the row, widen the DAC, and put more junction capacitance on the inputs.
+After attempt 3 what was left at ss_cold was the attenuating plates' tracking near mid-range, where both halves of their CMOS input gates were weak at the cold slow corner: up to 5 mV on bit 7 and 12 mV on bit 6 at mid-range on the steep part of the sine, 0.1 to 0.6 mV at the ends (waveforms of the attempt-3 run). Wider input gates helped less than their width (attempts 4 and 5). The switch itself read -70.5 dBc at ss_cold in the held voltage 1 to 3 ns after the edge, before the join (waveforms of the attempt-1 run), and we took that for a floor of the switch; with the attenuating plates tracking linearly (attempt 7) the whole bench reads -80.7 dBc there, so most of that reading came from the attenuating plates as well. Attempts 4 and 5 are not kept: they miss the row, widen the DAC, and put more junction capacitance on the inputs.
 
 The charge readout (attempt 6) was meant to read what the conversion reads at balance. It gave -58.2 dBc at tt, worse than the held voltage, while the record's codes show no harmonic above -70.9 dBc, which points to the readout disturbing something that the conversion does not; the comparator's floating tail and the joined plates both move when the plates are forced, and which of them it is was not run down. The readout was dropped.
+
+### Attenuating input gates
+
+The attenuating plates follow the input through one NMOS each, gated by the sampling switch's own boosted gate (BOOST, which reaches the DAC as BOOSTP and BOOSTN). That gate sits about 0.9 VDD above the input while CLK is high, so the input devices see the same drive at every input level, and they turn off together with the top plates at the falling edge. They replace a CMOS pair on CLK (track and track_bar), which was barely on near mid-range at ss_cold. The table gives the difference between the input and the plates of each side, taken differentially 0.1 ns before the sampling edges of the switch bench at ss_cold (private copy of the bench with the plates saved, extracted DAC, 2026-12-25), for a few of the 16 input levels of the sine.
+
+| in_p at the edge (V) | bit 7, CMOS pair (mV) | bit 7, boosted NMOS (mV) | bit 6, CMOS pair (mV) | bit 6, boosted NMOS (mV) | top plates (mV) |
+|---|---|---|---|---|---|
+| 0.056 | +0.07 | +0.08 | +0.14 | +0.16 | +0.38 |
+| 0.289 | -1.00 | -0.42 | -1.91 | -0.85 | -2.13 |
+| 0.472 | -7.64 | -0.48 | -17.91 | -0.98 | -2.42 |
+| 0.628 | +7.21 | +0.48 | +17.48 | +0.97 | +2.42 |
+| 1.036 | +0.13 | +0.12 | +0.23 | +0.24 | +0.63 |
+
+With the boosted gates the error follows the input's slope at every level, a lag of about 0.2 ns on bit 7 and 0.4 ns on bit 6 against about 1 ns on the top plates. A lag that does not depend on the level only shifts the phase of the sampled sine, so it costs no distortion. The PMOS halves are gone, which takes their junctions off the plates and the input pins, and the DAC is 252.62 um wide (was 257.34).
+
+The boosted gate now carries about 35 fF more: the four input gates, about 25 fF of extracted route inside the DAC (mostly beside the DP3 and bit-9 tracks) and a share of the switch's 8 fF wiring estimate for the route from the switch to the DAC. At the rising edge that charge is drawn through the boost capacitor, and with the 1 um late ground device the capacitor's bottom plate dipped to -0.3 V at ff_cold, which put 1.57 V across the transfer start and stop devices (`vmax_v`). The late ground device is now 4 um, and the boost capacitor 800 fF so that the gate keeps its drive. The figures of the switch bench on the drawn DAC (`signoff sim signoff/meredecap.toml switch --corner C`, 2026-12-25) are:
+
+| Figure | tt | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| thd_db (dBc) | -86.7 | -80.7 | -88.3 | -84.8 | -70 |
+| settle_lsb | 0.006 | 0.032 | 0.001 | 0.010 | 0.25 |
+| droop_lsb | 0.019 | 0.000 | 0.038 | 0.106 | 0.25 |
+| vmax_v (V) | 1.44 | 1.45 | 1.47 | 1.46 | 1.5 |
+| vgate_sub_v (V) | 2.11 | 2.06 | 2.15 | 2.14 | stated exception |
+| lag_ns | 0.79 | 0.97 | 0.63 | 0.73 | |
+
+The settling at ss_cold was 0.002 LSB before and reads 0.054 LSB with the 600 fF capacitor and the added load. The 800 fF capacitor brings it back to 0.032 LSB.
+
+The join of the attenuating plates still follows track, which falls about 0.23 ns after the CLK edge. In the same private runs the join starts to conduct (short_on at 0.3 V) between 50 ps before and 50 ps after the boosted gates fall to 0.3 V above the input, at ff_cold and ss_cold alike, so the two overlap briefly. The distortion figures above are measured with that overlap. We did not remove it, because a later join would delay decisions 2 and 3 (see above).
 
 ## Problems met on the way
 
@@ -154,6 +186,8 @@ The charge readout (attempt 6) was meant to read what the conversion reads at ba
 | DAC testbench showed a 32 mV VREF dip before the step | The supply ramp left the plates near VREF, and the first track pulled them down | A first track clears the plates before the measured one |
 | Distortion -51.4 dBc at tt on the drawn DAC while the record's codes had no harmonic above -70.9 dBc | The stand-in of the comparator input held its channel at VDD, so its gate capacitance switched between inversion and depletion within the sine | The comparator itself loads the plates, in reset as in the track phase: -73.0 dBc |
 | Join of the attenuating plates on only 5 to 10 ns after the sampling edge at ss_cold | 122 fF of extracted wire on its gate behind four 1.2 um PMOS in series | NOR PMOS 9.6 um, NMOS, join devices and their inverter three times wider |
+| Distortion -60.9 dBc at ss_cold, up to 18 mV of lag on the attenuating plates near mid-range | Their CMOS input gates on CLK were barely on near mid-range at 1.14 V and -40 C | Single NMOS input gates on the sampling switches' boosted gates: -80.7 dBc |
+| 1.57 V across the switch's transfer start and stop devices at ff_cold | The DAC's gates and route on the boosted gate draw more charge through the boost capacitor at the rising edge, and its bottom plate dipped to -0.3 V behind a 1 um late ground device | Late ground device 4 um (1.47 V), boost capacitor 800 fF to keep the gate drive |
 
 ## Not covered yet
 
