@@ -166,6 +166,8 @@ The boosted gate now carries about 35 fF more: the four input gates, about 25 fF
 
 The settling at ss_cold was 0.002 LSB before and reads 0.054 LSB with the 600 fF capacitor and the added load. The 800 fF capacitor brings it back to 0.032 LSB.
 
+On the whole converter the 64-sample record at ss_cold (`signoff sim signoff/meredecap.toml record --corner ss_cold`, extracted DAC, comparator noise off, 2026-12-25) gives 55.22 dB of SNDR on the transistors, against 54.16 dB with the CMOS input gates, and the model reads 56.63 dB on the same samples, a gap of 1.42 dB (2.47 dB before). After a sine fit, the samples within 150 codes of mid-range leave 0.48 LSB rms (0.81 LSB before), and no harmonic of the record is above -72 dBc. The largest residuals now sit near codes 127 and 870 to 950, and the largest spur (-60.2 dBc) is in the first bin, not at a harmonic. At tt the record gives 56.71 dB and the model 57.28 dB (gap 0.57 dB), within the record's known scatter of the earlier 56.82 dB.
+
 The join of the attenuating plates still follows track, which falls about 0.23 ns after the CLK edge. In the same private runs the join starts to conduct (short_on at 0.3 V) between 50 ps before and 50 ps after the boosted gates fall to 0.3 V above the input, at ff_cold and ss_cold alike, so the two overlap briefly. The distortion figures above are measured with that overlap. We did not remove it, because a later join would delay decisions 2 and 3 (see above).
 
 ## Problems met on the way
