@@ -24,7 +24,38 @@ The join moves the bottom plates after sampling, and the top plates follow throu
 
 The full scale lies between 2.002 Vpp (ff_cold) and 2.065 Vpp (ss_cold) over the four corners, against the 2.0 Vpp row and the 2.08 Vpp aim, and the code error is 2 to 3 LSB at every corner and over the four mismatch samples (`signoff run signoff/meredecap.toml` of 2026-12-24 from 20:09 UTC, extracted DAC and decoupling array).
 
-full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6 %, while the top-plate parasitics spread it by about 3 % over the corners here (the MIM corners move the units and not the wiring). The full scale is 2 VREF Csw / (Ctot - Catt), with Csw the 64 switched units, Ctot everything on a top plate and Catt the attenuating units. For 2.0 Vpp the denominator is pinned at about 64 units, whatever the split between more attenuation and more fixed load, so its share that does not follow the MIM corners (the comparator's gates, the switch junctions and the wiring, about 10 units' worth) sets the sensitivity: about 0.16 of the MIM corner's own spread, which is about +-9 % here (dac_pf 1.155 to 1.384 pF). Adding MIM load on the top plates and attenuating more cancels out, and shrinking the comparator's input pair to cut the fixed share five times would raise its offset, which already misses its own row. Without a trim the row is out of reach on this DAC; no design attempt at it has been recorded, so it stays on the pending list with its best figure.
+full_scale_error cannot be met with a fixed attenuation. A code error of at most 3 LSB at the ends against the 2 Vpp quantizer needs the full scale between 2.000 and 2.012 Vpp, a window of 0.6 %, while the top-plate parasitics spread it by about 3 % over the corners here (the MIM corners move the units and not the wiring). The full scale is 2 VREF Csw / (Ctot - Catt), with Csw the 64 switched units, Ctot everything on a top plate and Catt the attenuating units. For 2.0 Vpp the denominator is pinned at about 64 units, whatever the split between more attenuation and more fixed load, so its share that does not follow the MIM corners (the comparator's gates, the switch junctions and the wiring, about 10 units' worth) sets the sensitivity: about 0.16 of the MIM corner's own spread, which is about +-9 % here (dac_pf 1.155 to 1.384 pF). Adding MIM load on the top plates and attenuating more cancels out, and shrinking the comparator's input pair to cut the fixed share five times would raise its offset, which already misses its own row. Without a trim the row is out of reach on this DAC. The attempts below narrow the spread but none meets the row, so it stays on the pending list.
+
+### Attempts at the full-scale error
+
+We screened each idea with a small-signal estimate before running the converter. An AC run at 1 MHz (ngspice outside signoff) drives both top plates in differential mode in the sampling state: the extracted DAC with CLK high and its attenuating plates following the inputs, both switches in hold and the comparator in reset. The current into a plate gives S, the capacitance that holds input charge at the sampling edge, averaged over the input swing, and the full scale is 128 Cu / S, with Cu one unit (17.99 fF at tt) plus its 0.33 fF of strap coupling to its own bottom plate. On the design as it stands the estimate reads 2.016 Vpp at ff_hot and 2.085 Vpp at ss_cold, and on every run below it came within about 3 mV of the converter at ff_hot and 8 to 12 mV above it at ss_cold. At tt S is about 1140 fF a side:
+
+| Share of S at tt | fF |
+|---|---|
+| 52 non-attenuating units, the LSB array through its bridge and the trim capacitor | 967 |
+| drawn wiring: 31 fF to ground, 27 fF to the other plate (counted twice in differential mode), 18 fF to the plate's own bottom plates and a few fF elsewhere | 106 |
+| comparator input pair in reset | 62 to 64 |
+| switch in hold | 2 |
+
+Only the units follow the MIM corner. A capacitor whose far end follows the input while the plate tracks holds no input charge, whatever its kind, so it never enters S. That is what the attenuating units do.
+
+| Attempt | ff_hot | tt | ss_cold | Kept |
+|---|---|---|---|---|
+| design as it stands | 2.017 / 6 | 2.050 / 13 | 2.076 / 19 | |
+| 1. bit 6 plain, its attenuation on a PMOS capacitor | (1.684) | (1.732) | (1.773) | no |
+| 2. rows grouped by side, two load units a side | 2.007 / 3 | 2.033 / 9 | 2.053 / 14 | no |
+| 3. comparator input off the plates while CLK is high, bit 6 plain | 2.005 / 2 | 2.023 / 6 | 2.037 / 10 | no |
+| 2 and 3 together | 2.008 / 3 | 2.021 / 6 | 2.029 / 8 | no |
+
+Each cell gives full_scale_vpp and code_error_fixed_lsb. Figures in parentheses come from the estimate alone. All others come from `signoff sim signoff/meredecap.toml conversions --corner C --samples 0` on copies of the project (2026-12-25, extracted DAC and decoupling array, the switches, comparator, loop and the new isolation gates as schematics, mismatch samples left out). code_error (fitted gain) stayed at 1 to 2 LSB in every run. At ff_cold attempts 2 and 3 together gave 2.008 Vpp and 3 LSB.
+
+1. Attenuation on capacitance of the fixed load's kind. The aim was a denominator that follows the MIM corner alone. Bit 6 became a plain bit and a PMOS capacitor took over its attenuation (two 40/1 um devices a side, gate on the plate, source and drain on the input, well on VDD). In the estimate the full scale fell by 15 % and its spread grew from 69 to 88 mV. The attenuating part of the PMOS drops out of S like any attenuating capacitor, and what it adds to S is its gate-to-well capacitance, which is fixed load. Moving attenuation between kinds therefore cannot change the sensitivity. Nothing was drawn or run on the converter.
+
+2. Less wiring on the plates. The rows alternate between the sides, so the TopMetal1 straps of the two plates face each other across six row gaps. With TOPN on rows 0, 1, 6 and 7 and TOPP on rows 2 to 5 the coupling between the plates falls from 27 to 11 fF, which takes 32 fF out of S. Two spare slots a side now hold a unit to ground, which brings the full scale back down. The LSB lines now run between rows of their own side and couple 2.5 fF to their own plate instead of 0.75 fF, so the bridges shrink to 4.15 and 4.35 um. DRC, LVS and extraction pass, but dac_steps was not run. The spread falls from 59 to 46 mV. The 31 fF to ground, which the extraction gives as the substrate capacitance of the plate's TopMetal1 and TopMetal2 shapes, hardly moved with a narrower strap (1 um gave 29 fF and broke DRC).
+
+3. Comparator input off the plates during the track. The comparator's input pair is the largest fixed item, and its size is set by the offset. Two transmission gates (1 um NMOS, 2 um PMOS) now connect the comparator to the plates only while CLK is low, and a third (0.5 and 1 um) joins the two comparator inputs while CLK is high. A NOR of CLK and a delayed copy closes the gates 0.48 ns after the falling CLK edge at ss_cold and 0.26 ns at ff_hot (a transient of the switch and the gates alone). That is after the switches are off, except for inputs near 0 V at ff_hot where the two overlap by a few tens of ps, and close to the first CLKC edge, which follows EN about 0.5 ns after CLK. Decision 1 needs only the sign, which the comparator takes from the plates as soon as the gates start to close. On the rising edge the gates open at once, and the join closes only after that. At the sampling edge the comparator's gates hold no input charge, and they bring the same charge to both plates, so they act as attenuation and their nonlinearity drops out as well. Bit 6 became a plain bit again (drivers 1.5 and 0.5 um, no input gate and no join) to make up for the lost attenuation. The gates sit in the core as schematic devices. Bit 6 was drawn, DRC and LVS pass, and the DAC shrinks to 251.52 x 77.00 um. The spread falls from 59 to 33 mV.
+
+With attempts 2 and 3 together the spread is 21 mV, still about twice the window. What remains of the fixed share is the drawn wiring (31 fF to ground and 11 fF between the plates), the switch junctions and the isolation gates. For 3 LSB that share must fall to about 35 fF a side, 3 % of S, so the wiring would have to go as well. None of the attempts is kept. Besides missing the row, they change bit 6 and the comparator's connection, which the switch and DAC notes, the switch bench and the model's extraction still describe as before, and the rows they touch (code_error_mismatch, startup, the record, model_agreement, longest_wait and the crossings) were not run on them. The switch bench gave -91.1 dBc at ss_cold with bit 6 plain, against -80.7 dBc on the design as it stands (`signoff sim signoff/meredecap.toml switch --corner ss_cold`, extracted DAC), and dac_step_error reads 0.18 and 0.20 LSB at tt and ss_cold with attempts 2 and 3 together. The cure that remains is a trim of the attenuation, and attempts 2 and 3 would narrow the range it has to cover. Sampling on the bottom plates of the whole array, with every unit on the input and the top plates held, would make the full scale a ratio of MIM units alone. Neither was tried.
 
 ## The record's code error
 
