@@ -10,8 +10,8 @@ code_error_lsb compares each code with a 10-bit mid-rise quantizer whose gain is
 
 The sampled difference is attenuated so that the converter spans the 2 Vpp range. The drawn top plates carry about 85 fF of wiring each besides the 65 units, the comparator and the switch, so the attenuation now takes all of bits 7 and 6, twelve units a side (circuits/cdac.sp).
 
-1. While CLK is high, the bottom plates of bits 7 and 6 follow the input of their own side through a transmission gate (track high), so those units hold no input charge.
-2. The gate opens shortly after the falling CLK edge, once the top plates float. From then on the two sides' bottom plates of each bit are joined by a transmission gate (short_on, a NOR of CLK, track, DP7 and DN7). Its gate carries about 120 fF of extracted wire, so the NOR's series PMOS are 9.6 um each; with 1.2 um the join came on only 5 to 10 ns after the sampling edge at ss_cold (Switch distortion on the drawn DAC, in the switch and DAC notes).
+1. While CLK is high, the bottom plates of bits 7 and 6 follow the input of their own side through an NMOS on that side's boosted switch gate (BOOSTP, BOOSTN), so those units hold no input charge.
+2. The input gates open at the falling CLK edge, together with the top plates. From then on the two sides' bottom plates of each bit are joined by a transmission gate (short_on, a NOR of CLK, track, DP7 and DN7). Its gate carries about 120 fF of extracted wire, so the NOR's series PMOS are 9.6 um each; with 1.2 um the join came on only 5 to 10 ns after the sampling edge at ss_cold (Switch distortion on the drawn DAC, in the switch and DAC notes).
 3. Decision 3 sets DP7 or DN7. The join opens one gate later, and the plates are driven: bit 7 of the side that switched to VSS, every other plate of bits 7 and 6 to VREF through a gate in series with its driver (ref_off, a NOR of DP7 and DN7).
 
 From the top plates' side the charge is the same as if the units had gone to VREF at the sampling edge: the sampled difference is scaled by 1 - 12 Cu / Ctot while the steps keep their size. Three things make this order better than driving the plates at the sampling edge:
@@ -20,7 +20,7 @@ From the top plates' side the charge is the same as if the units had gone to VRE
 - While the plates float, the joined pair is one node that moves only in common mode, so for the differential signal the units sit on a fixed node, exactly as they do once driven, and decisions 2 and 3 see the same steps as the later ones. Each plate alone carries about 200 fF of extracted wiring to ground (mostly its Metal5 bottom plates and tracks), and floating alone it put that in series with the units: the top plate saw more capacitance before decision 3 than after, decisions 2 and 3 came 10 to 14 LSB early, and codes from about 880 to 895 all read 888 (and 135 on the negative side), which the 8-LSB redundancy cannot take (conversions bench at tt, 7 LSB, and ss_cold, 10 LSB, 2026-12-24, extracted DAC).
 - The join needs no reference charge. Before it was drawn, ideal switches between the plates, closed from decision 1 to decision 3, in the extracted netlist of those runs gave 3 LSB at tt and at ss_cold (ngspice outside signoff).
 
-The join moves the bottom plates after sampling, and the top plates follow through their nonlinear capacitance (comparator gates and switch junctions). The held voltage that the switch bench measures 10 ns after the edge therefore carries a third harmonic of about -52 dBc at tt (the bench's own samples, FFT of the 16 held values from the bench at tt, ngspice outside signoff with the join's nodes saved), against -71.7 dBc when the plates simply floated. The conversion itself does not depend on that path: once the last decision is taken the top plates are near each other, and the charge each one holds is the charge it took at the sampling edge plus what the final bottom-plate voltages move through the units, whatever the plates did in between. The join changes the held voltage in the middle of the conversion, not the sampled charge, so the converter's linearity is that of the sampled charge, as long as the early decisions stay inside the redundancy. The switch bench's held value no longer shows that, and switch_distortion stays on the pending list with its figure. The record's SNDR (below) is the converter-level check.
+The join moves the bottom plates after sampling, and the top plates follow through their nonlinear capacitance (comparator gates and switch junctions). The held voltage that the switch bench measures 10 ns after the edge therefore carries a third harmonic of about -52 dBc at tt (the bench's own samples, FFT of the 16 held values from the bench at tt, ngspice outside signoff with the join's nodes saved), against -71.7 dBc when the plates simply floated. The conversion itself does not depend on that path: once the last decision is taken the top plates are near each other, and the charge each one holds is the charge it took at the sampling edge plus what the final bottom-plate voltages move through the units, whatever the plates did in between. The join changes the held voltage in the middle of the conversion, not the sampled charge, so the converter's linearity is that of the sampled charge, as long as the early decisions stay inside the redundancy. The switch bench's held value shows it only where the plates' own tracking is nonlinear. With the attenuating input gates on the boosted gates the bench reads -80.7 dBc at ss_cold and below -84 dBc at the other corners (switch and DAC notes, Attenuating input gates), so switch_distortion is met. The record's SNDR (below) is the converter-level check.
 
 The full scale lies between 2.002 Vpp (ff_cold) and 2.065 Vpp (ss_cold) over the four corners, against the 2.0 Vpp row and the 2.08 Vpp aim, and the code error is 2 to 3 LSB at every corner and over the four mismatch samples (`signoff run signoff/meredecap.toml` of 2026-12-24 from 20:09 UTC, extracted DAC and decoupling array).
 
@@ -94,7 +94,7 @@ The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On 
 | Fitted gain of 1.055, full scale about 1.87 Vpp | Top-plate parasitics (comparator pair gates, switch junctions and the wire estimates) add to the 65 units, which shrinks every DAC step against the sampled charge | Six attenuating units a side (bits 6 and 5), full scale 2.025 to 2.054 Vpp |
 | Conversions run over its time budget at reltol 1e-4 | The converter has thousands of edges in 6.4 us, and every one is resolved to the tight tolerance | reltol 1e-3 in the whole-converter decks, checked against 1e-4 on the same inputs |
 | code_error_mismatch at 5 LSB on one of four samples | Every code of that draw reads 3 to 5 LSB high, the comparator offset at the low common-mode end (sigma 3.55 mV, 1.8 LSB) | Not fixed yet. The comparator offset budget of 0.5 mV is the cure, and the row stays on the pending list until it is met |
-| Switch distortion -62 dBc after the attenuating units came in | Their charge redistributes at the sampling edge through the voltage-dependent top-plate parasitics | Not fixed. switch_distortion is on the pending list |
+| Switch distortion -62 dBc after the attenuating units came in | Their charge redistributes at the sampling edge through the voltage-dependent top-plate parasitics, and their CMOS input gates were weak near mid-range at ss_cold | Comparator itself on the plates in the bench, faster join, input gates on the switches' boosted gates (switch and DAC notes): -80.7 dBc at ss_cold |
 | Code error 10 LSB at tt with the attenuating units driven to VREF at the sampling edge | Their 220 fC droop on VREF shortened the steps of decisions 1 to 3 | The units float from the sampling edge and are driven at decision 3 |
 | Codes 880 to 895 all read 888 (7 LSB at tt, 10 LSB at ss_cold) once they floated | Each floating plate kept its extracted wiring in series with the units, so decisions 2 and 3 saw shorter steps than the later ones | The two sides' plates joined while they float |
 | Offset of about -2 LSB at every corner on the extracted DAC | TOPN 7 fF heavier than TOPP (its rows beside the dummy ring) against a common-mode fall of about 0.5 V | 7 fF trim capacitor from TOPP to ground in a spare slot |

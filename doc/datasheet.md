@@ -37,8 +37,8 @@ NC and ND are registered at the falling CLK edge and held for the whole conversi
 | Loop cycle, mean | 4.70 (ff_cold) to 6.43 ns (ss_cold) | schematic, loop bench |
 | Loop cycle, longest | 6.44 ns (ss_cold) | schematic, loop bench |
 | Comparator decision, 1 LSB at tt | 0.787 ns | schematic, comparator bench |
-| Margin from the 11th decision to the rising CLK edge, relaxed | 41.9 ns (ss_cold) to 67.7 ns (ff_cold) | extracted, conversions bench |
-| Same margin, NC 4 with ND 15 | 23.3 ns (ss_cold) to 53.5 ns (ff_cold) | extracted, longest_wait bench |
+| Margin from the 11th decision to the rising CLK edge, relaxed | 41.7 ns (ss_cold) to 67.7 ns (ff_cold) | extracted, conversions bench |
+| Same margin, NC 4 with ND 15 | 23.6 ns (ss_cold) to 53.3 ns (ff_cold) | extracted, longest_wait bench |
 
 The timing figures come from the same CI run.
 
@@ -46,51 +46,51 @@ A conversion still running at the rising CLK edge (a comparator that does not de
 
 ## Performance
 
-Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 08:52 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
+Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 15:24 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 56.58 | 56.23 | 56.47 | 56.40 | model |
-| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 58.87 | 58.89 | 59.13 | 57.98 | model |
-| SNDR, relaxed, 8 mismatch samples at tt (dB) | | 53.22 to 57.05 | | | | model |
-| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 12.10 | 10.87 | 11.49 | 11.57 | model |
-| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.22 | 70.02 | 70.15 | 71.63 | model |
-| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.04 to 72.92 | | | | model |
-| Record SNDR, 64 samples, comparator noise off (dB) | | 56.82 | | | | extracted, record |
+| SNDR, relaxed (Nc 4, Nd 12), Ro 2 kOhm, 499 kHz, -1 dBFS (dB) | at least 56 | 56.58 | 56.23 | 56.47 | 56.39 | model |
+| SNDR, fast (Nd 0), Ro 250 Ohm (dB) | at least 57 | 58.87 | 58.89 | 59.14 | 57.97 | model |
+| SNDR, relaxed, 8 mismatch samples at tt (dB) | | 53.08 to 57.36 | | | | model |
+| Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 12.06 | 10.82 | 11.42 | 11.56 | model |
+| SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.24 | 69.99 | 70.16 | 71.67 | model |
+| SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.33 to 72.99 | | | | model |
+| Record SNDR, 64 samples, comparator noise off (dB) | | 56.71 | | | | extracted, record |
 | Model on the same 64 samples (dB) | | 57.28 | | | | model, record |
-| Model against the record (dB) | at most 2 | 0.46 | | | | record |
+| Model against the record (dB) | at most 2 | 0.57 | | | | record |
 | Record code error (LSB) | at most 3 | 2 | | | | extracted, record |
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 2 | 2 | 2 | extracted, conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 3 | | | | extracted, conversions |
-| Full scale from the fitted gain (Vpp) | at least 2 | 2.051 | 2.077 | 2.017 | 2.017 | extracted, conversions |
+| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 2 | 2 | extracted, conversions |
+| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
+| Full scale from the fitted gain (Vpp) | at least 2 | 2.050 | 2.076 | 2.017 | 2.017 | extracted, conversions |
 | Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 13 | 19 | 6 | 6 | extracted, conversions, open |
-| Margin to the rising CLK edge (ns) | at least 10 | 50.2 | 41.9 | 67.7 | 52.8 | extracted, conversions |
-| Start-up code error (LSB) | at most 3 | 1 | 1 | 0 | 1 | extracted, startup |
+| Margin to the rising CLK edge (ns) | at least 10 | 50.2 | 41.7 | 67.7 | 52.8 | extracted, conversions |
+| Start-up code error (LSB) | at most 3 | 1 | 1 | 1 | 1 | extracted, startup |
 | DAC step error, stiff reference (LSB) | at most 0.25 | 0.144 | 0.167 | 0.158 | 0.150 | extracted, dac_steps |
-| DAC capacitance per side (pF) | at least 1.0 | 1.270 | 1.384 | 1.154 | 1.155 | extracted, capacitance |
-| Decoupling over DAC capacitance | at most 8 | 7.16 | 7.22 | 7.09 | 7.09 | extracted, capacitance |
+| DAC capacitance per side (pF) | at least 1.0 | 1.270 | 1.385 | 1.154 | 1.155 | extracted, capacitance |
+| Decoupling over DAC capacitance | at most 8 | 7.16 | 7.21 | 7.09 | 7.09 | extracted, capacitance |
 | Comparator noise, .noise estimate (uV rms) | at most 500 | 293 | 203 | 283 | 420 | schematic, comparator_noise |
 | Comparator decision, 1 LSB (ns) | at most 0.8 | 0.787 | | | | schematic, comparator |
 | Comparator kickback, balanced DAC (LSB) | at most 0.25 | 0.012 | 0.013 | 0.012 | 0.010 | schematic, comparator |
-| Switch settling (LSB) | at most 0.25 | 0.001 | 0.002 | 0.001 | 0.006 | extracted DAC as load, switch |
-| Switch hold droop, comparator evaluating (LSB) | at most 0.25 | 0.018 | 0.000 | 0.038 | 0.106 | extracted DAC as load, switch |
-| Switch distortion, held voltage (dBc) | below -70 | -73.2 | -60.9 | -74.2 | -77.8 | extracted DAC as load, switch, open at ss_cold |
-| Largest device voltage (V) | at most 1.5 | 1.41 | 1.41 | 1.45 | 1.45 | extracted DAC as load, switch |
+| Switch settling (LSB) | at most 0.25 | 0.006 | 0.032 | 0.001 | 0.010 | extracted DAC as load, switch |
+| Switch hold droop, comparator evaluating (LSB) | at most 0.25 | 0.019 | 0.000 | 0.038 | 0.106 | extracted DAC as load, switch |
+| Switch distortion, held voltage (dBc) | below -70 | -86.7 | -80.7 | -88.3 | -84.8 | extracted DAC as load, switch |
+| Largest device voltage (V) | at most 1.5 | 1.44 | 1.45 | 1.47 | 1.46 | extracted DAC as load, switch |
 | Logic bench failures | 0 | 0 | | | | Icarus, logic |
 | Outputs unknown after reset, netlist | 0 | 0 | | | | Icarus, logic |
 | Routing violations of the logic | 0 | 0 | | | | OpenROAD, flow |
 | Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.109 | | | | OpenROAD, flow |
 | Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.153 | | | | OpenROAD, flow |
 
-The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.23 dB to spare at ss_cold. On the 64-sample record at tt the model reads 0.46 dB above the transistors (model notes, Agreement with the transistors); in the run before the logic's power trim and the wider join of the attenuating plates (clean-clone CI run of 2026-12-25 from 03:47 UTC) the gap was 1.15 dB, with 57.10 dB on the transistors and 58.25 dB from the model, so the 64-sample figure moves by several tenths of a dB with small changes and the margin of the relaxed row is smaller than that spread. At ff_cold, run outside CI on 2026-12-25 before those changes, the same record gave 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.22 to 57.05 dB, and six of the eight samples stay above 56 dB. The specification judges the row without mismatch.
+The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.23 dB to spare at ss_cold. On the 64-sample record at tt the model reads 0.57 dB above the transistors (model notes, Agreement with the transistors); in earlier runs the gap was 0.46 dB and 1.15 dB (57.10 dB on the transistors and 58.25 dB from the model, clean-clone CI run of 2026-12-25 from 03:47 UTC), so the 64-sample figure moves by several tenths of a dB with small changes and the margin of the relaxed row is smaller than that spread. The same record at ss_cold, run outside CI on the present design (`signoff sim signoff/meredecap.toml record --corner ss_cold`, 2026-12-25), gives 55.22 dB on the transistors and 56.63 dB from the model, a gap of 1.42 dB. The model has no term for the sampler or the comparator's kick, so at ss_cold the relaxed row reads about 1.4 dB above what the circuit gives on that record. At ff_cold, run outside CI on 2026-12-25 before the wider join and the boosted attenuating gates, the record gave 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.08 to 57.36 dB, and seven of the eight samples stay above 56 dB. The specification judges the row without mismatch.
 
-The switch bench loads the plates with the comparator itself (in reset while they track and hold, evaluating through the droop case) since 2026-12-25; with the earlier stand-in of its input pair the distortion read -51.4 to -38.7 dBc and the droop 0.002 to 0.005 LSB (switch and DAC notes, Switch distortion on the drawn DAC).
+The switch bench loads the plates with the comparator itself (in reset while they track and hold, evaluating through the droop case). The attenuating units' input gates sit on the switches' boosted gates, which took the distortion at ss_cold from -60.9 to -80.7 dBc (switch and DAC notes, Switch distortion on the drawn DAC).
 
 The record's codes at tt give 2 LSB of code error against the source read at the CLK pin, most of it the lag of the input behind the source through the driver and the switch, which costs no SNDR.
 
 ## Offset
 
-The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.46 LSB at ss_cold and -0.55 to -0.58 LSB at the other corners (extracted, the clean-clone CI run of 2026-12-25 from 08:52 UTC). Over the four mismatch samples of the same bench at tt it is -1.57, -0.27, +0.32 and -1.38 LSB, a mean of -0.73 LSB and a sample sigma of 0.90 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
+The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.44 LSB at ss_cold, -0.59 LSB at tt and -0.68 LSB at ff_cold and ff_hot (extracted, the clean-clone CI run of 2026-12-25 from 15:24 UTC). Over the four mismatch samples of the same bench at tt it is +0.65, +0.01, -1.08 and +0.91 LSB, a mean of +0.12 LSB and a sample sigma of 0.89 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
 
 ## Power
 
@@ -98,28 +98,28 @@ Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run
 
 | Part | Power (uW) | Source |
 |---|---|---|
-| VDD, analog core | 119.4 | extracted, conversions |
+| VDD, analog core | 116.7 | extracted, conversions |
 | VREF | 12.3 | extracted, conversions |
 | Logic | 61.6 | routed netlist with parasitics, conversions |
-| Total | 193.2 (limit 200) | |
+| Total | 190.7 (limit 200) | |
 
-Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 31 uW, is the DAC drivers and the sampling switches. The total is 177.1 uW at ss_cold, 213.3 uW at ff_cold and 223.5 uW at ff_hot, and the row is judged at tt. Over the four mismatch samples at tt it is 192.0 to 194.3 uW. Before the logic's power trim the routed logic read 75.6 uW on the relaxed synthetic stimulus and would have put the total at about 207 uW; the trim (rail half gates, set latches for the DAC bits, the wait gate closed at ND) is in the flow notes (Power from the routed netlist).
+Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 28 uW, is the DAC drivers and the sampling switches. The core drew 119.4 uW in the clean-clone CI run of 2026-12-25 from 08:52 UTC, before the attenuating input gates moved onto the boosted gates; where the 2.7 uW went was not run down. The total is 174.7 uW at ss_cold, 210.3 uW at ff_cold and 220.6 uW at ff_hot, and the row is judged at tt. Over the four mismatch samples at tt it is 188.9 to 190.6 uW. Before the logic's power trim the routed logic read 75.6 uW on the relaxed synthetic stimulus and would have put the total at about 207 uW; the trim (rail half gates, set latches for the DAC bits, the wait gate closed at ND) is in the flow notes (Power from the routed netlist).
 
 ## Area
 
 | Part | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| DAC array with its drivers (cdac) | 257.34 x 80.30 | 20664 | drawn |
+| DAC array with its drivers (cdac) | 252.62 x 79.20 | 20008 | drawn |
 | Decoupling array (decap) | 139.70 x 54.20 | 7572 | drawn |
 | Logic, routed die with the margin for its power rings | | 21264 | OpenROAD flow |
 | Logic, standard cells alone (374 cells) | | 5195 | OpenROAD flow |
 | Sampling switches, comparator, loop | | not drawn | |
 
-The drawn blocks and the routed logic add up to about 49500 um2 (0.050 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
+The drawn blocks and the routed logic add up to about 48800 um2 (0.049 mm2) before the switches, comparator, loop and the top-level wiring, which are not drawn, against the 0.015 mm2 that the architecture aimed at. The area is therefore an open item.
 
 ## Device voltages
 
-No sg13_lv device sees more than 1.5 V between two terminals (1.45 V at most, ff_cold, extracted DAC as the switch's load), except the gate of the sampling switches' main devices against the substrate while the channel is inverted, which reaches about 2.2 V at the fast corners. The boosted nodes of the switch's helper devices sit in isolated p-wells tied to their sources.
+No sg13_lv device sees more than 1.5 V between two terminals (1.47 V at most, ff_cold, extracted DAC as the switch's load), except the gate of the sampling switches' main devices and of the DAC's attenuating input gates against the substrate while the channel is inverted, which reaches about 2.2 V at the fast corners. The boosted nodes of the switch's helper devices sit in isolated p-wells tied to their sources.
 
 ## Plots
 
@@ -133,11 +133,11 @@ Spectrum of the model's relaxed record at ss_cold, 4096 samples, 409 cycles, no 
 
 ![Drawn core](core.png)
 
-The drawn DAC array with its drivers and the decoupling array (`make layout`, layout/core_png.py, redrawn on 2026-12-25 with the wider join).
+The drawn DAC array with its drivers and the decoupling array (`make layout`, layout/core_png.py, redrawn on 2026-12-25 with the attenuating input gates on the boosted gates).
 
 ## Open items
 
-The rows and parts still open are listed in signoff/pending with their best figures. In short: the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), the switch distortion at ss_cold (-60.9 dBc against -70, met at the other corners), and the area.
+The rows and parts still open are listed in signoff/pending with their best figures. In short: the full-scale error against 2 Vpp (a fixed attenuation against a 3 % corner spread of the top-plate parasitics; three attempts in the converter notes, the best 3 to 8 LSB and not kept), the comparator's offset sigma at both common-mode ends (1.14 and 2.17 mV against 0.5 mV), and the area.
 
 ## Choosing Nc and Nd
 

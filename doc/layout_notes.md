@@ -54,14 +54,14 @@ The two cells alone take 27580 um2, which is above the 0.015 mm2 that the archit
 
 ## Results
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 08:52 UTC (the same figures as the run from 03:47 UTC, before the join was widened), extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 15:24 UTC, with the attenuating input gates on the switches' boosted gates, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| capacitance.dac_pf (pF) | 1.270 | 1.384 | 1.155 | at least 1.0 |
+| capacitance.dac_pf (pF) | 1.270 | 1.385 | 1.155 | at least 1.0 |
 | capacitance.decap_ratio | 7.663 | 7.678 | 7.646 | at most 8 |
 
-The extracted wiring is 4745 fF in cdac, 83 fF of it between bottom plates (sum of the capacitors in the extracted netlist of the 08:52 UTC run; 4678 and 78 fF before the join was widened), and 112 fF in decap. The first drawn DAC had 3658 fF of wiring, 976 fF of it between bottom plates.
+The extracted wiring is 4577 fF in cdac, 84 fF of it between bottom plates (sum of the capacitors in the extracted netlist of the 15:24 UTC run; 4745 and 83 fF with the CMOS input gates, 4678 and 78 fF before the join was widened), and 112 fF in decap. The first drawn DAC had 3658 fF of wiring, 976 fF of it between bottom plates.
 
 ## Failures met
 
@@ -76,7 +76,7 @@ The extracted wiring is 4745 fF in cdac, 83 fF of it between bottom plates (sum 
 | DRC M2.b after the attenuating bit moved to bit 7 | The Metal2 ends of the two driver stacks met on neighbouring tracks | One spare track pitch between the two track sets |
 | Converter 7 LSB off near codes 888 and 135 on the extracted DAC (decisions 2 and 3 early) | The floating bottom plates of bits 7 and 6 left their extracted wiring (about 200 fF a plate, mostly the Metal5 bottom plates and tracks to ground) in series with the units, so the top plate saw more capacitance before decision 3 than after | The two sides' plates joined while they float (drivers on the P side, guarded crossing) |
 | Offset of about -2 LSB at every corner | TOPN's two rows beside the dummy ring, 7 fF more than TOPP | Trim capacitor X on TOPP |
-| Switch distortion -64 to -51 dBc after the join came in | The N plate's crossing line ran beside clock lines, and the held samples now pass through the plates' nonlinear capacitance as the joined plates move (doc/converter_notes.md) | Guards and balancing lines; the rest is open (switch_distortion) |
+| Switch distortion -64 to -51 dBc after the join came in | The N plate's crossing line ran beside clock lines, and the held samples now pass through the plates' nonlinear capacitance as the joined plates move (doc/converter_notes.md) | Guards and balancing lines; the rest came from the attenuating plates' CMOS input gates, now NMOS on the switches' boosted gates (switch and DAC notes) |
 | Two layout builds at once (the planted faults' copies) failed in the kit's PCell library with a missing /tmp/rfcmim_code_pre.py | The library writes a preprocessed module under the temporary folder by a fixed name and deletes it after loading | Each layout build sets TMPDIR to a folder of its own under build/layout |
 | sndr_relaxed 3 to 4 dB short in the model, droop on the reference about twice the charge balance | The bottom-plate tracks ran side by side on Metal4 under the plates, 976 fF between bottom plates; every falling plate dragged its neighbours on VREF down | Checkerboard of Metal3 and Metal4 tracks and ground lines (252 fF), ground tracks in the channel (145 fF), Metal3 tracks across the channel on Metal5 (103 fF), then Metal2 and Metal3 tracks under a Metal4 plane (78 fF) |
 | N side's LSB steps 9 to 10 % short of the P side's | The N LSB node's drop islands end beside TOPP straps (1.75 fF) | A bridge of its own size on each side, trimmed on the extracted steps |
