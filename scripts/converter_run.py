@@ -14,11 +14,15 @@ PERIOD = 200e-9
 READ_DELAY = 1e-9
 
 
-def environment(name):
+def environment_text(name):
     value = os.environ.get(name)
     if value is None:
         raise m.MeasureError(f"{name} is not set")
-    return float(value)
+    return value
+
+
+def environment(name):
+    return float(environment_text(name))
 
 
 def run_folder():

@@ -6,6 +6,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 import adcmeasure as m
 import converter_run as run
 import model_common as mc
@@ -14,6 +16,10 @@ import model_extract as extract
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SAMPLES = 64
 CYCLES = 7
+# The record runs as eight chunks at once, each on its own ngspice thread. A chunk converts one
+# lead-in sample before its eight, so that every scored conversion follows a conversion.
+CHUNKS = 8
+CHUNK = SAMPLES // CHUNKS
 PERIOD = run.PERIOD
 FIRST_RISE = 40e-9
 # -1 dBFS of the 2 Vpp range
@@ -33,20 +39,24 @@ def project_file(name):
     return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
 
 
-def deck(vref):
+def deck(vref, first):
+    """Samples first to first + CHUNK - 1 of the record, after the lead-in sample first - 1. The
+    chunk's time zero lies one period earlier in the record than the record's own, and the sine's
+    phase moves with it."""
     frequency = CYCLES / (SAMPLES * PERIOD)
     peak = 10 ** (AMPLITUDE_DBFS / 20) * 512 * vref * m.LSB_PER_VREF
-    stop = FIRST_RISE + SAMPLES * PERIOD + 40e-9
+    phase = 30 + 360 * frequency * (first - 1) * PERIOD
+    stop = FIRST_RISE + (CHUNK + 1) * PERIOD + 40e-9
     vectors = " ".join(run.VECTORS)
     return "\n".join([
-        "* record: 64 samples of a coherent sine, relaxed mode, VREF behind 2 kOhm",
+        f"* record: samples {first} to {first + CHUNK - 1} of a coherent sine, relaxed mode, VREF behind 2 kOhm",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".param nc=4 nd=12 ro=2k tfirst={FIRST_RISE}",
         "vvdd vdd 0 {vdd}",
         "vvref vrefsrc 0 {vref}",
-        f"vsrcp srcp 0 sin(0.5 {peak / 2:.6f} {frequency:.3f} 0 0 30)",
-        f"vsrcn srcn 0 sin(0.5 {-peak / 2:.6f} {frequency:.3f} 0 0 30)",
+        f"vsrcp srcp 0 sin(0.5 {peak / 2:.6f} {frequency:.3f} 0 0 {phase:.6f})",
+        f"vsrcn srcn 0 sin(0.5 {-peak / 2:.6f} {frequency:.3f} 0 0 {phase:.6f})",
         project_file("benches/converter.inc"),
         project_file("benches/sar_logic.inc"),
         project_file("circuits/meredecap_core.sp"),
@@ -64,15 +74,12 @@ def deck(vref):
     ])
 
 
-def model_sndr(folder, result):
+def model_sndr(folder, positive, negative):
     """The model on the same samples, relaxed mode, 2 kOhm, comparator and sampling noise off,
     with parameters that it extracts at this corner in its own folder."""
     work = folder / "model"
     values = extract.corner_parameters(work, log=lambda text: print(f"# {text}"))
     values.update(ro_ohm=2000.0, noise_on=0.0)
-    data, samples = result["data"], result["samples"]
-    positive = m.sample_at(result["time"], data["v(srcp)"], samples)
-    negative = m.sample_at(result["time"], data["v(srcn)"], samples)
     mc.compile_model(work / "meredecap_model.vvp")
     codes, cut = mc.run_model(work, "record", values, positive, negative, nc=4, nd=12)
     if cut:
@@ -86,18 +93,35 @@ def main():
     vdd = run.environment("SIGNOFF_VDD")
     vref = run.environment("SIGNOFF_VREF")
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    (folder / "record.sp").write_text(deck(vref))
-    (folder / "record.txt").unlink(missing_ok=True)
+    chunks = [folder / f"chunk{index}" for index in range(CHUNKS)]
+    runs = []
+    for index, chunk in enumerate(chunks):
+        chunk.mkdir(exist_ok=True)
+        (chunk / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+        (chunk / "record.sp").write_text(deck(vref, index * CHUNK))
+        (chunk / "record.txt").unlink(missing_ok=True)
+        log = open(chunk / "record.log", "w")
+        runs.append((subprocess.Popen(["ngspice", "-b", "record.sp"], cwd=chunk,
+                                      stdout=log, stderr=subprocess.STDOUT), log))
+    failed = []
+    for (process, log), chunk in zip(runs, chunks):
+        if process.wait() != 0:
+            failed.append(f"{chunk / 'record.log'} (exit {process.returncode})")
+        log.close()
+    if failed:
+        raise m.MeasureError("ngspice failed in " + ", ".join(failed))
 
-    with open(folder / "record.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        raise m.MeasureError(f"ngspice exited with {status.returncode}, see {folder / 'record.log'}")
-
-    result = run.analyse(folder / "record.txt", vdd, nc=4, nd=12, conversions=SAMPLES)
-    codes, vin = result["codes"], result["vin"]
+    # the lead-in conversion of each chunk is left out
+    codes, vin, margins, positive, negative = [], [], [], [], []
+    for chunk in chunks:
+        result = run.analyse(chunk / "record.txt", vdd, nc=4, nd=12, conversions=CHUNK + 1)
+        samples = result["samples"][1:]
+        codes.append(result["codes"][1:])
+        vin.append(result["vin"][1:])
+        margins.append(result["margins"][1:])
+        positive.append(m.sample_at(result["time"], result["data"]["v(srcp)"], samples))
+        negative.append(m.sample_at(result["time"], result["data"]["v(srcn)"], samples))
+    codes, vin, margins = np.concatenate(codes), np.concatenate(vin), np.concatenate(margins)
     (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in codes))
 
     lsb = vref * m.LSB_PER_VREF
@@ -105,11 +129,11 @@ def main():
     sndr, sfdr = m.spectrum_figures(codes, CYCLES)
     print(f"gain = {gain:.5f}")
     print(f"code_error_lsb = {abs(m.worst(errors)):.0f}")
-    print(f"decision_margin_ns = {result['margins'].min() * 1e9:.3f}")
+    print(f"decision_margin_ns = {margins.min() * 1e9:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
 
-    model = model_sndr(folder, result)
+    model = model_sndr(folder, np.concatenate(positive), np.concatenate(negative))
     print(f"model_sndr_db = {model:.2f}")
     print(f"model_gap_db = {abs(model - sndr):.2f}")
 
