@@ -1,6 +1,6 @@
 # Whole converter
 
-The whole converter runs as one ngspice transient: circuits/meredecap_core.sp with every block as transistors, the synthesised logic in d_cosim (benches/sar_logic.inc), and a stimulus (benches/converter.inc) that feeds CLK, the input pair and VREF through real source resistances. The conversions, startup and longest_wait benches are plain decks. The 64-sample record is a command bench (scripts/record.py), because it must write its own deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Codes are read from DOUT 1 ns after each rising DONE edge, and the input is read from the sources at each falling CLK edge.
+The whole converter runs as one ngspice transient: circuits/meredecap_core.sp with every block as transistors, the synthesised logic in d_cosim (benches/sar_logic.inc), and a stimulus (benches/converter.inc) that feeds CLK, the input pair and VREF through real source resistances. The conversions, startup and longest_wait benches are plain decks. The 64-sample record is a command bench (scripts/record.py), because it must write its own decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST. It runs as eight chunks of eight samples at once, each in its own folder on one ngspice thread, and each chunk converts one lead-in sample before its eight, with the sine's phase moved to the chunk's start. The chunks' codes join into one record. On the design of 2026-12-25 the chunked record at tt gave the same codes as the record in one run but one (909 against 910, a decision near its threshold), and took 5 minutes instead of 24 (`signoff sim signoff/meredecap.toml record --corner tt`). Codes are read from DOUT 1 ns after each rising DONE edge, and the input is read from the sources at each falling CLK edge.
 
 ## Scoring
 

@@ -46,7 +46,7 @@ A conversion still running at the rising CLK edge (a comparator that does not de
 
 ## Performance
 
-Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 15:24 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
+Every figure in this section comes from the clean-clone CI run of 2026-12-25 from 16:26 UTC (.ci/run, whose `signoff run signoff/meredecap.toml` ran every bench at every corner). In it the DAC and the decoupling array are extracted from the drawn layout, the switches, comparator and loop are schematics with estimated wire loads, and the model takes its parameters from block runs of the same netlists at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Every figure in this section comes from the clean-clone CI run of 2026-12-25 fro
 | Relaxed over Nd 0, both at 2 kOhm (dB) | at least 3 (stretch) | 12.06 | 10.82 | 11.42 | 11.56 | model |
 | SFDR, relaxed, 2 kOhm, no mismatch (dB) | | 70.24 | 69.99 | 70.16 | 71.67 | model |
 | SFDR, relaxed, 2 kOhm, 8 mismatch samples at tt (dB) | at least 66 (stretch) | 66.33 to 72.99 | | | | model |
-| Record SNDR, 64 samples, comparator noise off (dB) | | 56.71 | | | | extracted, record |
+| Record SNDR, 64 samples, comparator noise off (dB) | | 56.27 | | | | extracted, record |
 | Model on the same 64 samples (dB) | | 57.28 | | | | model, record |
-| Model against the record (dB) | at most 2 | 0.57 | | | | record |
+| Model against the record (dB) | at most 2 | 1.01 | | | | record |
 | Record code error (LSB) | at most 3 | 2 | | | | extracted, record |
 | Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 2 | 2 | extracted, conversions |
 | Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
@@ -82,7 +82,7 @@ Every figure in this section comes from the clean-clone CI run of 2026-12-25 fro
 | Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.109 | | | | OpenROAD, flow |
 | Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.153 | | | | OpenROAD, flow |
 
-The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.23 dB to spare at ss_cold. On the 64-sample record at tt the model reads 0.57 dB above the transistors (model notes, Agreement with the transistors); in earlier runs the gap was 0.46 dB and 1.15 dB (57.10 dB on the transistors and 58.25 dB from the model, clean-clone CI run of 2026-12-25 from 03:47 UTC), so the 64-sample figure moves by several tenths of a dB with small changes and the margin of the relaxed row is smaller than that spread. The same record at ss_cold, run outside CI on the present design (`signoff sim signoff/meredecap.toml record --corner ss_cold`, 2026-12-25), gives 55.22 dB on the transistors and 56.63 dB from the model, a gap of 1.42 dB. The model has no term for the sampler or the comparator's kick, so at ss_cold the relaxed row reads about 1.4 dB above what the circuit gives on that record. At ff_cold, run outside CI on 2026-12-25 before the wider join and the boosted attenuating gates, the record gave 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.08 to 57.36 dB, and seven of the eight samples stay above 56 dB. The specification judges the row without mismatch.
+The flow rows are judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and are printed under tt. Both SNDR rows are met at every corner in the model. The relaxed row has 0.23 dB to spare at ss_cold. On the 64-sample record at tt the model reads 1.01 dB above the transistors (model notes, Agreement with the transistors). The record now runs as eight chunks, each after a lead-in conversion, and gave the same codes as the record in one run (56.71 dB and a gap of 0.57 dB in the clean-clone CI run from 15:24 UTC) but one, which moved by 1 LSB. In earlier runs the gap was 0.46 dB and 1.15 dB (57.10 dB on the transistors and 58.25 dB from the model, clean-clone CI run of 2026-12-25 from 03:47 UTC), so the 64-sample figure moves by several tenths of a dB with small changes and the margin of the relaxed row is smaller than that spread. The same record at ss_cold, run outside CI on the present design (`signoff sim signoff/meredecap.toml record --corner ss_cold`, 2026-12-25), gives 55.22 dB on the transistors and 56.63 dB from the model, a gap of 1.42 dB. The model has no term for the sampler or the comparator's kick, so at ss_cold the relaxed row reads about 1.4 dB above what the circuit gives on that record. At ff_cold, run outside CI on 2026-12-25 before the wider join and the boosted attenuating gates, the record gave 57.39 dB on the transistors and 57.73 dB from the model. Under the eight mismatch samples at tt the model's relaxed SNDR spans 53.08 to 57.36 dB, and seven of the eight samples stay above 56 dB. The specification judges the row without mismatch.
 
 The switch bench loads the plates with the comparator itself (in reset while they track and hold, evaluating through the droop case). The attenuating units' input gates sit on the switches' boosted gates, which took the distortion at ss_cold from -60.9 to -80.7 dBc (switch and DAC notes, Switch distortion on the drawn DAC).
 
@@ -90,7 +90,7 @@ The record's codes at tt give 2 LSB of code error against the source read at the
 
 ## Offset
 
-The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.44 LSB at ss_cold, -0.59 LSB at tt and -0.68 LSB at ff_cold and ff_hot (extracted, the clean-clone CI run of 2026-12-25 from 15:24 UTC). Over the four mismatch samples of the same bench at tt it is +0.65, +0.01, -1.08 and +0.91 LSB, a mean of +0.12 LSB and a sample sigma of 0.89 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
+The offset is not trimmed. Without mismatch the converter's offset, fitted to the 32 conversions of the conversions bench, is -0.44 LSB at ss_cold, -0.59 LSB at tt and -0.68 LSB at ff_cold and ff_hot (extracted, the clean-clone CI run of 2026-12-25 from 16:26 UTC). Over the four mismatch samples of the same bench at tt it is +0.65, +0.01, -1.08 and +0.91 LSB, a mean of +0.12 LSB and a sample sigma of 0.89 LSB, which four samples only roughly define. The comparator alone, over 30 mismatch samples at tt (schematic, same run), has an offset sigma of 1.14 mV at 0.55 V common mode and 2.17 mV at -0.06 V, where decisions 7 to 11 are taken, which is 0.6 and 1.1 LSB.
 
 ## Power
 
@@ -103,7 +103,7 @@ Power at tt, relaxed mode, 5 MS/s, from the conversions bench of the same CI run
 | Logic | 61.6 | routed netlist with parasitics, conversions |
 | Total | 190.7 (limit 200) | |
 
-Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 28 uW, is the DAC drivers and the sampling switches. The core drew 119.4 uW in the clean-clone CI run of 2026-12-25 from 08:52 UTC, before the attenuating input gates moved onto the boosted gates; where the 2.7 uW went was not run down. The total is 174.7 uW at ss_cold, 210.3 uW at ff_cold and 220.6 uW at ff_hot, and the row is judged at tt. Over the four mismatch samples at tt it is 188.9 to 190.6 uW. Before the logic's power trim the routed logic read 75.6 uW on the relaxed synthetic stimulus and would have put the total at about 207 uW; the trim (rail half gates, set latches for the DAC bits, the wait gate closed at ND) is in the flow notes (Power from the routed netlist).
+Within the core, the loop bench puts the comparator at about 57.9 uW and the loop at 30.5 uW for 23 decisions a conversion at tt (schematic, comparator notes). The remainder, about 28 uW, is the DAC drivers and the sampling switches. The core drew 119.4 uW in the clean-clone CI run of 2026-12-25 from 08:52 UTC, before the attenuating input gates moved onto the boosted gates; where the 2.7 uW went was not run down. The row is judged at tt, and the bench times the logic at tt only. At the other corners the core draws 100.7 uW (ss_cold), 136.5 uW (ff_cold) and 146.7 uW (ff_hot), and VREF 12.6, 11.9 and 12.0 uW; with the logic's 61.4 to 61.9 uW at the typical Liberty (clean-clone CI run of 2026-12-25 from 15:24 UTC, which still timed it everywhere) the totals were 174.7, 210.3 and 220.6 uW. Over the four mismatch samples at tt the total is 188.9 to 190.6 uW. Before the logic's power trim the routed logic read 75.6 uW on the relaxed synthetic stimulus and would have put the total at about 207 uW; the trim (rail half gates, set latches for the DAC bits, the wait gate closed at ND) is in the flow notes (Power from the routed netlist).
 
 ## Area
 

@@ -99,7 +99,7 @@ The port loads in the routed block are about 47 fF on CMPRDY (twelve gate inputs
 
 scripts/logic_power.py takes `--routed` to use the routed netlist of the flow bench's last run (build/flow/results/ihp-sg13g2/meredecap_logic/base/6_final.v) with its SPEF, or `--netlist` and `--spef` for any other pair; `flow_run.routed_files(WORK_HOME)` names the pair under any other WORK_HOME. A missing or unreadable SPEF is an error. The output loads of the flow's constraints (20 fF on each DP and DN, 10 fF on EN, DOUT and DONE) are set in the power run as well, since the benches' ideal output bridges charge the next blocks' inputs from nowhere.
 
-The conversions bench takes its power_logic_uw from the routed logic: its post script runs the flow in the run's own folder (about 2 minutes on 2 threads) and replays the run's digital activity on that netlist with its SPEF and the loads.
+The conversions bench takes its power_logic_uw from the routed logic: its post script runs the flow in the run's own folder (about 2 to 3 minutes on 2 threads) and replays the run's digital activity on that netlist with its SPEF and the loads. It does so at tt, nominal and mismatch samples, where the power row is judged; at the other corners it prints the core and reference power only, which saves three flow runs in every `signoff run`.
 
 | Stimulus | Synthesised netlist | Routed netlist, no SPEF | Routed netlist with SPEF |
 |---|---|---|---|

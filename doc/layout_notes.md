@@ -54,7 +54,7 @@ The two cells alone take 27580 um2, which is above the 0.015 mm2 that the archit
 
 ## Results
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI run of 2026-12-25 from 15:24 UTC, with the attenuating input gates on the switches' boosted gates, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
+`signoff run signoff/cdac.toml` and `signoff run signoff/decap.toml` in the clean-clone CI runs of 2026-12-25 from 15:24 and 16:26 UTC, with the attenuating input gates on the switches' boosted gates, extracted layout (capacitance only): both SIGNOFF PASS, zero DRC errors in the kit's KLayout deck, netgen's LVS match for both cells, and the planted layout fault caught. `make kit_rules` on the same layout finds no violation of our own latch-up tie and wide-metal checks.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

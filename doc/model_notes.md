@@ -71,7 +71,7 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 | model_decoupling_pf | | 9.18 | 10.08 | 8.28 | 8.28 |
 | model_plate_pf | | 1.319 | 1.429 | 1.207 | 1.208 |
 
-The clean-clone CI runs of 2026-12-25 from 08:52 UTC and from 15:24 UTC (the second with the attenuating input gates on the switches' boosted gates) gave the same figures at the four corners within 0.01 dB, since the model has no sampler term. The 8 mismatch samples at tt of the 15:24 UTC run gave sfdr_db from 66.33 to 72.99 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.08 to 57.36 dB. Seven of the eight samples stay above 56 dB; the row itself is judged without mismatch. The same run on the layout of attempt 3c before the join was widened and with the earlier logic (`make sndr_vs_ro` of 2026-12-25 from 03:20 UTC, and the clean-clone CI run from 03:47 UTC) had given 56.60, 56.24, 56.52 and 56.40 dB relaxed and 58.85, 58.80, 59.19 and 58.02 dB fast.
+The clean-clone CI runs of 2026-12-25 from 08:52 UTC, 15:24 UTC and 16:26 UTC (the last two with the attenuating input gates on the switches' boosted gates) gave the same figures at the four corners within 0.01 dB, since the model has no sampler term. The 8 mismatch samples at tt of the 15:24 and 16:26 UTC runs gave sfdr_db from 66.33 to 72.99 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.08 to 57.36 dB. Seven of the eight samples stay above 56 dB; the row itself is judged without mismatch. The same run on the layout of attempt 3c before the join was widened and with the earlier logic (`make sndr_vs_ro` of 2026-12-25 from 03:20 UTC, and the clean-clone CI run from 03:47 UTC) had given 56.60, 56.24, 56.52 and 56.40 dB relaxed and 58.85, 58.80, 59.19 and 58.02 dB fast.
 
 No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread when the machine is idle. ngspice takes about 150 s of that, the comparator offset and noise decks 80 to 90 s of it, and each of the three model records about 20 s (up to 60 s under load).
 
@@ -129,7 +129,7 @@ In the clean-clone CI run of 2026-12-24 from 23:57 UTC, with the logic that take
 
 On the layout of attempt 3c (Attempts on the SNDR rows), `make record` on 2026-12-25 (from 03:12 UTC, about 30 minutes with other runs on the machine) gave 57.10 dB on the transistors and 58.25 dB from the model, a gap of 1.15 dB against the 2 dB limit. The record's code error is 2 LSB. The transistors gained 5.7 dB over the first drawn DAC, and the model gained 6.6 dB. On this record the model is 1.15 dB optimistic, which is more than the 0.24 dB margin of sndr_relaxed at ss_cold. At ff_cold the same record, run outside CI (`signoff sim signoff/meredecap.toml record --corner ff_cold`, 2026-12-25 from 04:35 UTC, about 27 minutes), gives 57.39 dB on the transistors and 57.73 dB from the model, a gap of 0.34 dB, with 2 LSB of code error. The row judges the model, and the model meets it; a transistor record of 4096 samples is out of CI's reach. `make model_breakdown` on this record (2026-12-25) gives:
 
-In the clean-clone CI run of 2026-12-25 from 08:52 UTC, after the logic's power trim (logic delay 0.40 ns in both the d_cosim line and the model) and the wider join of the attenuating plates, the record gives 56.82 dB on the transistors and 57.28 dB from the model, a gap of 0.46 dB, with 2 LSB of code error. In a run of the record bench alone at tt on the trimmed logic but the earlier join (2026-12-25 from 07:27 UTC) it had given 56.53 and 58.25 dB, a gap of 1.73 dB. Between these three runs the 64-sample figure moved by up to 1 dB on each side for changes that moved the model's 4096-sample rows by 0.1 dB at most, so the gap on this short record is known only to several tenths of a dB. In the clean-clone CI run from 15:24 UTC, with the attenuating input gates on the switches' boosted gates, the record at tt gives 56.71 dB on the transistors and 57.28 dB from the model (gap 0.57 dB). The same bench at ss_cold outside CI (2026-12-25) gives 55.22 dB and 56.63 dB, a gap of 1.42 dB, where the CMOS input gates had given 54.16 dB and a gap of 2.47 dB (switch and DAC notes, Attenuating input gates). The table below is from the 03:12 UTC run.
+In the clean-clone CI run of 2026-12-25 from 08:52 UTC, after the logic's power trim (logic delay 0.40 ns in both the d_cosim line and the model) and the wider join of the attenuating plates, the record gives 56.82 dB on the transistors and 57.28 dB from the model, a gap of 0.46 dB, with 2 LSB of code error. In a run of the record bench alone at tt on the trimmed logic but the earlier join (2026-12-25 from 07:27 UTC) it had given 56.53 and 58.25 dB, a gap of 1.73 dB. Between these three runs the 64-sample figure moved by up to 1 dB on each side for changes that moved the model's 4096-sample rows by 0.1 dB at most, so the gap on this short record is known only to several tenths of a dB. In the clean-clone CI run from 15:24 UTC, with the attenuating input gates on the switches' boosted gates, the record at tt gives 56.71 dB on the transistors and 57.28 dB from the model (gap 0.57 dB); chunked, in the run from 16:26 UTC, one code moves by 1 LSB and the record gives 56.27 dB (gap 1.01 dB). The same bench at ss_cold outside CI (2026-12-25) gives 55.22 dB and 56.63 dB, a gap of 1.42 dB, where the CMOS input gates had given 54.16 dB and a gap of 2.47 dB (switch and DAC notes, Attenuating input gates). The table below is from the 03:12 UTC run.
 
 | Case | SNDR (dB) | Sine-fit residual (rms LSB) | Residual off the transistors' (rms LSB) | Correlation with the transistors' residual |
 |---|---|---|---|---|
@@ -195,7 +195,7 @@ Relaxed mode is 6.2 to 11.4 dB ahead of Nd 0 from 500 Ohm to 4 kOhm, and the two
 | 4000 | 4, 11 | 52.47 | 52.32 | 52.24 | 44.78 |
 | 8000 | 4, 10 | 48.27 | 48.25 | 47.25 | 44.62 |
 
-Every setting ends in time at ss_cold: NC 4 with ND 15 leaves 23.6 ns there on the transistors (longest_wait bench, clean-clone CI run of 2026-12-25 from 15:24 UTC). Nc 4 wins from 500 Ohm up, and the wait that helps most grows with Ro up to 2 kOhm. Above that, the pins' longest wait no longer lets the reference recover, and a shorter one scores as well within the short record's scatter. At 250 Ohm every setting gives about the same codes on 4096 samples, so the choice listed there means nothing; there and at 1 kOhm the pick from 1024 samples lands a little below relaxed mode or Nd 0 on 4096. The search scores on 1024 samples, whose scatter is about 0.1 to 0.3 dB against 4096, so a setting within that of the best is as good.
+Every setting ends in time at ss_cold: NC 4 with ND 15 leaves 23.6 ns there on the transistors (longest_wait bench, clean-clone CI runs of 2026-12-25 from 15:24 and 16:26 UTC). Nc 4 wins from 500 Ohm up, and the wait that helps most grows with Ro up to 2 kOhm. Above that, the pins' longest wait no longer lets the reference recover, and a shorter one scores as well within the short record's scatter. At 250 Ohm every setting gives about the same codes on 4096 samples, so the choice listed there means nothing; there and at 1 kOhm the pick from 1024 samples lands a little below relaxed mode or Nd 0 on 4096. The search scores on 1024 samples, whose scatter is about 0.1 to 0.3 dB against 4096, so a setting within that of the best is as good.
 
 ## Planted fault
 
