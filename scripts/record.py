@@ -41,8 +41,8 @@ def project_file(name):
 
 def deck(vref, first):
     """Samples first to first + CHUNK - 1 of the record, after the lead-in sample first - 1. The
-    chunk's time zero lies one period earlier in the record than the record's own, and the sine's
-    phase moves with it."""
+    chunk's time zero is the record's time (first - 1) periods, so the sine's phase moves on by
+    that much."""
     frequency = CYCLES / (SAMPLES * PERIOD)
     peak = 10 ** (AMPLITUDE_DBFS / 20) * 512 * vref * m.LSB_PER_VREF
     phase = 30 + 360 * frequency * (first - 1) * PERIOD
