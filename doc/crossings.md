@@ -16,7 +16,7 @@ slow_cold is the same as ss_cold and is kept so that the run is complete by itse
 
 Run with `make -j6 crossings` on 2026-12-24 in two parts of the same tree: the comparator, comparator_noise and loop benches from 19:00 UTC (`CROSSINGS_BENCHES="comparator comparator_noise loop"`, blocks not changed since), and the switch, dac_settling, dac_steps and capacitance benches from 20:43 UTC on the DAC as committed with these notes. The DAC and the decoupling array are extracted from the drawn layout, as in signoff/meredecap.toml; every other block is a schematic, without mismatch. Values that miss a limit are marked "miss".
 
-The switch rows below were run again on 2026-12-25 (`make -j2 crossings CROSSINGS_BENCHES=switch`), with the comparator itself on the plates, the wider join and the attenuating input gates on the switches' boosted gates (switch and DAC notes, Switch distortion on the drawn DAC). The earlier run, with a PMOS stand-in of the comparator's input pair, read -39.5 to -55.0 dBc of distortion and up to 0.119 LSB of droop.
+The switch, dac_settling and dac_steps rows below were run again on 2026-12-25 (`make -j2 crossings CROSSINGS_BENCHES=switch` and `make -j5 crossings CROSSINGS_BENCHES="dac_settling dac_steps"`), with the comparator itself on the plates, the wider join and the attenuating input gates on the switches' boosted gates (switch and DAC notes, Switch distortion on the drawn DAC). The earlier run, with a PMOS stand-in of the comparator's input pair, read -39.5 to -55.0 dBc of distortion and up to 0.119 LSB of droop.
 
 | Figure | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|
@@ -26,9 +26,9 @@ The switch rows below were run again on 2026-12-25 (`make -j2 crossings CROSSING
 | switch.vmax_v | at most 1.5 | 1.452 | 1.334 | 1.480 | 1.470 | 1.433 |
 | switch.vgate_sub_v | stated exception | 2.060 | 2.026 | 2.175 | 2.162 | 2.041 |
 | switch.lag_ns |  | 0.97 | 0.83 | 0.72 | 0.83 | 0.86 |
-| dac_settling.settle_ns | about 1.7 | 3.44 | 0.76 | 0.96 | 0.60 | 3.52 |
-| dac_settling.droop_mv |  | 29.6 | 31.9 | 30.7 | 30.5 | 30.6 |
-| dac_steps.dac_step_error_lsb | at most 0.25 | 0.117 | 0.131 | 0.117 | 0.110 | 0.140 |
+| dac_settling.settle_ns | about 1.7 | 1.67 | 0.84 | 1.05 | 0.99 | 1.54 |
+| dac_settling.droop_mv |  | 14.6 | 13.8 | 14.7 | 14.7 | 13.6 |
+| dac_steps.dac_step_error_lsb | at most 0.25 | 0.167 | 0.150 | 0.167 | 0.180 | 0.158 |
 | comparator.offset_mv |  | 0.026 | 0.038 | 0.035 | 0.032 | 0.034 |
 | comparator.offset_low_cm_mv |  | 0.042 | 0.072 | 0.046 | 0.057 | 0.053 |
 | comparator.offset_drift_mv | at most 4 | 0.016 | 0.034 | 0.011 | 0.025 | 0.019 |
@@ -49,8 +49,8 @@ The loop holds both rows at every crossing, from 5.40 to 6.44 ns. Its widest cro
 
 The comparator noise is under 500 uV at every crossing (405 uV at fast_hot_low, the worst), and so is the offset drift. The decision time at the slow crossings (1.45 ns) is the same as at ss_cold, where the plan sets no row.
 
-The DAC steps hold at every crossing (at most 0.140 LSB), and so do the capacitance rows and the switch's settling, droop and device voltages.
+The DAC steps hold at every crossing (at most 0.180 LSB, ff_wcs_hot), and so do the capacitance rows and the switch's settling, droop and device voltages.
 
 The switch's distortion is below -80 dBc at every crossing, -80.7 dBc at slow_cold the worst, and its droop is 0.134 LSB at most (ff_wcs_hot). In the first run of the crossings it missed -70 dBc at every one, with a stand-in of the comparator's input on the plates, a slower join and CMOS input gates on the attenuating plates (switch and DAC notes).
 
-dac_settling takes 3.4 to 3.5 ns at the two slow crossings against about 1.7 ns in the plan's budget, and 0.6 to 1.0 ns elsewhere. The bench steps DP9 5 ns after the sampling edge. Its waveforms were not examined; the likely cause is the join of the attenuating plates, whose transmission gate sits near mid-supply where both halves are weak at ss transistors and 1.14 V, still settling then (before the join the same bench gave 0.85 ns at slow_cold). The converter took 2 LSB at ss_cold with it (conversions, `signoff run` of 2026-12-24 from 20:09 UTC), so the redundancy covers it, but the join is slower than the step it precedes. A wider join or one that closes earlier is the mend; it is not made yet, and this figure has no locked row.
+dac_settling takes 1.54 to 1.67 ns at the two slow crossings, inside the plan's budget of about 1.7 ns, and 0.8 to 1.1 ns elsewhere. In the first run of the crossings it took 3.4 to 3.5 ns there, while the join of the attenuating plates, then driven through four 1.2 um PMOS in series, was still settling when DP9 stepped 5 ns after the sampling edge. The join has since been widened (switch and DAC notes). The reference droop after the step now reads about 14 mV against about 30 mV in that first run. That is about the factor of two by which the bit-9 step's charge fell when the bottom-plate tracks went under ground (converter notes, Where the residual comes from), but the droop itself was not examined further.
