@@ -12,7 +12,7 @@ xreset_inv_n clock_bar CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
 * now falls at the start of the wait, so decisions 1 to 3 no longer see it.
 * Their input gates sit on the sampling switches' boosted gates (BOOSTP, BOOSTN), so they see a
 * constant gate drive and open at the same edge as the top plates. A CMOS pair on CLK was weak
-* near mid-range at ss_cold and left the plates up to 12 mV behind a fast input (-60.9 dBc).
+* near mid-range at ss_cold and left the plates up to 18 mV behind a fast input (-60.9 dBc).
 xlate_inv_p clock_late clock_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, forms the delay with the load below
 xlate_inv_n clock_late clock_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak, forms the delay with the load below
 xlate_load_n VSS clock_late VSS VSS sg13_lv_nmos w=1u l=1u $ gate load, a few hundred ps with the weak inverter

@@ -53,8 +53,6 @@ def main():
 
     if args.no_power:
         return
-    workdir = folder / "logic_power"
-    workdir.mkdir(exist_ok=True)
     start = result["rises"][0]
     stop = start + result["samples"].size * run.PERIOD
     core, reference = run.supply_power(result, vdd, vref, start, stop)
@@ -65,6 +63,8 @@ def main():
     # the power row is judged at tt alone, so the other corners print the analog parts only.
     if run.environment_text("SIGNOFF_CORNER") != "tt":
         return
+    workdir = folder / "logic_power"
+    workdir.mkdir(exist_ok=True)
 
     # The logic's power is that of the routed logic with its parasitics. The flow runs here, in
     # this run's own folder, so that no other bench's files are read.
