@@ -5,7 +5,7 @@ CONFIG := signoff/meredecap.toml
 CONFIGS := signoff/meredecap.toml signoff/cdac.toml signoff/decap.toml
 RECORD := build/signoff/meredecap.sim.record/spec/record/tt
 
-.PHONY: all record inputs test pytest signoff clean
+.PHONY: all record records inputs test pytest signoff clean
 
 all: record
 
@@ -22,6 +22,17 @@ record: logic
 	@test -s $(RECORD)/record_codes.txt || { echo "record: no codes were written" >&2; exit 1; }
 	@grep -E "^(code_error_lsb|sndr_db|model_gap_db) = " $(RECORD)/command.log || { echo "record: no figures in the log" >&2; exit 1; }
 	@echo "codes:"; tr '\n' ' ' < $(RECORD)/record_codes.txt; echo
+
+# The record at every corner, outside CI, with the model's gap at each. signoff sim exits non-zero
+# where a row at that corner is missed, so the table judges each corner by its printed figures.
+RECORD_CORNERS := tt ss_cold ff_cold ff_hot
+
+records: logic layout
+	rm -rf build/records
+	-for corner in $(RECORD_CORNERS); do \
+	  signoff sim $(CONFIG) record --corner $$corner --samples 0 --out build/records/$$corner; \
+	done
+	python3 scripts/records.py $(foreach corner,$(RECORD_CORNERS),$(corner)=build/records/$(corner))
 
 inputs:
 	$(PYTHON) scripts/make_inputs.py

@@ -33,6 +33,9 @@ module meredecap_model;
 
   real        inputs_p[$];
   real        inputs_n[$];
+  real        slopes[$];
+  real        sampler[6];
+  real        previous;
   integer     codes_file;
   integer     written;
   integer     cut_count;
@@ -88,16 +91,18 @@ module meredecap_model;
     integer count;
     real value_p;
     real value_n;
+    real value_slope;
     integer mode_value;
 
     if (!$value$plusargs("inputs=%s", path)) $fatal(1, "model: no +inputs=FILE given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     while (!$feof(file)) begin
-      count = $fscanf(file, "%f %f\n", value_p, value_n);
-      if (count != 2) $fatal(1, "model: unparsed line in %s", path);
+      count = $fscanf(file, "%f %f %f\n", value_p, value_n, value_slope);
+      if (count != 3) $fatal(1, "model: unparsed line in %s", path);
       inputs_p.push_back(value_p);
       inputs_n.push_back(value_n);
+      slopes.push_back(value_slope);
     end
     $fclose(file);
     if (inputs_p.size() == 0) $fatal(1, "model: no inputs in %s", path);
@@ -110,7 +115,22 @@ module meredecap_model;
     nc = mode_value[2:0];
     if (!$value$plusargs("nd=%d", mode_value)) $fatal(1, "model: no +nd= given");
     nd = mode_value[3:0];
+
+    sampler[0] = parameter_value("sampler_a2");
+    sampler[1] = parameter_value("sampler_a3");
+    sampler[2] = parameter_value("sampler_t0_ns");
+    sampler[3] = parameter_value("sampler_t1_ns");
+    sampler[4] = parameter_value("sampler_t2_ns");
+    sampler[5] = parameter_value("sampler_memory");
   end
+
+  // What the sampling switches and the attenuating plates' input gates add to the held
+  // differential, referred to the input, from the sampler deck at the same corner.
+  function automatic real sampler_error(input real level, input real slope, input real earlier);
+    return sampler[0] * level * level + sampler[1] * level * level * level
+           + slope * (sampler[2] + sampler[3] * level + sampler[4] * level * level)
+           + sampler[5] * earlier;
+  endfunction
 
   // clock, reset and the input held for each track phase
   initial begin
@@ -120,15 +140,22 @@ module meredecap_model;
     reset_n = 1'b0;
     vin_p = 0.5;
     vin_n = 0.5;
+    previous = 0.0;
     #(FirstRise - 20.0) reset_n = 1'b1;
     #20.0;
     forever begin
-      vin_p = inputs_p[0];
-      vin_n = inputs_n[0];
+      real level;
+      real error;
+      level = inputs_p[0] - inputs_n[0];
+      error = sampler_error(level, slopes[0], previous);
+      previous = level;
+      vin_p = inputs_p[0] + error / 2;
+      vin_n = inputs_n[0] - error / 2;
       clk = 1'b1;
       #(TrackTime) clk = 1'b0;
       void'(inputs_p.pop_front());
       void'(inputs_n.pop_front());
+      void'(slopes.pop_front());
       #(Period - TrackTime);
       if (inputs_p.size() == 0) begin
         // one more rising CLK edge, which ends the last conversion if it is still running

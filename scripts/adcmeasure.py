@@ -64,6 +64,15 @@ def sample_at(time, value, instants):
     return np.interp(instants, time, value)
 
 
+def slope_at(time, value, instants, half=0.5e-9):
+    """Central-difference slope of a waveform at the instants, in V/ns."""
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants - half < time[0]) or np.any(instants + half > time[-1]):
+        raise MeasureError("a slope is asked for outside the waveform")
+    rise = np.interp(instants + half, time, value) - np.interp(instants - half, time, value)
+    return rise / (2 * half * 1e9)
+
+
 def codes_from_bits(bits, msb_first=True):
     """Offset-binary codes from a (conversions, 10) array of 0/1 bits."""
     bits = np.asarray(bits)

@@ -9,12 +9,11 @@ import sys
 import numpy as np
 
 import adcmeasure as m
-import converter_run as run
 import model_common as mc
 import model_sweep as sweep
+import record as chunks
 
 CYCLES = 7
-SAMPLES = 64
 PLAN = mc.PLAN_UNITS
 
 
@@ -35,6 +34,7 @@ def variants(values):
     yield "no wiring between bottom plates", dict(quiet, **no_coupling)
     yield "no bottom-plate wiring to fixed nets", dict(quiet, **no_parasitic)
     yield "no comparator offset", dict(quiet, offset_v=0.0)
+    yield "sampler ideal", dict(quiet, **{name: 0.0 for name in mc.SAMPLER_TERMS})
     yield "ratios ideal and reference stiff", dict(quiet, ro_ohm=1.0, **units)
 
 
@@ -62,20 +62,18 @@ def sine_residual(codes, cycles=CYCLES):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="folder of a record run with record.txt and record_codes.txt")
+    parser.add_argument("record", help="folder of a record run with its chunks and record_codes.txt")
     parser.add_argument("params", help="model parameters extracted at the record's corner")
     parser.add_argument("--work", default="build/model/breakdown")
     parser.add_argument("--vdd", type=float, default=1.2)
     arguments = parser.parse_args()
 
-    record = pathlib.Path(arguments.record)
-    result = run.analyse(record / "record.txt", arguments.vdd, nc=4, nd=12, conversions=SAMPLES)
-    transistor = m.read_codes(record / "record_codes.txt")
-    if not np.array_equal(transistor, result["codes"]):
-        raise m.MeasureError("record_codes.txt does not match the codes in record.txt")
-    data, samples = result["data"], result["samples"]
-    positive = m.sample_at(result["time"], data["v(srcp)"], samples)
-    negative = m.sample_at(result["time"], data["v(srcn)"], samples)
+    folder = pathlib.Path(arguments.record)
+    record = chunks.read_chunks(folder, arguments.vdd)
+    transistor = m.read_codes(folder / "record_codes.txt")
+    if not np.array_equal(transistor, record["codes"]):
+        raise m.MeasureError("record_codes.txt does not match the codes in the chunks' waveforms")
+    positive, negative, slope = record["positive"], record["negative"], record["slope"]
     vin = positive - negative
 
     work = pathlib.Path(arguments.work)
@@ -93,7 +91,7 @@ def main():
           f"| {residual:.2f} |")
     fitted = {"transistors": weights}
     for index, (label, case) in enumerate(variants(values)):
-        codes, cut = mc.run_model(work, f"case{index}", case, positive, negative, nc=4, nd=12)
+        codes, cut = mc.run_model(work, f"case{index}", case, positive, negative, nc=4, nd=12, slope=slope)
         sndr, _ = m.spectrum_figures(codes, CYCLES)
         error = sine_residual(codes)
         difference = np.sqrt(np.mean((error - transistor_error) ** 2))

@@ -33,6 +33,13 @@ RELAXED = {"nc": 4, "nd": 12}
 NO_WAIT = {"nc": 4, "nd": 0}
 
 
+# Sampler terms: the held differential, referred to the input, is the input plus
+# a2 v^2 + a3 v^3 + s (t0 + t1 v + t2 v^2) + memory v_prev, with v the differential input (V), s its
+# slope (V/ns) at the sampling edge and v_prev the previous sample's input.
+SAMPLER_TERMS = ("sampler_a2", "sampler_a3", "sampler_t0_ns", "sampler_t1_ns", "sampler_t2_ns",
+                 "sampler_memory")
+
+
 def bit_names():
     return [(side, bit) for side in ("p", "n") for bit in range(BITS)]
 
@@ -61,9 +68,13 @@ def plan_parameters(cycle_ns, decoupling_f, noise_v=300e-6, unit_f=UNIT_F):
         "reset_ns": 0.2,
         "start_ns": 1.0,
         "cycle_ns": cycle_ns,
+        "cycle_mid_ns": cycle_ns,
+        "cycle_low_ns": cycle_ns,
+        "cycle_ln_ns": 0.0,
         "total_p_f": 65 * unit_f,
         "total_n_f": 65 * unit_f,
     }
+    values.update({name: 0.0 for name in SAMPLER_TERMS})
     for side, bit in bit_names():
         values[f"ratio_{side}{bit}"] = PLAN_UNITS[9 - bit] / 65
         values[f"bottom_{side}{bit}_f"] = 0.0
@@ -81,16 +92,21 @@ def write_parameters(path, values):
 
 
 def sine_inputs(samples, cycles, amplitude_dbfs=AMPLITUDE_DBFS, vref=1.0, common=0.5):
-    """Differential coherent sine on the 2 Vpp scale, one pair a sample."""
+    """Differential coherent sine on the 2 Vpp scale, one pair a sample, and the differential
+    slope at each sample in V/ns."""
     peak = 10 ** (amplitude_dbfs / 20) * m.FULL_SCALE_V / 2 * vref
     phase = 2 * np.pi * cycles * np.arange(samples) / samples
     difference = peak * np.sin(phase)
-    return common + difference / 2, common - difference / 2
+    omega = 2 * np.pi * cycles / (samples * PERIOD)
+    slope = peak * omega * np.cos(phase) * 1e-9
+    return common + difference / 2, common - difference / 2, slope
 
 
-def write_inputs(path, positive, negative):
+def write_inputs(path, positive, negative, slope):
+    if not len(positive) == len(negative) == len(slope):
+        raise m.MeasureError("inputs and slopes differ in length")
     pathlib.Path(path).write_text(
-        "".join(f"{p:.9f} {n:.9f}\n" for p, n in zip(positive, negative)))
+        "".join(f"{p:.9f} {n:.9f} {s:.9g}\n" for p, n, s in zip(positive, negative, slope)))
 
 
 def compile_model(image=MODEL_IMAGE):
@@ -104,8 +120,9 @@ def compile_model(image=MODEL_IMAGE):
     return image
 
 
-def run_model(folder, name, values, positive, negative, nc, nd, image=None):
-    """Convert the given inputs and return the codes; any failure raises."""
+def run_model(folder, name, values, positive, negative, nc, nd, *, slope, image=None):
+    """Convert the given inputs, whose differential slope at each sample is given in V/ns, and
+    return the codes; any failure raises."""
     folder = pathlib.Path(folder).resolve()
     image = pathlib.Path(image).resolve() if image else folder / "meredecap_model.vvp"
     if not image.is_file():
@@ -114,7 +131,7 @@ def run_model(folder, name, values, positive, negative, nc, nd, image=None):
     inputs = folder / f"{name}.inputs"
     codes = folder / f"{name}.codes"
     write_parameters(parameters, values)
-    write_inputs(inputs, positive, negative)
+    write_inputs(inputs, positive, negative, slope)
     codes.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image), f"+params={parameters}", f"+inputs={inputs}",
                f"+codes={codes}", f"+nc={nc}", f"+nd={nd}"]
@@ -132,8 +149,8 @@ def run_model(folder, name, values, positive, negative, nc, nd, image=None):
 
 def sndr_record(folder, name, values, nc, nd, samples=RECORD_SAMPLES, cycles=RECORD_CYCLES, image=None):
     """SNDR and SFDR of the coherent sine record, as the specification defines it."""
-    positive, negative = sine_inputs(samples, cycles, vref=values["vref_source"])
-    codes, cut = run_model(folder, name, values, positive, negative, nc, nd, image=image)
+    positive, negative, slope = sine_inputs(samples, cycles, vref=values["vref_source"])
+    codes, cut = run_model(folder, name, values, positive, negative, nc, nd, slope=slope, image=image)
     sndr, sfdr = m.spectrum_figures(codes, cycles)
     return sndr, sfdr, cut
 

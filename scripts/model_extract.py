@@ -1,10 +1,13 @@
 """Model parameters from short ngspice runs of the blocks at the run's corner and sample."""
 
+import math
 import os
 import pathlib
 import re
 import subprocess
 import time
+
+import numpy as np
 
 import adcmeasure as m
 import model_common as mc
@@ -208,6 +211,100 @@ def dac_parameters(folder):
     return values, seconds
 
 
+# sampler
+
+SAMPLER_PERIOD = 100e-9
+SAMPLER_FIRST_RISE = 40e-9
+SAMPLER_HOLD_READ = 15e-9
+# differential levels of the lead-in and the memory pairs, then the sine
+SAMPLER_STEPS = (0.0, 0.9, 0.0, -0.9, 0.0)
+SAMPLER_SINE_SAMPLES = 32
+SAMPLER_FREQUENCY = 5e6 * 7 / 64
+SAMPLER_PEAK = 10 ** (-1 / 20) * m.FULL_SCALE_V / 2
+
+
+def sampler_deck():
+    """Both sampling switches with the DAC (bits low) and the comparator in reset as their load,
+    clocked as in the converter but 100 ns apart. Two held zeros, one after +0.9 V and one after
+    -0.9 V, show memory of the plates' previous state; a -1 dBFS sine at the record's frequency
+    follows."""
+    count = len(SAMPLER_STEPS) + SAMPLER_SINE_SAMPLES
+    sine_start = SAMPLER_FIRST_RISE + len(SAMPLER_STEPS) * SAMPLER_PERIOD - 10e-9
+    points_p, points_n = ["0 0.5"], ["0 0.5"]
+    for index, level in enumerate(SAMPLER_STEPS[1:], start=1):
+        start = (SAMPLER_FIRST_RISE + index * SAMPLER_PERIOD - 10e-9) * 1e9
+        before = SAMPLER_STEPS[index - 1]
+        points_p += [f"{start:.3f}n {0.5 + before / 2:.6f}", f"{start + 1:.3f}n {0.5 + level / 2:.6f}"]
+        points_n += [f"{start:.3f}n {0.5 - before / 2:.6f}", f"{start + 1:.3f}n {0.5 - level / 2:.6f}"]
+    stop = SAMPLER_FIRST_RISE + count * SAMPLER_PERIOD
+    vectors = "v(clk) v(srcp) v(srcn) v(topp) v(topn)"
+    return "\n".join([
+        "* model: held differential of the sampler against the input's level, slope and past",
+        *includes(),
+        "vvdd vdd 0 {vdd}",
+        "vvref vrefsrc 0 {vref}",
+        "rref vrefsrc vref 10",
+        f"vstepp stepp 0 pwl({' '.join(points_p)})",
+        f"vstepn stepn 0 pwl({' '.join(points_n)})",
+        f"vsinep srcp stepp sin(0 {SAMPLER_PEAK / 2:.6f} {SAMPLER_FREQUENCY:.3f} {sine_start * 1e9:.3f}n)",
+        f"vsinen srcn stepn sin(0 {-SAMPLER_PEAK / 2:.6f} {SAMPLER_FREQUENCY:.3f} {sine_start * 1e9:.3f}n)",
+        "rinp srcp inp 100",
+        "rinn srcn inn 100",
+        f"vclk clksrc 0 pulse(0 {{vdd}} {SAMPLER_FIRST_RISE * 1e9:.1f}n 150p 150p 29.85n {SAMPLER_PERIOD * 1e9:.1f}n)",
+        "rclk clksrc clk 200",
+        "xswitchp inp topp clk vdd 0 boostp bootstrap_switch",
+        "xswitchn inn topn clk vdd 0 boostn bootstrap_switch",
+        "xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk inp inn boostp boostn vref vdd 0 cdac",
+        "xcomparator topp topn 0 outp outn vdd 0 comparator",
+        "xwvref vref 0 cparasitic c=20f",
+        ".option rshunt=1e10",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 0.1n {stop * 1e9:.1f}n 0 0.2n",
+        f"wrdata sampler.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def fit_sampler(level, slope, previous, held):
+    """Least-squares sampler terms, referred to the input through the fitted gain, and the rms
+    of what the fit leaves (V, input-referred). Level and previous in V, slope in V/ns."""
+    level, slope, previous, held = (np.asarray(x, dtype=float) for x in (level, slope, previous, held))
+    design = np.column_stack([np.ones(level.size), level, level ** 2, level ** 3,
+                              slope, slope * level, slope * level ** 2, previous])
+    if level.size < 2 * design.shape[1]:
+        raise m.MeasureError(f"{level.size} held samples are too few for the sampler fit")
+    solution, *_ = np.linalg.lstsq(design, held, rcond=None)
+    gain = solution[1]
+    if not 0.3 < gain < 1.5:
+        raise m.MeasureError(f"sampler gain {gain:.3f} out of range")
+    residual = float(np.std(held - design @ solution) / gain)
+    terms = dict(zip(mc.SAMPLER_TERMS, (float(value / gain) for value in solution[2:])))
+    return terms, gain, residual
+
+
+def sampler_parameters(folder):
+    _, seconds = simulate(folder, "model_sampler", sampler_deck(), [])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = m.read_wrdata(folder / "sampler.txt", ["v(clk)", "v(srcp)", "v(srcn)", "v(topp)", "v(topn)"])
+    time = data["time"]
+    edges = m.crossings(time, data["v(clk)"], vdd / 2, rising=False)
+    count = len(SAMPLER_STEPS) + SAMPLER_SINE_SAMPLES
+    if edges.size != count:
+        raise m.MeasureError(f"sampler deck: {edges.size} sampling edges, expected {count}")
+    difference = data["v(srcp)"] - data["v(srcn)"]
+    level = m.sample_at(time, difference, edges)
+    slope = m.slope_at(time, difference, edges)
+    held = m.sample_at(time, data["v(topp)"] - data["v(topn)"], edges + SAMPLER_HOLD_READ)
+    # the first sample only leads in
+    terms, gain, residual = fit_sampler(level[1:], slope[1:], level[:-1], held[1:])
+    return terms, gain, residual, seconds
+
+
 # reference
 
 def reference_deck(resistance=2000.0, charge=100e-15):
@@ -281,10 +378,28 @@ def comparator_parameters(folder):
     return values, noise_seconds + offset_seconds
 
 
+def loop_deck(common, difference):
+    return replace_once(bench_deck("loop.sp"), ".param vcm=0.55 vd=1.92m",
+                        f".param vcm={common} vd={difference}")
+
+
 def loop_parameters(folder):
-    figures, seconds = simulate(folder, "model_loop", bench_deck("loop.sp"),
-                                ["cycle_ns", "start_ns"])
-    return {"cycle_ns": figures["cycle_ns"], "start_ns": figures["start_ns"] + EN_DELAY_NS}, seconds
+    """The loop cycle at the slowest common mode on a 1-LSB input, then at lower common modes and
+    on a larger input, which the comparator model interpolates."""
+    figures, seconds = simulate(folder, "model_loop", bench_deck("loop.sp"), ["cycle_ns", "start_ns"])
+    cycles = {}
+    for name, common, difference in (("mid", 0.30, 1.92e-3), ("low", 0.05, 1.92e-3), ("large", 0.30, 60e-3)):
+        found, more = simulate(folder, f"model_loop_{name}", loop_deck(common, difference), ["cycle_ns"])
+        cycles[name] = found["cycle_ns"]
+        seconds += more
+    values = {
+        "cycle_ns": figures["cycle_ns"],
+        "cycle_mid_ns": cycles["mid"],
+        "cycle_low_ns": cycles["low"],
+        "cycle_ln_ns": (cycles["large"] - cycles["mid"]) / math.log(60e-3 / 1.92e-3),
+        "start_ns": figures["start_ns"] + EN_DELAY_NS,
+    }
+    return values, seconds
 
 
 def cosim_logic_delay_ns(include=LOGIC_INCLUDE):
@@ -324,6 +439,10 @@ def corner_parameters(folder, log=print):
         found, seconds = part(folder)
         log(f"{part.__name__}: {seconds:.1f} s")
         values.update(found)
+    terms, gain, residual, seconds = sampler_parameters(folder)
+    log(f"sampler_parameters: {seconds:.1f} s, gain {gain:.4f}, fit leaves {residual * 1e6:.1f} uV rms")
+    log("sampler terms: " + ", ".join(f"{name} {value:.4g}" for name, value in terms.items()))
+    values.update(terms)
     recovery = values.pop("recovery_2k_ns")
     log(f"reference recovery at 2 kOhm: {recovery:.2f} ns, Ro times the array {2000 * values['decoupling_f'] * 1e9:.2f} ns")
     # kT/C of both plates, as one rms on each

@@ -48,9 +48,10 @@ def best_setting(scores, feasible):
 
 def _timing_job(arguments):
     folder, values, nc, nd = arguments
-    positive, negative = mc.sine_inputs(CHECK_SAMPLES, CHECK_CYCLES, vref=values["vref_source"])
+    positive, negative, slope = mc.sine_inputs(CHECK_SAMPLES, CHECK_CYCLES, vref=values["vref_source"])
     image = folder.parent / "meredecap_model.vvp"
-    _, cut = mc.run_model(folder, f"time_{nc}_{nd}", values, positive, negative, nc, nd, image=image)
+    _, cut = mc.run_model(folder, f"time_{nc}_{nd}", values, positive, negative, nc, nd, slope=slope,
+                          image=image)
     return (nc, nd), cut
 
 

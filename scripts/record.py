@@ -74,18 +74,36 @@ def deck(vref, first):
     ])
 
 
-def model_sndr(folder, positive, negative):
+def model_sndr(folder, positive, negative, slope):
     """The model on the same samples, relaxed mode, 2 kOhm, comparator and sampling noise off,
     with parameters that it extracts at this corner in its own folder."""
     work = folder / "model"
     values = extract.corner_parameters(work, log=lambda text: print(f"# {text}"))
     values.update(ro_ohm=2000.0, noise_on=0.0)
     mc.compile_model(work / "meredecap_model.vvp")
-    codes, cut = mc.run_model(work, "record", values, positive, negative, nc=4, nd=12)
+    codes, cut = mc.run_model(work, "record", values, positive, negative, nc=4, nd=12, slope=slope)
     if cut:
         raise m.MeasureError(f"the model cut {cut} conversions at the rising CLK edge")
     sndr, _ = m.spectrum_figures(codes, CYCLES)
     return sndr
+
+
+def read_chunks(folder, vdd):
+    """Codes, inputs, slopes and margins of the whole record from its chunks' waveforms; the
+    lead-in conversion of each chunk is left out."""
+    parts = {name: [] for name in ("codes", "vin", "margins", "positive", "negative", "slope")}
+    for index in range(CHUNKS):
+        result = run.analyse(pathlib.Path(folder) / f"chunk{index}" / "record.txt", vdd, nc=4, nd=12,
+                             conversions=CHUNK + 1)
+        time, data = result["time"], result["data"]
+        samples = result["samples"][1:]
+        parts["codes"].append(result["codes"][1:])
+        parts["vin"].append(result["vin"][1:])
+        parts["margins"].append(result["margins"][1:])
+        parts["positive"].append(m.sample_at(time, data["v(srcp)"], samples))
+        parts["negative"].append(m.sample_at(time, data["v(srcn)"], samples))
+        parts["slope"].append(m.slope_at(time, data["v(srcp)"] - data["v(srcn)"], samples))
+    return {name: np.concatenate(values) for name, values in parts.items()}
 
 
 def main():
@@ -111,17 +129,8 @@ def main():
     if failed:
         raise m.MeasureError("ngspice failed in " + ", ".join(failed))
 
-    # the lead-in conversion of each chunk is left out
-    codes, vin, margins, positive, negative = [], [], [], [], []
-    for chunk in chunks:
-        result = run.analyse(chunk / "record.txt", vdd, nc=4, nd=12, conversions=CHUNK + 1)
-        samples = result["samples"][1:]
-        codes.append(result["codes"][1:])
-        vin.append(result["vin"][1:])
-        margins.append(result["margins"][1:])
-        positive.append(m.sample_at(result["time"], result["data"]["v(srcp)"], samples))
-        negative.append(m.sample_at(result["time"], result["data"]["v(srcn)"], samples))
-    codes, vin, margins = np.concatenate(codes), np.concatenate(vin), np.concatenate(margins)
+    record = read_chunks(folder, vdd)
+    codes, vin, margins = record["codes"], record["vin"], record["margins"]
     (folder / "record_codes.txt").write_text("".join(f"{code}\n" for code in codes))
 
     lsb = vref * m.LSB_PER_VREF
@@ -133,7 +142,7 @@ def main():
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
 
-    model = model_sndr(folder, np.concatenate(positive), np.concatenate(negative))
+    model = model_sndr(folder, record["positive"], record["negative"], record["slope"])
     print(f"model_sndr_db = {model:.2f}")
     print(f"model_gap_db = {abs(model - sndr):.2f}")
 

@@ -238,3 +238,19 @@ def test_crossings_interpolate():
     value = np.array([0.0, 1.2, 1.2, 0.0])
     assert m.crossings(time, value, 0.6)[0] == pytest.approx(0.5)
     assert m.crossings(time, value, 0.6, rising=False)[0] == pytest.approx(2.5)
+
+
+# slope at the sampling instants
+
+def test_slope_of_a_sine_and_its_sign():
+    time = np.linspace(0, 2e-6, 20001)
+    value = 0.9 * np.sin(2 * np.pi * 5e5 * time)
+    slope = m.slope_at(time, value, [1.0e-6, 1.5e-6, 1.2e-6])
+    peak = 0.9 * 2 * np.pi * 5e5 * 1e-9
+    assert slope == pytest.approx([-peak, 0, peak * np.cos(1.2 * np.pi)], rel=1e-3, abs=1e-6)
+
+
+def test_slope_outside_the_waveform_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(m.MeasureError):
+        m.slope_at(time, time * 2, [0.9999e-6])

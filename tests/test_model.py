@@ -34,7 +34,8 @@ def quiet_plan(**changes):
 
 def convert(tmp_path, image, values, difference, nd=12):
     positive, negative = 0.5 + difference / 2, 0.5 - difference / 2
-    codes, cut = mc.run_model(tmp_path, "case", values, positive, negative, nc=4, nd=nd, image=image)
+    codes, cut = mc.run_model(tmp_path, "case", values, positive, negative, nc=4, nd=nd,
+                              slope=np.zeros(np.size(difference)), image=image)
     assert cut == 0
     return codes
 
@@ -82,7 +83,7 @@ def test_missing_parameter_fails(tmp_path, image):
 
 def test_garbled_parameter_file_fails(tmp_path, image):
     (tmp_path / "bad.params").write_text("cycle_ns five\n")
-    mc.write_inputs(tmp_path / "in.txt", [0.5], [0.5])
+    mc.write_inputs(tmp_path / "in.txt", [0.5], [0.5], [0.0])
     status = subprocess.run(
         ["vvp", "-n", str(image), f"+params={tmp_path / 'bad.params'}", f"+inputs={tmp_path / 'in.txt'}",
          f"+codes={tmp_path / 'out.txt'}", "+nc=4", "+nd=12"], capture_output=True, text=True)
@@ -170,3 +171,82 @@ def test_logic_delay_missing_or_doubled_fails(tmp_path):
         extract.cosim_logic_delay_ns(include)
     with pytest.raises(m.MeasureError):
         extract.cosim_logic_delay_ns(tmp_path / "absent.inc")
+
+
+# sampler
+
+def test_sampler_terms_move_the_codes_by_their_size_and_sign(tmp_path, image):
+    difference = np.array([0.0, 0.2, 0.4, -0.4]) + 0.3 * PLAN_LSB
+    slope = np.array([0.01, 0.01, -0.01, 0.0])
+    values = quiet_plan(sampler_t0_ns=1.0)
+    positive, negative = 0.5 + difference / 2, 0.5 - difference / 2
+    codes, _ = mc.run_model(tmp_path, "lag", values, positive, negative, nc=4, nd=12, slope=slope, image=image)
+    ideal = m.ideal_codes(difference + slope * 1.0, PLAN_LSB)
+    assert np.all(np.abs(codes - ideal) <= 1)
+    assert codes[0] - m.ideal_codes(difference, PLAN_LSB)[0] >= 4
+
+    values = quiet_plan(sampler_memory=-0.05)
+    codes, _ = mc.run_model(tmp_path, "memory", values, positive, negative, nc=4, nd=12,
+                            slope=np.zeros(4), image=image)
+    earlier = np.append(0.0, difference[:-1])
+    assert np.all(np.abs(codes - m.ideal_codes(difference - 0.05 * earlier, PLAN_LSB)) <= 1)
+    assert codes[3] - m.ideal_codes(difference, PLAN_LSB)[3] <= -9
+
+
+def test_sampler_fit_known_answer():
+    rng = np.random.default_rng(3)
+    level = rng.uniform(-0.9, 0.9, 40)
+    slope = rng.uniform(-0.003, 0.003, 40)
+    previous = rng.uniform(-0.9, 0.9, 40)
+    terms = {"sampler_a2": 2e-3, "sampler_a3": -5e-3, "sampler_t0_ns": -0.7, "sampler_t1_ns": 0.1,
+             "sampler_t2_ns": -0.2, "sampler_memory": 1e-3}
+    effective = (level + terms["sampler_a2"] * level ** 2 + terms["sampler_a3"] * level ** 3
+                 + slope * (terms["sampler_t0_ns"] + terms["sampler_t1_ns"] * level
+                            + terms["sampler_t2_ns"] * level ** 2) + terms["sampler_memory"] * previous)
+    held = 0.01 + 0.84 * effective
+    found, gain, residual = extract.fit_sampler(level, slope, previous, held)
+    assert gain == pytest.approx(0.84, rel=1e-6)
+    assert residual < 1e-9
+    for name, value in terms.items():
+        assert found[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_sampler_fit_refuses_too_few_samples_and_a_wrong_gain():
+    level = np.linspace(-0.9, 0.9, 10)
+    with pytest.raises(m.MeasureError):
+        extract.fit_sampler(level, level * 0, level, level)
+    level = np.linspace(-0.9, 0.9, 40)
+    slope = np.cos(np.arange(40))
+    with pytest.raises(m.MeasureError):
+        extract.fit_sampler(level, slope * 1e-3, np.roll(level, 1), -0.84 * level)
+
+
+# loop cycle against common mode and input size
+
+def test_faster_cycle_at_low_common_mode_ends_the_conversions_in_time(tmp_path, image):
+    difference = np.linspace(-0.8, 0.8, 9) + 0.3 * PLAN_LSB
+    positive, negative = 0.5 + difference / 2, 0.5 - difference / 2
+    slope = np.zeros(difference.size)
+    slow = quiet_plan(cycle_ns=8.0, cycle_mid_ns=8.0, cycle_low_ns=8.0)
+    _, cut_slow = mc.run_model(tmp_path, "slow", slow, positive, negative, nc=4, nd=12, slope=slope, image=image)
+    fast = quiet_plan(cycle_ns=8.0, cycle_mid_ns=6.0, cycle_low_ns=5.0)
+    codes, cut_fast = mc.run_model(tmp_path, "fast", fast, positive, negative, nc=4, nd=12, slope=slope,
+                                   image=image)
+    assert cut_slow == difference.size
+    assert cut_fast == 0
+    assert np.all(codes == m.ideal_codes(difference, PLAN_LSB))
+
+
+def test_larger_input_decides_sooner(tmp_path, image):
+    # 0.6 ns a neper against a 7.8 ns cycle: only a quick decision on large
+    # residues brings 23 cycles inside the 170 ns after the sampling edge
+    difference = np.array([0.5, -0.5]) + 0.3 * PLAN_LSB
+    positive, negative = 0.5 + difference / 2, 0.5 - difference / 2
+    slope = np.zeros(2)
+    values = quiet_plan(cycle_ns=7.8, cycle_mid_ns=7.8, cycle_low_ns=7.8)
+    _, cut_constant = mc.run_model(tmp_path, "constant", values, positive, negative, nc=4, nd=12,
+                                   slope=slope, image=image)
+    _, cut_quick = mc.run_model(tmp_path, "quick", dict(values, cycle_ln_ns=-0.6), positive, negative,
+                                nc=4, nd=12, slope=slope, image=image)
+    assert cut_constant == 2
+    assert cut_quick == 0

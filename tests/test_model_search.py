@@ -53,8 +53,8 @@ def test_model_counts_conversions_cut_at_the_rising_edge(tmp_path):
         pytest.fail("iverilog is needed for the model tests")
     image = mc.compile_model(tmp_path / "meredecap_model.vvp")
     values = mc.plan_parameters(8.0, 18.5e-9 / 2000.0)
-    positive, negative = mc.sine_inputs(16, 3)
-    _, cut_wait = mc.run_model(tmp_path, "wait", values, positive, negative, 4, 12, image=image)
-    _, cut_none = mc.run_model(tmp_path, "none", values, positive, negative, 4, 0, image=image)
+    positive, negative, slope = mc.sine_inputs(16, 3)
+    _, cut_wait = mc.run_model(tmp_path, "wait", values, positive, negative, 4, 12, slope=slope, image=image)
+    _, cut_none = mc.run_model(tmp_path, "none", values, positive, negative, 4, 0, slope=slope, image=image)
     assert cut_wait == 16
     assert cut_none == 0
