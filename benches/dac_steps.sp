@@ -7,11 +7,16 @@ vvref vrefsrc 0 {vref}
 rref vrefsrc vref 10
 
 * sample 0.5 V on both plates, then hold
+* The run starts in track. Started in hold, the top plates, the LSB nodes and the floating
+* bottom plates of bits 7 and 6 have no DC path, and the operating point only converged
+* through ngspice's transient fallback. In track the switches and the LSB reset set them.
+* The boost capacitors then start with VDD less the input instead of a full VDD, which still
+* closes the switches on a DC input well before the sampling edge.
 vinp inpsrc 0 0.5
 vinn innsrc 0 0.5
 rinp inpsrc inp 100
 rinn innsrc inn 100
-vclk clksrc 0 pwl(0 0 5n 0 5.15n {vdd} {tfall} {vdd} {tfall+0.15n} 0)
+vclk clksrc 0 pwl(0 {vdd} {tfall} {vdd} {tfall+0.15n} 0)
 rclk clksrc clk 200
 xswitchp inp topp clk vdd 0 boostp bootstrap_switch
 xswitchn inn topn clk vdd 0 boostn bootstrap_switch
