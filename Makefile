@@ -5,7 +5,20 @@ CONFIG := signoff/meredecap.toml
 CONFIGS := signoff/meredecap.toml signoff/cdac.toml signoff/decap.toml
 RECORD := build/signoff/meredecap.sim.record/spec/record/tt
 
-.PHONY: all record inputs test pytest signoff clean
+# Python environment
+# The packages go into a virtual environment under build/, so that a distribution Python whose
+# packages are managed by apt works too. Its bin comes first on PATH for every recipe, because
+# the benches run the python3 they find there. pip keeps nothing under HOME.
+VENV := $(CURDIR)/build/venv
+VENV_READY := $(VENV)/.installed
+PYTHON_PACKAGES := numpy scipy pytest klayout
+OUTER_PATH := $(subst $(VENV)/bin:,,$(PATH))
+BASE_PYTHON := $(shell PATH='$(OUTER_PATH)' command -v python3)
+export PATH := $(VENV)/bin:$(OUTER_PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all record inputs test pytest signoff clean venv
 
 all: record
 
@@ -15,8 +28,21 @@ include benches/crossings.mk
 include flow/flow.mk
 include model/model.mk
 
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	@test -n "$(BASE_PYTHON)" || { echo "venv: no python3 on PATH" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet $(PYTHON_PACKAGES)
+	touch $@
+
+# every target that runs Python waits for the environment
+record inputs pytest signoff flow flow_reports logic_smoke logic_bench kit_rules layout_png \
+model_plan sndr_vs_ro model_breakdown model_spectrum nc_nd_search $(CROSSINGS_LINES) \
+$(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds: | $(VENV_READY)
+
 # 64-sample coherent record on transistors at typical, and the model on the same samples
-record: logic
+record: logic layout
 	rm -rf build/signoff/meredecap.sim.record
 	signoff sim $(CONFIG) record --corner tt
 	@test -s $(RECORD)/record_codes.txt || { echo "record: no codes were written" >&2; exit 1; }
