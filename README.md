@@ -58,12 +58,15 @@ Rows still open are on the pending list (signoff/pending) with their best figure
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with its venv module, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The first make target that runs Python creates a virtual environment in build/venv with numpy, scipy, pytest and the klayout module from PyPI, and every recipe runs with its bin first on PATH. The layout is drawn with `$PYTHON_EXE` when that is set (a Python with the klayout module), otherwise with the environment's python3. matplotlib for the plots is not installed there, so the plot targets take MODEL_PYTHON, a Python that has it. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and converts the 64-sample record at tt, runs the model on the same samples, then prints the code error, the SNDR, the model's gap and the codes |
-| `make test` | builds the logic and the layout, runs pytest, then `signoff run` on signoff/meredecap.toml, signoff/cdac.toml and signoff/decap.toml |
+| `make` | sets up the Python environment, builds the logic and the layout, converts the 64-sample record at tt (eight ngspice runs at once, about 5 minutes), runs the model on the same samples, then prints the code error, the SNDR, the model's gap and the codes |
+| `make test` | sets up the Python environment, builds the logic, its netlist and the layout, runs pytest, then `signoff run` on signoff/meredecap.toml, signoff/cdac.toml and signoff/decap.toml (about 30 minutes on 8 cores) |
+| `make pytest` | the pytest part of `make test` alone |
+| `make venv` | the Python environment alone |
+| `make clean` | removes build/, the Python environment included |
 | `make logic_smoke` | a short d_cosim run of the logic alone |
 | `make logic_bench` | the logic's self-checking bench and the reset test on the synthesised netlist |
 | `make flow` | the logic through the stock OpenROAD flow, with its slack and violations |
@@ -77,7 +80,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `signoff sim signoff/meredecap.toml BENCH --corner tt` | one bench at one corner while designing |
 
-.ci/run installs what the tests use and runs `make test`.
+.ci/run installs make and Python's venv module with apt, checks that the tools are on PATH, prints the pending list and runs `make test`.
 
 ## Layout of the project
 
