@@ -11,7 +11,8 @@ RECORD := build/signoff/meredecap.sim.record/spec/record/tt
 # the benches run the python3 they find there. pip keeps nothing under HOME.
 VENV := $(CURDIR)/build/venv
 VENV_READY := $(VENV)/.installed
-PYTHON_PACKAGES := numpy scipy pytest klayout
+# psutil only quiets the kit's PCell library, which warns on every cell without it
+PYTHON_PACKAGES := numpy scipy pytest klayout psutil
 OUTER_PATH := $(subst $(VENV)/bin:,,$(PATH))
 BASE_PYTHON := $(shell PATH='$(OUTER_PATH)' command -v python3)
 export PATH := $(VENV)/bin:$(OUTER_PATH)

@@ -58,7 +58,7 @@ Rows still open are on the pending list (signoff/pending) with their best figure
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with its venv module, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The first make target that runs Python creates a virtual environment in build/venv with numpy, scipy, pytest and the klayout module from PyPI, and every recipe runs with its bin first on PATH. The layout is drawn with `$PYTHON_EXE` when that is set (a Python with the klayout module), otherwise with the environment's python3. matplotlib for the plots is not installed there, so the plot targets take MODEL_PYTHON, a Python that has it. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with its venv module, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The first make target that runs Python creates a virtual environment in build/venv with numpy, scipy, pytest, the klayout module and psutil from PyPI, and every recipe runs with its bin first on PATH. The layout is drawn with `$PYTHON_EXE` when that is set (a Python with the klayout module), otherwise with the environment's python3. matplotlib for the plots is not installed there, so the plot targets take MODEL_PYTHON, a Python that has it. Only a SIGNOFF PASS from `signoff run signoff/meredecap.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 | Command | What it does |
 |---|---|
