@@ -1,5 +1,5 @@
 * comparator: offset, drift, decision time and kickback
-.param vcm=0.55 vd=0 vramp=40m tramp=2u tstop=2.004u feed=1
+.param vcm=0.55 vd=0 vramp=40m tramp=200n tstop=204n feed=1
 
 * supplies and clock, 5 ns period
 VDD vdd 0 {vdd}
@@ -30,15 +30,20 @@ XLN outn 0 cparasitic c=5f
 
 .control
 * Offset is v(INP) - v(INN) at the first decision that goes to OUTP on a rising ramp,
-* read on the top plates at that clock edge (0.1 mV steps over +-20 mV).
-* A flip on the first edge means the offset lies below the range, so the run is voided.
+* read on the top plates at that clock edge. A coarse ramp in 1 mV steps over +-20 mV finds
+* it, and a ramp in 0.1 mV steps from 4 mV below to 3 mV above that reads it. The coarse ramp
+* flips up to about 1.5 mV late, because the plates have not settled from the last kick, so the
+* fine ramp starts well below, where it has the history of a single 0.1 mV ramp over the range.
+* A flip on the first edge of either ramp means the offset lies below its range, so the run
+* is voided.
 set worst_ns = 0
 set worst_kick = 0
 foreach cm -0.06 0.55
   alterparam vcm=$cm
   alterparam vd=-20m
   alterparam vramp=40m
-  alterparam tstop=2.004u
+  alterparam tramp=200n
+  alterparam tstop=204n
   alterparam feed=1
   reset
   run
@@ -46,7 +51,23 @@ foreach cm -0.06 0.55
   meas tran tflip when v(outp)=$&vh rise=1
   let tedge = 2n + 5n*floor((tflip-2n)/5n)
   if tedge < 7n
-    echo "Error: offset below the search range at vcm = $cm"
+    echo "Error: offset below the coarse search range at vcm = $cm"
+  end
+  meas tran vpe find v(inp) at=$&tedge
+  meas tran vne find v(inn) at=$&tedge
+  let vstart = vpe - vne - 4e-3
+
+  alterparam vd=$&vstart
+  alterparam vramp=7m
+  alterparam tramp=350n
+  alterparam tstop=354n
+  reset
+  run
+  let vh = v(vdd)[0]/2
+  meas tran tflip when v(outp)=$&vh rise=1
+  let tedge = 2n + 5n*floor((tflip-2n)/5n)
+  if tedge < 7n
+    echo "Error: offset below the fine search range at vcm = $cm"
   end
   meas tran vpe find v(inp) at=$&tedge
   meas tran vne find v(inn) at=$&tedge

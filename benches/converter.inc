@@ -29,9 +29,9 @@ vnd0 nd0 0 {vdd*(nd-2*floor(nd/2))}
 xcore inp inn clk vref en
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ outp outn cmprdy vdd 0 meredecap_core
++ outp outn cmprdy slow vdd 0 meredecap_core
 
 xlogic clk rst_n cmprdy outp outn nc2 nc1 nc0 nd3 nd2 nd1 nd0 en
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done sar_logic_cosim
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done slow sar_logic_cosim

@@ -1,5 +1,6 @@
 * comparator and self-oscillation loop over one conversion
 .param vcm=0.55 vd=1.92m
+.param slow=0
 
 * separate supplies so the loop power can be read alone
 VDDC vddc 0 {vdd}
@@ -19,7 +20,9 @@ XCIP inp 0 cap_cmim w=27.8u l=27.8u
 XCIN inn 0 cap_cmim w=27.8u l=27.8u
 
 XCMP inp inn clkc outp outn vddc 0 comparator
-XLOOP en outp outn clkc cmprdy vddl 0 async_loop
+* SLOW from the logic, low for the cycle rows
+VSLOW slow 0 {slow*vdd}
+XLOOP en outp outn clkc cmprdy slow vddl 0 async_loop
 
 * loads: a standard-cell input on each output, the logic on CMPRDY
 XLP outp 0 cparasitic c=5f
@@ -67,5 +70,15 @@ echo "start_ns = $&start_ns"
 echo "loop_power_uw = $&loop_uw"
 echo "comparator_power_uw = $&cmp_uw"
 echo "clkc_idle_v = $&idle"
+
+* the slow cycle, 20 of them inside the enable
+alterparam slow=1
+reset
+run
+let vh = v(vddl)[0]/2
+meas tran t1 when v(clkc)=$&vh rise=1
+meas tran t21 when v(clkc)=$&vh rise=21
+let slow_cycle = (t21-t1)/20*1e9
+echo "slow_cycle_ns = $&slow_cycle"
 .endc
 .end

@@ -1,6 +1,6 @@
 * async_loop: ready detector and RC delay that clock the comparator
 
-.subckt async_loop EN OUTP OUTN CLKC CMPRDY VDD VSS
+.subckt async_loop EN OUTP OUTN CLKC CMPRDY SLOW VDD VSS
 
 * ready detector
 XR1P RDYB_A OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked pull-up of the NOR
@@ -16,12 +16,19 @@ XRIN CMPRDY RDYB VSS VSS sg13_lv_nmos w=1u l=0.13u $ balanced edges with XRIP
 * Most of the delay capacitance is the gate of XCM, which follows the transistor corner and
 * not the capacitor corner. An RC of rppd and MIM alone spreads 1.49 times over the passive
 * corners, more than the cycle window allows.
-XRD VDD DLY VSS rppd w=0.5u l=74u $ about 39 kOhm, sets the cycle with XCD and XCM
+XRD SLOWR DLY VSS rppd w=0.5u l=72.5u $ about 38 kOhm, sets the cycle with XCD and XCM, and XBP's resistance
 XCD DLY VSS cap_cmim w=3.7u l=3.7u $ about 21 fF, the share that follows the decoupling array
 XCM VDD DLY VDD VDD sg13_lv_pmos w=3.5u l=2.5u $ gate capacitor, inverted over the whole ramp up to the trip point
 XPDP DLY OUTP PD VSS sg13_lv_nmos w=3u l=0.13u $ empties XCD within the gate delays up to CLKC
 XPDN DLY OUTN PD VSS sg13_lv_nmos w=3u l=0.13u $ same as XPDP
 XPDC PD CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u $ releases DLY as soon as CLKC falls
+
+* slow cycles
+* From the wait's bit-cycle on, SLOW opens XBP and XRL joins the charging path, so the
+* reference gets that much longer to recover in every cycle that is left. A switch at the VDD
+* end has the whole supply on its gate, which a switch on DLY, at mid-rail, would not.
+XRL VDD SLOWR VSS rppd w=0.5u l=16u $ about 8.4 kOhm, 0.8 ns more a cycle at ss_cold
+XBP SLOWR SLOW VDD VDD sg13_lv_pmos w=2u l=0.13u $ shorts XRL while SLOW is low
 
 * delay detector
 * The trip point sits between VDD/2 and VDD minus the PMOS threshold. Slow transistors and a

@@ -2,7 +2,7 @@
 .subckt meredecap_core INP INN CLK VREF EN
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
-+ OUTP OUTN CMPRDY VDD VSS
++ OUTP OUTN CMPRDY SLOW VDD VSS
 
 * sampling
 xswitchp INP TOPP CLK VDD VSS BOOSTP bootstrap_switch
@@ -14,7 +14,7 @@ xdac TOPP TOPN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 
 * comparator and loop
 xcomparator TOPP TOPN CLKC OUTP OUTN VDD VSS comparator
-xloop EN OUTP OUTN CLKC CMPRDY VDD VSS async_loop
+xloop EN OUTP OUTN CLKC CMPRDY SLOW VDD VSS async_loop
 
 * reference decoupling
 xdecap VREF VSS decap
@@ -24,6 +24,7 @@ xdecap VREF VSS decap
 xwclk CLK VSS cparasitic c=12f
 xwclkc CLKC VSS cparasitic c=4f
 xwready CMPRDY VSS cparasitic c=6f
+xwslow SLOW VSS cparasitic c=4f
 xwen EN VSS cparasitic c=4f
 * VREF strap from the pin over the drivers
 xwvref VREF VSS cparasitic c=20f

@@ -123,7 +123,7 @@ foreach gate [get_cells {g_decision*.gate.and_gate g_decision*.high_gate.and_gat
 # ports
 set_input_transition 0.1 [all_inputs]
 set_load 0.02 [get_ports {DP[*] DN[*]}]
-set_load 0.01 [get_ports {EN DOUT[*] DONE}]
+set_load 0.01 [get_ports {EN DOUT[*] DONE SLOW}]
 
 # NC and ND settle in the track phase, 5 ns ahead of the sampling edge.
 set_input_delay -clock clk -max [expr {$clk_high - 5}] [get_ports {NC[*] ND[*]}]
@@ -148,6 +148,11 @@ set_output_delay -clock clk -clock_fall -min 0 [get_ports EN]
 # code and DONE within one loop cycle of the end of conversion
 set_output_delay -clock conversion_end -max 0 [get_ports {DOUT[*] DONE}]
 set_output_delay -clock conversion_end -min 0 [get_ports {DOUT[*] DONE}]
+
+# SLOW only switches a capacitor onto the loop's delay node. An edge that comes late moves one
+# loop cycle by part of the added delay, which the converter's decision margins include, so it
+# has no deadline here.
+set_false_path -to [get_ports SLOW]
 
 # Decisions 1 to 10 are taken at least one loop cycle before the end of conversion, so their
 # paths into the code registers get a second cycle. Decision 11 keeps the time from its rail to

@@ -20,6 +20,7 @@ module meredecap_model;
   logic [9:0] dn;
   logic [9:0] dout;
   logic       done;
+  logic       slow;
   logic       clkc;
   logic       outp;
   logic       outn;
@@ -52,7 +53,8 @@ module meredecap_model;
       .DP(dp),
       .DN(dn),
       .DOUT(dout),
-      .DONE(done)
+      .DONE(done),
+      .SLOW(slow)
   );
 
   dac_model dac (
@@ -79,6 +81,7 @@ module meredecap_model;
   loop_model loop (
       .EN(en),
       .CMPRDY(cmprdy),
+      .SLOW(slow),
       .CLKC(clkc)
   );
 

@@ -5,7 +5,9 @@
 // rises (OUTP or OUTN) sets its own latch through a gate opened by the token, so nothing samples a
 // rail against a clock made from that rail. After decision 11, or at the rising CLK edge if the
 // comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the next
-// falling CLK edge.
+// falling CLK edge. While the wait is on, SLOW is high from bit-cycle NC to the end of the
+// conversion and lengthens the loop's delay, so that the reference recovers longer in the wait
+// and between the steps after it.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +23,8 @@ module sar_logic (
     output logic [9:0] DP,
     output logic [9:0] DN,
     output logic [9:0] DOUT,
-    output logic       DONE
+    output logic       DONE,
+    output logic       SLOW
 );
 
   localparam int Decisions = 11;
@@ -54,6 +57,7 @@ module sar_logic (
   logic [3:0]  wait_count;
   logic [6:1]  wait_cycle;
   logic        in_wait_cycle;
+  logic [6:1]  reached;
   logic        waiting;
   logic        wait_clock;
   logic        deciding;
@@ -126,6 +130,14 @@ module sar_logic (
   end
 
   assign in_wait_cycle = |wait_cycle;
+
+  // bit-cycle NC reached, the wait's own cycle included
+  assign reached[1] = nc_held == 3'd1;
+  for (genvar k = 2; k <= 6; k++) begin : g_reached
+    assign reached[k] = (nc_held == k) && taken[k-1];
+  end
+
+  assign SLOW = busy & (nd_held != 4'd0) & (|reached);
   assign waiting       = in_wait_cycle && (wait_count != nd_held);
 
   sar_clock_gate wait_gate (

@@ -41,6 +41,7 @@ module sar_logic_tb;
   logic [9:0] DN;
   logic [9:0] DOUT;
   logic       DONE;
+  logic       SLOW;
 
   int input_fine = 1;
   int answers    = NeverHangs;
@@ -62,7 +63,8 @@ module sar_logic_tb;
       .DP    (DP),
       .DN    (DN),
       .DOUT  (DOUT),
-      .DONE  (DONE)
+      .DONE  (DONE),
+      .SLOW  (SLOW)
   );
 
   sar_dac_model dac (
@@ -202,7 +204,7 @@ module sar_logic_tb;
   endfunction
 
   task automatic sample_unknown();
-    unknown_bits += count_unknown({DP, DN, DOUT, DONE, EN});
+    unknown_bits += count_unknown({DP, DN, DOUT, DONE, EN, SLOW});
     unknown_samples++;
   endtask
 
@@ -250,6 +252,17 @@ module sar_logic_tb;
     dn_settled = DN;
     p_rose     = 1'b0;
     n_rose     = 1'b0;
+  end
+
+  // SLOW must be high while the next pulse falls in bit-cycle NC or later. Like the token, it
+  // moves on the falling CMPRDY edge.
+  always @(negedge CMPRDY) begin
+    #0.5;
+    if (!reset_seen && (EN === 1'b1 || pulse_count == expected_pulses(nc_sampled, nd_sampled)))
+      check(SLOW === (wait_enabled(nc_sampled, nd_sampled) && pulse_count + 1 >= nc_sampled
+                      && pulse_count < expected_pulses(nc_sampled, nd_sampled)),
+            $sformatf("pulse %0d with NC %0d ND %0d left SLOW %b", pulse_count, nc_sampled,
+                      nd_sampled, SLOW));
   end
 
   // Settings change at a given time after the sampling edge.

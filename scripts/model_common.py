@@ -71,6 +71,7 @@ def plan_parameters(cycle_ns, decoupling_f, noise_v=300e-6, unit_f=UNIT_F):
         "cycle_mid_ns": cycle_ns,
         "cycle_low_ns": cycle_ns,
         "cycle_ln_ns": 0.0,
+        "slow_extra_ns": 0.0,
         "total_p_f": 65 * unit_f,
         "total_n_f": 65 * unit_f,
     }

@@ -218,7 +218,7 @@ SAMPLER_FIRST_RISE = 40e-9
 SAMPLER_HOLD_READ = 15e-9
 # differential levels of the lead-in and the memory pairs, then the sine
 SAMPLER_STEPS = (0.0, 0.9, 0.0, -0.9, 0.0)
-SAMPLER_SINE_SAMPLES = 32
+SAMPLER_SINE_SAMPLES = 24
 SAMPLER_FREQUENCY = 5e6 * 7 / 64
 SAMPLER_PEAK = 10 ** (-1 / 20) * m.FULL_SCALE_V / 2
 
@@ -262,7 +262,7 @@ def sampler_deck():
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran 0.1n {stop * 1e9:.1f}n 0 0.2n",
+        f"tran 0.1n {stop * 1e9:.1f}n 0 0.5n",
         f"wrdata sampler.txt {vectors}",
         ".endc",
         ".end",
@@ -379,14 +379,21 @@ def comparator_parameters(folder):
 
 
 def loop_deck(common, difference):
-    return replace_once(bench_deck("loop.sp"), ".param vcm=0.55 vd=1.92m",
+    """The loop bench at another common mode and input, without its run with SLOW high."""
+    text = replace_once(bench_deck("loop.sp"), ".param vcm=0.55 vd=1.92m",
                         f".param vcm={common} vd={difference}")
+    start = text.find("* the slow cycle")
+    stop = text.find(".endc", start)
+    if start < 0 or stop < 0:
+        raise m.MeasureError("loop bench: no run with SLOW high to leave out")
+    return text[:start] + text[stop:]
 
 
 def loop_parameters(folder):
-    """The loop cycle at the slowest common mode on a 1-LSB input, then at lower common modes and
-    on a larger input, which the comparator model interpolates."""
-    figures, seconds = simulate(folder, "model_loop", bench_deck("loop.sp"), ["cycle_ns", "start_ns"])
+    """The loop cycle at the slowest common mode on a 1-LSB input, with SLOW low and high, then
+    at lower common modes and on a larger input, which the comparator model interpolates."""
+    figures, seconds = simulate(folder, "model_loop", bench_deck("loop.sp"),
+                                ["cycle_ns", "start_ns", "slow_cycle_ns"])
     cycles = {}
     for name, common, difference in (("mid", 0.30, 1.92e-3), ("low", 0.05, 1.92e-3), ("large", 0.30, 60e-3)):
         found, more = simulate(folder, f"model_loop_{name}", loop_deck(common, difference), ["cycle_ns"])
@@ -397,6 +404,7 @@ def loop_parameters(folder):
         "cycle_mid_ns": cycles["mid"],
         "cycle_low_ns": cycles["low"],
         "cycle_ln_ns": (cycles["large"] - cycles["mid"]) / math.log(60e-3 / 1.92e-3),
+        "slow_extra_ns": figures["slow_cycle_ns"] - figures["cycle_ns"],
         "start_ns": figures["start_ns"] + EN_DELAY_NS,
     }
     return values, seconds
