@@ -27,7 +27,7 @@ First review
      - Weights 512 256 128 64 32 16 16 8 4 2 1, code is the sum minus 8, clamped.
      - ``conversions.code_error_lsb`` with inputs at codes 508 to 515;
        ``tests/test_adcmeasure.py::test_redundant_weights`` for the measurement's own
-       decode. The logic bench with a behavioural DAC is open.
+       decode; the logic bench with its behavioural DAC (``logic_bench``, redundant group).
    * - 2
      - Decision 3 overflows the redundancy near codes 134 and 890: at tt with an input
        of +378 LSB, steps 1 and 2 leave VREF 28 mV low and decision 3 is 10.7 LSB off
@@ -36,7 +36,8 @@ First review
      - Loop cycle of at least 4.5 ns at every corner, droop budgeted per decision,
        inputs near 134 and 890 in the conversions bench.
      - ``conversions.code_error_lsb`` at every corner (inputs 133 to 135 and 888 to
-       892); the loop bench prints the cycle per corner. The model's SNDR is open.
+       892); the loop bench prints the cycle per corner; the model's ``sndr_relaxed`` at
+       every corner.
    * - 3
      - Droop after the wait reaches decisions 7 to 11, which have no redundancy. At
        ff_cold with a 3.3 ns cycle, near code 900, decision 7 sees 3.7 LSB.
@@ -44,7 +45,7 @@ First review
      - Loop cycle between 4.5 and 6.6 ns with an RC delay of rppd and MIM, comparator
        noise target of 300 uV.
      - ``conversions.code_error_lsb`` with inputs at 900 and 902; ``loop.cycle_ns``
-       per corner. The crossing run and the model's SNDR are open.
+       per corner; ``make crossings`` (doc/crossings.md); the model's ``sndr_relaxed``.
    * - 4
      - The decision margin was measured to the falling CLK edge, so a conversion cut
        at the rising edge still passed.
@@ -130,8 +131,11 @@ Second review
      - Serious
      - Run Nd = 15 at every corner, with inputs that make decision 4 slow, and require
        the conversion to finish before CLK rises.
-     - ``longest_wait.decision_margin_ns`` (row ``longest_wait_margin``). The drawn loop
-       ends 23.99 ns before the rising CLK edge at ss_cold, its worst corner, in the ``signoff run signoff/meredecap.toml`` of 2026-12-24 from 20:09 UTC (extracted DAC and decoupling array).
+     - ``longest_wait.decision_margin_ns`` (row ``longest_wait_margin``). With the slow
+       cycles of R11 the conversion ends 4.18 ns before the rising CLK edge at ss_cold, its
+       worst corner (``signoff sim signoff/meredecap.toml longest_wait --corner ss_cold``,
+       2026-12-25 from 19:36 UTC, extracted DAC and decoupling array); it was 23.99 ns
+       without them.
    * - 14
      - A 1 mV offset sigma leaves only 1.56 sigma beside 2.2 LSB of droop, so about
        12% of parts exceed 3 LSB.
@@ -270,3 +274,76 @@ pending list. Figures named "the full run" come from the ``signoff run signoff/m
        193.2 uW at tt in the clean-clone CI run of 2026-12-25 from 08:52 UTC, with 61.6 uW of
        logic, and the flow keeps 0.109 ns of setup and 0.153 ns of hold slack.
      - ``conversions.power_uw`` at tt (met), ``flow_setup_slack`` and ``flow_hold_slack``.
+
+Review of the drawn core
+------------------------
+
+The drawn DAC and decoupling array, the model, the logic bench and the flow were read again
+with runs of the 64-sample record at ss_cold and ff_hot, the conversions deck with other
+inputs at every corner and further mismatch draws. The findings continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The record at ss_cold gave 54.16 dB on the transistors against 56.63 dB from the
+       model, a gap of 2.47 dB, and 57.01 against 59.42 dB at ff_hot. The attenuating plates'
+       CMOS input gates were weak near mid-range at ss_cold (switch distortion -60.9 dBc), and
+       the model had no sampler and was compared at tt only.
+     - Serious
+     - The attenuating input gates are single NMOS on the switches' boosted gates (switch
+       and DAC notes). The model takes the sampler's held difference against the input's
+       level, slope and previous sample, and the loop cycle against the plates' common mode
+       and the input's size, both measured at its own corner (model notes). That showed
+       sndr_relaxed at ss_cold at 55.83 dB, so the logic's SLOW output now lengthens every
+       loop cycle from the wait on by about 0.8 ns (loop notes, Slow cycles).
+     - ``switch_distortion`` at every corner; the record at tt and ss_cold in CI with
+       ``model_agreement``, ``model_agreement_ss_cold`` and the stretch rows ``record_sndr``
+       and ``record_code_error_ss_cold``; ``make records`` at every corner outside CI (model
+       notes); ``sndr_relaxed`` and ``sndr_fast`` with both new terms.
+   * - R12
+     - The conversions deck at ff_hot stopped with a time step too small on inputs 0.05 LSB
+       either side of 15 code boundaries.
+     - Serious
+     - See the converter notes, Failures met.
+     - ``make carries`` at every corner outside CI (converter notes).
+   * - R13
+     - The comparator noise estimate swings from 91 to 971 uV over eight mismatch samples,
+       and one sample reads 53.1 dB relaxed.
+     - Serious
+     - Open.
+     - Open; on the pending list as part of the offset and noise rework.
+   * - R14
+     - CI took 52 minutes, with the record starting 21 minutes in on one thread.
+     - Minor
+     - The record runs as eight chunks at once, the benches are listed longest first, the
+       conversions bench runs the flow at tt only, and the comparator bench finds its offset
+       with a coarse ramp before the fine one.
+     - The clean-clone CI time (README).
+   * - R15
+     - code_error_mismatch reaches its limit of 3 LSB in some mismatch draws.
+     - Serious
+     - Open.
+     - ``code_error_mismatch``, ``comparator_offset_sigma`` and
+       ``comparator_offset_low_sigma`` (the offset rows are on the pending list).
+   * - R16
+     - Power had 3.4 % to spare at tt.
+     - Minor
+     - Open.
+     - ``power`` at tt.
+   * - R17
+     - Findings 1 to 3 above still called the logic bench, the model's SNDR and the crossing
+       run open, and the dac_steps bench's operating point converged only through the
+       transient fallback.
+     - Minor
+     - This table is brought up to date. The dac_steps bench starts in track, so the switches
+       set the top plates, the LSB reset sets the bridge nodes and the input gates set the
+       attenuating plates (switch and DAC notes).
+     - This table; the dac_steps run without the fallback note.
+

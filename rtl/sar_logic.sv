@@ -5,9 +5,9 @@
 // rises (OUTP or OUTN) sets its own latch through a gate opened by the token, so nothing samples a
 // rail against a clock made from that rail. After decision 11, or at the rising CLK edge if the
 // comparator hangs, the code is registered, the DAC bits clear and DONE stays high until the next
-// falling CLK edge. While the wait is on, SLOW is high from bit-cycle NC to the end of the
-// conversion and lengthens the loop's delay, so that the reference recovers longer in the wait
-// and between the steps after it.
+// falling CLK edge. For a wait of 1 to 12 cycles, SLOW is high from bit-cycle NC to the end of
+// the conversion and lengthens the loop's delay, so that the reference recovers longer in the
+// wait and between the steps after it.
 
 `timescale 1ns / 1ps
 
@@ -137,7 +137,9 @@ module sar_logic (
     assign reached[k] = (nc_held == k) && taken[k-1];
   end
 
-  assign SLOW = busy & (nd_held != 4'd0) & (|reached);
+  // Waits of 13 to 15 cycles get no slow cycles. They are long enough without them, and at fast
+  // transistors with slow passives and 95 C the longest one has only 10 ns to spare.
+  assign SLOW = busy & (nd_held != 4'd0) & (nd_held <= 4'd12) & (|reached);
   assign waiting       = in_wait_cycle && (wait_count != nd_held);
 
   sar_clock_gate wait_gate (

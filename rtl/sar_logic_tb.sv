@@ -254,12 +254,13 @@ module sar_logic_tb;
     n_rose     = 1'b0;
   end
 
-  // SLOW must be high while the next pulse falls in bit-cycle NC or later. Like the token, it
-  // moves on the falling CMPRDY edge.
+  // For a wait of up to 12 cycles, SLOW must be high while the next pulse falls in bit-cycle NC
+  // or later. Like the token, it moves on the falling CMPRDY edge.
   always @(negedge CMPRDY) begin
     #0.5;
     if (!reset_seen && (EN === 1'b1 || pulse_count == expected_pulses(nc_sampled, nd_sampled)))
-      check(SLOW === (wait_enabled(nc_sampled, nd_sampled) && pulse_count + 1 >= nc_sampled
+      check(SLOW === (wait_enabled(nc_sampled, nd_sampled) && nd_sampled <= 12
+                      && pulse_count + 1 >= nc_sampled
                       && pulse_count < expected_pulses(nc_sampled, nd_sampled)),
             $sformatf("pulse %0d with NC %0d ND %0d left SLOW %b", pulse_count, nc_sampled,
                       nd_sampled, SLOW));

@@ -16,7 +16,7 @@ slow_cold is the same as ss_cold and is kept so that the run is complete by itse
 
 Run with `make -j6 crossings` on 2026-12-24 in two parts of the same tree: the comparator, comparator_noise and loop benches from 19:00 UTC (`CROSSINGS_BENCHES="comparator comparator_noise loop"`, blocks not changed since), and the switch, dac_settling, dac_steps and capacitance benches from 20:43 UTC on the DAC as committed with these notes. The DAC and the decoupling array are extracted from the drawn layout, as in signoff/meredecap.toml; every other block is a schematic, without mismatch. Values that miss a limit are marked "miss".
 
-The switch, dac_settling and dac_steps rows below were run again on 2026-12-25 (`make -j2 crossings CROSSINGS_BENCHES=switch` and `make -j5 crossings CROSSINGS_BENCHES="dac_settling dac_steps"`), with the comparator itself on the plates, the wider join and the attenuating input gates on the switches' boosted gates (switch and DAC notes, Switch distortion on the drawn DAC). The earlier run, with a PMOS stand-in of the comparator's input pair, read -39.5 to -55.0 dBc of distortion and up to 0.119 LSB of droop.
+The comparator rows were run again on 2026-12-25 from 19:40 UTC (`make -j3 crossings CROSSINGS_BENCHES="loop comparator"`) with the comparator bench's two-stage offset search (comparator notes), and the loop rows from 20:07 UTC (`CROSSINGS_BENCHES=loop`) with SLOW on its rhigh segment (loop notes, Slow cycles). The offsets moved by up to 0.06 mV, within the search's 0.1 mV steps. The switch, dac_settling and dac_steps rows below were run again on 2026-12-25 (`make -j2 crossings CROSSINGS_BENCHES=switch` and `make -j5 crossings CROSSINGS_BENCHES="dac_settling dac_steps"`), with the comparator itself on the plates, the wider join and the attenuating input gates on the switches' boosted gates (switch and DAC notes, Switch distortion on the drawn DAC). The earlier run, with a PMOS stand-in of the comparator's input pair, read -39.5 to -55.0 dBc of distortion and up to 0.119 LSB of droop.
 
 | Figure | Limit | slow_cold | fast_hot_low | ff_wcs_cold | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|---|---|
@@ -29,23 +29,24 @@ The switch, dac_settling and dac_steps rows below were run again on 2026-12-25 (
 | dac_settling.settle_ns | about 1.7 | 1.67 | 0.84 | 1.05 | 0.99 | 1.54 |
 | dac_settling.droop_mv |  | 14.6 | 13.8 | 14.7 | 14.7 | 13.6 |
 | dac_steps.dac_step_error_lsb | at most 0.25 | 0.167 | 0.150 | 0.167 | 0.180 | 0.158 |
-| comparator.offset_mv |  | 0.026 | 0.038 | 0.035 | 0.032 | 0.034 |
-| comparator.offset_low_cm_mv |  | 0.042 | 0.072 | 0.046 | 0.057 | 0.053 |
-| comparator.offset_drift_mv | at most 4 | 0.016 | 0.034 | 0.011 | 0.025 | 0.019 |
-| comparator.decision_ns | 0.8 at tt only | 1.450 | 0.657 | 0.517 | 0.549 | 1.402 |
-| comparator.kickback_lsb | at most 0.25 | 0.013 | 0.011 | 0.010 | 0.008 | 0.015 |
+| comparator.offset_mv |  | 0.034 | 0.062 | 0.064 | 0.059 | 0.042 |
+| comparator.offset_low_cm_mv |  | 0.079 | 0.026 | 0.087 | 0.002 | 0.097 |
+| comparator.offset_drift_mv | at most 4 | 0.045 | 0.036 | 0.023 | 0.056 | 0.055 |
+| comparator.decision_ns | 0.8 at tt only | 1.450 | 0.656 | 0.517 | 0.548 | 1.402 |
+| comparator.kickback_lsb | at most 0.25 | 0.013 | 0.010 | 0.010 | 0.008 | 0.015 |
 | comparator_noise.noise_uv | at most 500 | 203 | 405 | 268 | 397 | 216 |
 | comparator_noise.noise_high_cm_uv |  | 101 | 213 | 140 | 212 | 105 |
-| loop.cycle_ns | at least 4.5 | 6.43 | 5.40 | 5.63 | 6.40 | 5.54 |
-| loop.cycle_max_ns | at most 6.6 | 6.44 | 5.42 | 5.66 | 6.42 | 5.55 |
-| loop.loop_power_uw |  | 25.8 | 29.6 | 37.3 | 40.4 | 25.3 |
+| loop.cycle_ns | at least 4.5 | 6.45 | 5.41 | 5.61 | 6.38 | 5.57 |
+| loop.cycle_max_ns | at most 6.6 | 6.46 | 5.42 | 5.64 | 6.40 | 5.58 |
+| loop.loop_power_uw |  | 25.8 | 29.6 | 37.3 | 40.3 | 25.3 |
 | loop.comparator_power_uw |  | 43.2 | 58.7 | 72.3 | 81.6 | 42.2 |
+| loop.slow_cycle_ns |  | 7.36 | 5.85 | 6.65 | 7.19 | 6.09 |
 | capacitance.dac_pf | at least 1.0 | 1.384 | 1.154 | 1.384 | 1.384 | 1.154 |
 | capacitance.decap_ratio | at most 8 | 7.219 | 7.097 | 7.218 | 7.219 | 7.097 |
 
 ## What the crossings found
 
-The loop holds both rows at every crossing, from 5.40 to 6.44 ns. Its widest crossing is slow_cold, as at the corners. doc/loop_notes.md has the design.
+The loop holds both rows at every crossing, from 5.41 to 6.46 ns, and SLOW adds 0.44 to 1.04 ns (the most at ff_wcs_cold). Its widest crossing is slow_cold, as at the corners. doc/loop_notes.md has the design.
 
 The comparator noise is under 500 uV at every crossing (405 uV at fast_hot_low, the worst), and so is the offset drift. The decision time at the slow crossings (1.45 ns) is the same as at ss_cold, where the plan sets no row.
 

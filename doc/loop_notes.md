@@ -10,12 +10,27 @@ The delay capacitance is a small cap_cmim (about 21 fF) in parallel with the gat
 
 The detector is a skewed inverter (PMOS 2/0.13 um, NMOS 0.3/0.7 um) whose trip point lies between VDD/2 and VDD minus the PMOS threshold. Slow transistors and a low supply trip earlier on the ramp and take back part of the slower comparator. A stronger skew would compensate more, but its trip point also follows the threshold's temperature drift, which lengthens the hot corners. The NMOS length of 0.7 um balances the two ends (see Attempts).
 
+### Slow cycles
+
+For a wait of 1 to 12 cycles, the logic raises SLOW from the wait's bit-cycle to the end of the conversion. SLOW opens a 2 um PMOS that otherwise shorts a short rhigh resistor at the VDD end of the charging path, so every cycle from there on gets about 0.9 ns longer at ss_cold, the 12 wait cycles and the decisions after them alike. The reference then recovers about 18 ns longer before decision Nc, and the steps after the wait land further apart.
+
+Three choices shaped it:
+
+- A MIM switched onto DLY through a transmission gate added only 0.14 ns of the 0.8 ns we wanted, because DLY ramps between about 0.2 and 0.65 V, where neither half of the gate conducts well at ss_cold. A switch at the VDD end always has the full supply on its gate.
+- The first version used 8.4 kOhm of rppd. It added 0.82 ns at ss_cold but 1.07 ns at ff transistors with wcs passives at 95 C, where the PMOS gate capacitance is largest, and there the relaxed conversion then ended only 7.6 ns before the rising CLK edge (10 ns required). rhigh falls by about 27 % from -40 to 95 C, so the added time is now nearly the same at both ends (0.91 and 0.81 ns).
+- The longest wait (Nd 15) has only 10.1 ns to spare at that crossing without slow cycles, so 23 slow cycles could add at most 0.44 ns each. Waits of 13 to 15 cycles therefore get none. They are long enough without them.
+
+The main rppd was shortened from 74 to 72.5 um to pay for the PMOS's on-resistance, so the plain cycle stayed within 0.3 % of what it was.
+
+The model showed the need. With the loop cycle taken at the plates' real common mode (model notes, The loop cycle in the model), sndr_relaxed at ss_cold fell to 55.83 dB. Longer wait cycles alone gave back 0.37 dB in the model, and longer cycles from the wait on gave 0.53 dB.
+
 | Port | Direction | Description |
 |---|---|---|
 | EN | in | high runs the loop, low holds CLKC low |
 | OUTP, OUTN | in | comparator outputs, both low in reset, one rises per decision |
 | CLKC | out | comparator clock, low resets, high evaluates (3 fF wire estimate) |
 | CMPRDY | out | OUTP or OUTN, to the logic (10 fF in the bench) |
+| SLOW | in | from the logic, high lengthens every cycle by about 0.9 ns at ss_cold |
 | VDD, VSS | supply | |
 
 ## Results
@@ -30,6 +45,17 @@ The loop bench decides a 1-LSB input at 0.55 V common mode, the comparator's slo
 | ff_hot | 5.39 | 5.41 | 0.09 | 38.2 | 63.5 |
 
 The limits are 4.5 ns for the mean and 6.6 ns for the longest cycle, at every corner and crossing. The crossings are in doc/crossings.md. The widest of them, ff transistors with wcs passives at 95 C, gives 6.44 ns mean and 6.46 ns longest, and the shortest crossing mean is 5.46 ns (ff, 1.14 V, 95 C). At ss_cold the 23 cycles of relaxed mode take 23 x 6.43 = 148 ns, so with 2 ns of start and 5 ns for one slow decision the conversion ends about 15 ns before the rising CLK edge (budget 10 ns). The loop power at tt is 30.5 uW against a budget of 30 uW. It is higher at the fast corners because the detector passes crowbar current on the slow ramp.
+
+With SLOW, `signoff sim signoff/meredecap.toml loop --corner CORNER --samples 0` on 2026-12-25 (from 20:05 UTC, schematic) gives:
+
+| Corner | cycle_ns | cycle_max_ns | slow_cycle_ns | loop_power_uw |
+|---|---|---|---|---|
+| tt | 5.62 | 5.63 | 6.28 | 30.5 |
+| ss_cold | 6.45 | 6.46 | 7.36 | 25.8 |
+| ff_cold | 4.70 | 4.71 | 5.30 | 35.5 |
+| ff_hot | 5.34 | 5.35 | 5.80 | 38.1 |
+
+The bench holds SLOW low for the cycle rows and then runs 20 cycles with it high for slow_cycle_ns. At the crossings SLOW adds 0.44 to 1.04 ns (doc/crossings.md).
 
 ## Attempts
 

@@ -34,7 +34,9 @@ scripts/model_extract.py writes small decks around $SIGNOFF_HEADER and $SIGNOFF_
 | decoupling_f | model_reference | 100 fC drawn from the internal node with the array and its wire estimate | 9.18 pF |
 | offset_v, decision_ns | model_comparator (benches/comparator.sp) | offset at -0.06 V common mode, decision on 1 LSB | 0.05 mV, 0.79 ns |
 | noise_rms_v | model_noise (benches/comparator_noise.sp) | .noise estimate at -0.06 V common mode, an estimate and not a transient noise figure | 293 uV |
-| cycle_ns, start_ns | model_loop (benches/loop.sp) | mean loop cycle, EN to the first CLKC edge | 5.61 ns, 0.11 ns |
+| cycle_ns, start_ns, slow_extra_ns | model_loop (benches/loop.sp) | mean loop cycle at 0.55 V common mode on 1 LSB, EN to the first CLKC edge, and what SLOW adds to the cycle | 5.62 ns, 0.11 ns, 0.83 ns |
+| cycle_mid_ns, cycle_low_ns, cycle_ln_ns | model_loop_mid, model_loop_low, model_loop_large (benches/loop.sp at other inputs) | loop cycle at 0.30 and 0.05 V common mode on 1.92 mV, and its change per neper of input from 1.92 to 60 mV at 0.30 V | see The loop cycle in the model |
+| sampler_a2, sampler_a3, sampler_t0_ns, sampler_t1_ns, sampler_t2_ns, sampler_memory | model_sampler | held difference of both switches with the DAC and comparator as load, against the input's level, slope and previous sample | see The sampler in the model |
 | sampling_rms_v | none | kT/C of one plate at the corner's temperature | 39.4 uV |
 
 The step deck also checks the decoupling deck. Ro times the measured array capacitance (18.37 ns at 2 kOhm) agrees with the recovery that the same run shows (18.22 ns).
@@ -164,6 +166,42 @@ The rest of the breakdown, on the transistors' record at tt:
 - The capacitor ratios cost little. The step deck shows the N side's LSB array (bits 2 to 0) about 9 % short of the P side's, which dac_steps cannot see because it steps the P side only. Made equal to the P side, it gained 2.1 dB in the first model without the coupling, and nothing once the coupling is in (51.9 against 52.2 dB).
 - The attenuating units are in every row. Their charge at decision 3 is part of the droop, and the tracking lag only shifts the sine's phase, which the fit takes out.
 - What the model still lacks leaves the two residuals correlated by only 0.31 and 0.96 LSB rms apart on single codes, while the SNDRs agree within 0.8 dB. The candidates are the DAC drivers' settling (the model steps at once), the comparator's kick on the plates and through the DAC onto VREF, the join of the attenuating plates before decision 3, and the top plates' voltage-dependent capacitance. The record's largest errors (2.8 and 2.3 LSB) sit near codes 887 and 160, where decision 3 runs out of redundancy, so the droop there is larger on the transistors than in the model. None of these was measured separately.
+
+## The sampler in the model
+
+The model's inputs carry the differential slope at each sample besides the two levels. At the rising CLK edge the model moves the differential input by
+
+e = a2 v^2 + a3 v^3 + s (t0 + t1 v + t2 v^2) + m v_prev
+
+where v is the differential input, s its slope in V/ns and v_prev the previous sample's input, and splits e evenly between the two sides. The terms come from the deck model_sampler at the same corner and sample. It runs both sampling switches with the extracted DAC (bits low, so the attenuating plates track and join as in a conversion) and the comparator in reset on the plates, clocked with 30 ns tracks 100 ns apart. Two held zeros, one after +0.9 V and one after -0.9 V, show the plates' memory, and 24 samples of a -1 dBFS sine at the record's frequency follow. The held difference is read 15 ns after each sampling edge, when the join has settled, and a least-squares fit with offset and gain gives the terms. The gain (0.836 to 0.840) is the attenuation that the DAC ratios already carry, so the terms are referred to the input through it, and the offset is left out.
+
+| Corner | a3 (1/V^2) | t0 (ns) | t2 (ns/V^2) | memory | Fit leaves (uV rms) |
+|---|---|---|---|---|---|
+| tt | 1.58e-4 | -0.78 | 0.008 | -8.6e-6 | 7.7 |
+| ss_cold | 1.21e-4 | -0.98 | 0.005 | -2.1e-6 | 3.6 |
+| ff_hot | 1.69e-4 | -0.69 | 0.031 | 3.4e-6 | 6.5 |
+
+These are from the model bench runs of 2026-12-25 from 19:26 UTC (schematic switches, extracted DAC). t0 is the tracking lag, which only shifts the sine's phase. The cubic term is about 85 uV (0.04 LSB) at the sine's peak, and the slope terms and the memory are smaller still, so the sampler costs 0.13 dB of sndr_relaxed at ss_cold (55.96 dB without it, 55.83 dB with it, before the slow cycles). With the CMOS input gates of the attenuating plates the same deck would have carried the -61 dBc that the switch bench showed at ss_cold.
+
+## The loop cycle in the model
+
+The loop bench decides a 1-LSB input at 0.55 V common mode, the comparator's slowest case, and the model first used that cycle for every decision. A trace of one conversion at ss_cold (input +0.8 V, extracted DAC) showed the transistors' cycles at 5.66 to 5.83 ns through the wait, where the plates sit near 0.15 to 0.19 V, against 6.43 ns in the model. The wait in the model therefore lasted about 9 ns longer, and the reference recovered further than on the transistors. The model now takes the cycle at three common modes and two input sizes and interpolates between them at each evaluation, from the plates' own common mode and difference. At ss_cold the cycle is 6.43, 5.90 and 5.83 ns at 0.55, 0.30 and 0.05 V, and it falls by 0.041 ns per neper of input. This cost 0.39 dB of sndr_relaxed at ss_cold (56.22 to 55.83 dB), and on the record at ss_cold it brought the model from 57.01 to 56.59 dB against 55.31 dB on the transistors.
+
+With the row under 56 dB, the circuit was changed and not the model: SLOW from the logic lengthens every cycle from the wait on (loop notes, Slow cycles), and the model adds the loop bench's slow_extra_ns while SLOW is high. The model bench then gives 56.33 dB at ss_cold (2026-12-25 from 19:26 UTC), and the record at ss_cold reads 57.16 dB on the transistors and 57.27 dB from the model.
+
+## What the model leaves out
+
+Each item was measured on the transistors at ss_cold unless stated:
+
+| Item | Measured | In the model |
+|---|---|---|
+| VREF before the first decision | 0.9905 V on the transistors against 0.9925 V in the model (trace at +0.8 V); the first step drops it by 13.0 mV against 10.4 mV | no. The codes' gain against the input is 0.14 % higher on the transistors than in the model at ss_cold, 0.17 % at ff_hot and 0.03 % at tt, which fits a reference 1.5 to 2 mV lower; the drivers' crowbar charge is the likely cause, and it was not measured apart |
+| The join of the attenuating plates at decision 1 | the plates still differ by 797.7 mV of the 800 mV input at the first evaluation, 0.6 ns after the sampling edge, against 669.3 mV once joined | no; the first decision only needs the sign |
+| Comparator kick onto floating plates | 0.013 LSB a decision (comparator bench, kickback_lsb) | no |
+| Voltage-dependent plate capacitance | the step ratios move by at most 0.05 % between plate levels of 0.2 and 0.8 V (step deck at other input levels) | no |
+| Hold leakage | switch droop 0.106 LSB over 160 ns with the plates at -0.06 V, the worst corner | no |
+
+The 64-sample record is too short to rank these. With the ss_cold parameters, changes of the input's gain by up to 0.3 % move the model's SNDR on the same samples from 55.77 to 57.65 dB, because single codes flip. A gap of a few tenths of a dB on the record therefore says little, which is why record_sndr is only printed.
 
 ## SNDR against Ro
 

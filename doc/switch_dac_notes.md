@@ -78,6 +78,7 @@ The array is ten cap_cmim units of 24.5 um square (about 900 fF each) plus a 40 
 |---|---|
 | capacitance | DAC in its reset state (bits low, CLK high), 1 V AC on TOPP at 1 MHz with every other node on a source. `dac_pf` is the imaginary part of the current over 2 pi f. `decap_ratio` is the array measured the same way over `dac_pf`. |
 | switch | Both switches with the real DAC (its attenuating units follow `in_p` and `in_n`), the comparator itself on the plates (in reset through the tracks and the sine, evaluating through the droop case; a PMOS stand-in of its input pair, 24/0.8 um, until 2026-12-25), VREF behind 250 Ohm with the decoupling array, inputs behind 100 Ohm and clock edges of 150 ps. Supplies ramp from zero with every node at zero. |
+| dac_steps | Both switches sample 0.5 V, then each DAC bit steps on TOPP against a 10 Ohm reference; the error of each step against its weight, scaled from the 256-LSB step. The run starts in track (CLK high from time zero), so the switches, the LSB reset and the input gates set every node that floats in hold, and the operating point converges without ngspice's transient fallback (since 2026-12-25; the figures did not move by more than 0.0002 LSB). |
 | dac_settling | Both switches sample 0.5 V (the attenuating units follow the switch inputs), then DP9 rises 5 ns later through 200 Ohm. VREF is fed through 2 kOhm with the decoupling array on the internal node. |
 
 The switch testbench prints these figures:
