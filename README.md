@@ -70,6 +70,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | `make logic_smoke` | a short d_cosim run of the logic alone |
 | `make logic_bench` | the logic's self-checking bench and the reset test on the synthesised netlist |
 | `make flow` | the logic through the stock OpenROAD flow, with its slack and violations |
+| `make records` | the 64-sample record at all four corners, outside CI, with a table of the transistors' SNDR, the model's and the gap at each; it fails where the gap is over 2 dB |
 | `make model` | compiles the real-number model |
 | `make model_plan` | the model with ideal parts against the plan's charge-balance table |
 | `make sndr_vs_ro` | the model bench at every corner, then SNDR against Ro at the worst one (needs matplotlib in MODEL_PYTHON) |
