@@ -12,6 +12,7 @@ all: record
 include rtl/rtl.mk
 include layout/layout.mk
 include benches/crossings.mk
+include benches/carries.mk
 include flow/flow.mk
 include model/model.mk
 

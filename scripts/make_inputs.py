@@ -21,6 +21,10 @@ CONVERSIONS = [
 LONGEST_WAIT = [512, 890, 134, 900, 970, 577]
 # first conversion scored; the rest give the gain at the same corner
 STARTUP = [767, 128, 896, 320, 704]
+# 0.05 LSB below and above the boundaries where the most bits change, between two lead-ins at
+# the centre of code 512; a code's centre lies 0.5 LSB above its lower boundary
+BOUNDARIES = [512, 256, 768, 128, 384, 640, 896, 64, 448, 576, 960, 32, 992, 320, 704]
+CARRIES = [512] + [boundary + side for boundary in BOUNDARIES for side in (-0.55, -0.45)] + [512]
 
 
 def level(code):
@@ -72,3 +76,5 @@ if __name__ == "__main__":
           "stepped inputs of the Nd 15 conversions")
     write(ROOT / "benches" / "startup_inputs.inc", STARTUP, 1.04e-6,
           "stepped inputs after the supply ramp")
+    write(ROOT / "benches" / "carries_inputs.inc", CARRIES, FIRST_RISE,
+          "stepped inputs 0.05 LSB either side of 15 code boundaries")

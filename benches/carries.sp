@@ -1,0 +1,33 @@
+* carries: 32 conversions 0.05 LSB either side of 15 code boundaries, relaxed mode, VREF behind 2 kOhm
+.param nc=4 nd=12 ro=2k tfirst=40n
+
+vvdd vdd 0 {vdd}
+vvref vrefsrc 0 {vref}
+.include benches/carries_inputs.inc
+.include benches/converter.inc
+.include benches/sar_logic.inc
+.include circuits/meredecap_core.sp
+
+* The whole converter runs at the default reltol. At tt, 32 conversions gave the same codes
+* as at 1e-4 in half the time (344 s against 666 s).
+.option reltol=1e-3
+
+* The top plates float during the conversion. A 10 GOhm shunt on every node keeps the matrix
+* well conditioned (at ff_hot the drawn DAC stopped at a timestep of 2.5e-22 s with none, and
+* one mismatch sample at ff_cold stopped the same way with 1 TOhm). It leaks at most 100 pA
+* from a plate, about 14 uV (0.007 LSB) over a conversion.
+.option rshunt=1e10
+
+* gmin is raised from 1e-12 to 1e-10 because at ff_cold the deck stopped at a timestep of
+* 2.5e-22 s in conversion 24 with the logic delay at 0.25 ns, and ran through with it at 0.28 ns.
+.option gmin=1e-10
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+tran 0.1n 6.48u 0 0.2n
+wrdata conversions.txt v(clk) v(srcp) v(srcn) v(cmprdy) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+eprvcd xlogic.clk_d xlogic.rst_n_d xlogic.cmprdy_d xlogic.outp_d xlogic.outn_d xlogic.nc2_d xlogic.nc1_d xlogic.nc0_d xlogic.nd3_d xlogic.nd2_d xlogic.nd1_d xlogic.nd0_d xlogic.done_d > logic.vcd
+.endc
+.end
