@@ -18,6 +18,12 @@ vvref vrefsrc 0 pwl(0 0 0.5u {vref})
 * from a plate, about 14 uV (0.007 LSB) over a conversion.
 .option rshunt=1e10
 
+* XSPICE holds each analog input of a code model to a step of 0.1 V between Newton passes and
+* counts the pass as unconverged when it does. The logic's input bridges only compare with VDD/2,
+* so we lift the limit: it buys nothing here, and on a failing time step it hides the node that
+* ngspice would otherwise name ("cause unrecorded").
+.option convstep=1e3 convabsstep=1e3
+
 .control
 set wr_singlescale
 set wr_vecnames

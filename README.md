@@ -75,6 +75,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | `make layout` | draws build/layout/cdac.gds and build/layout/decap.gds |
 | `make kit_rules` | the project's own LU.b and wide-metal spacing checks on the drawn GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make carries` | the whole converter on inputs 0.05 LSB either side of 15 code boundaries at the four corners, with each corner's code error and codes, outside CI |
 | `signoff sim signoff/meredecap.toml BENCH --corner tt` | one bench at one corner while designing |
 
 .ci/run installs what the tests use and runs `make test`.
