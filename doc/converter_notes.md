@@ -79,12 +79,39 @@ The comparator's kickback row (0.012 LSB) is measured with a stiff reference and
 
 The cures are in the layout and the comparator. Ground lines between the bottom-plate tracks (on VSS, since a line on VREF would draw the same charge) need fewer tracks under each row than the present array has, because a track must lie under its plates to reach them. Neutralization from the comparator's own driver got the decision near code 900 right with 30u x 1u of cap_cmim a side, for about 20 uW and 3.5 % of full scale (comparator notes). Both are open under R7 of the design review.
 
+## Inputs at code boundaries
+
+The carries bench (benches/carries.sp) converts 32 inputs that sit 0.05 LSB below and above the 15 code boundaries where the most bits change: 512, 256, 768, 128, 384, 640, 896, 64, 448, 576, 960, 32, 992, 320 and 704, the side below first, between two lead-in conversions at the centre of code 512. An input 0.05 LSB from a boundary must come out as one of the two codes beside it, so each pair shows whether the redundancy takes the droop and the kick where a carry ripples through the upper bits. scripts/make_inputs.py writes the inputs to benches/carries_inputs.inc. The bench has its own configuration, benches/carries.toml, with the corners of the locked limits and no rows, so CI never runs it. `make carries` (three corners at a time with `make -j3 carries`) runs it at tt, ss_cold, ff_cold and ff_hot, writes each corner's figures, start time, run time and codes to build/carries/CORNER.line, and fails when a corner stops or prints no figures.
+
+`make carries` gave the results below (extracted DAC and decoupling array, the switches, comparator and loop as schematics, with the step limit of Simulator settings lifted). The ff_hot corner ran as its own target from 19:46 UTC, the other three in `make -j2 carries` from 19:55 UTC with the layout and logic as built, all on 2026-12-25. Every corner finished.
+
+| Corner | code_error_lsb | Full scale (Vpp) | Offset (LSB) | Margin (ns) | Start (UTC) | Run time |
+|---|---|---|---|---|---|---|
+| tt | 1 | 2.0503 | -0.53 | 50.0 | 19:55 | 505 s |
+| ss_cold | 1 | 2.0744 | -0.41 | 41.0 | 19:55 | 520 s |
+| ff_cold | 1 | 2.0146 | -0.69 | 67.6 | 20:03 | 513 s |
+| ff_hot | 1 | 2.0146 | -0.69 | 52.5 | 19:46 | 464 s |
+
+Note that the inputs sit at the boundaries of the 2 Vpp quantizer, not at the converter's own transitions, which the full scale above 2 Vpp and the offset of about -0.5 LSB move. Most pairs therefore give the same code on both sides (at tt, for example, 261 and 261 for the pair at 256), and the code error after the gain fit is 0 or -1 LSB on every conversion at every corner. Before the step limit was lifted, the same inputs gave 1 LSB at ss_cold, ff_cold and ff_hot as well (2026-12-25 from 18:47 and 19:11 UTC).
+
 ## Simulator settings
 
 The whole-converter decks also set `.option rshunt=1e10` (see the failures below).
 
 
 The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On the conversions bench at tt (`signoff sim`, once with each setting, schematic, first-cut comparator) both settings gave the same 32 codes, and the run took 344 s against 666 s on one thread, so only the looser setting fits the 8-minute budget. Block benches keep 1e-4.
+
+The plain whole-converter decks (conversions, startup, longest_wait and carries) also lift XSPICE's step limit on the analog inputs of code models (`.option convstep=1e3 convabsstep=1e3`). By default XSPICE lets such an input move by at most 0.1 V or a quarter of its last value, whichever is larger, from one Newton pass to the next, and counts the pass as unconverged when it clips. The logic's input bridges only compare CLK, RST_N, CMPRDY, OUTP and OUTN with VDD/2, so the limit gains nothing there, and on a time step that fails it hides the node that ngspice would otherwise name. The record's decks (scripts/record.py) still keep the default, because the record was not run again with the change.
+
+With the limit lifted, the conversions bench keeps the figures of the clean-clone CI run of 2026-12-25 from 16:26 UTC (`signoff sim signoff/meredecap.toml conversions`, from 19:46 UTC on 2026-12-25, extracted DAC and decoupling array). At tt it gives 1 LSB, 2.0499 Vpp, a 50.18 ns margin and 190.66 uW, with the same 32 codes as a tt run on the same circuits at 15:13 UTC that day, in 9 min 50 s with the logic's flow. At ff_hot it gives 2 LSB, 2.017 Vpp, an offset of -0.68 LSB and a 52.83 ns margin, in 7 min 44 s. At ff_hot the startup bench gives 1 LSB and the longest_wait bench a 36.48 ns margin (from 19:55 and 19:59 UTC).
+
+### The stall at ff_hot on the code-boundary inputs
+
+On the design of main cce591b the carries deck stops at ff_hot at 1.1119 us with `Timestep too small; time = 1.1119e-06, timestep = 2.5e-22: cause unrecorded`, in the wait of its sixth conversion (+499.9 mV). It stops at the same point every time (`signoff sim benches/carries.toml carries --corner ff_hot` on a copy of that commit, 2026-12-25 from 18:56 UTC, and two plain ngspice runs of the same deck with more nodes saved, extracted DAC). At the last accepted time point, 1.111896 us, the loop's delay node has just reached the trip point of its detector (DLY 0.821 V, DLYB 0.618 V and falling, GO 0.240 V and rising), the clock gate has not yet pulled CLKB down, and CLKC is still at 0 V. The comparator is in reset, the top plates sit at 0.131 and 0.233 V, every DAC bottom plate is at 0.979 V, the join has been open since decision 3, and no node lies outside the rails. The steps before it were at the 0.2 ns maximum.
+
+The printed step is ngspice's minimum step (1e-11 of the 0.2 ns maximum, 2e-21 s) divided by 8, so Newton failed at every step size down to the minimum, and no truncation-error cut was involved. "cause unrecorded" means that no node failed the convergence test on the last Newton pass. A device flagged the pass instead, and in this netlist only the logic's input bridges do that, through the step limit above. No comparator output, CMPRDY or CLK can move 0.1 V in 2e-21 s, so the Newton iterates were not converging anywhere, and the limit hid where.
+
+The stop sits on a knife edge of the time-step sequence. The same deck on the same design runs to the end with the step limit lifted (1 LSB, `signoff sim` from 20:03 UTC with the deck as it now stands) and with the KLU solver in place of Sparse 1.3, and past the stop with the 10 GOhm shunt changed by 1 % either way (both runs were stopped after about four minutes, well past 1.1119 us) and with reltol 1e-4 (design review, Review of the drawn core, R12). Each of these changes moves every time point from the start, so none of them points at a cause. The present design, whose attenuating input gates have since moved onto the boosted switch gates, runs the same inputs at ff_hot to the end (1 LSB, 7 min 52 s, 2026-12-25 from 18:47 UTC, extracted DAC). We found no node whose behaviour in the circuit causes the stop, and no setting can rule out such a stop on some other input set, since it depends on the exact time steps. With the step limit lifted, the next one will at least name its node, and `make carries` keeps these inputs running at every corner.
 
 ## Failures met
 
@@ -99,3 +126,4 @@ The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On 
 | Codes 880 to 895 all read 888 (7 LSB at tt, 10 LSB at ss_cold) once they floated | Each floating plate kept its extracted wiring in series with the units, so decisions 2 and 3 saw shorter steps than the later ones | The two sides' plates joined while they float |
 | Offset of about -2 LSB at every corner on the extracted DAC | TOPN 7 fF heavier than TOPP (its rows beside the dummy ring) against a common-mode fall of about 0.5 V | 7 fF trim capacitor from TOPP to ground in a spare slot |
 | One mismatch sample at ff_cold stopped at a timestep of 2.5e-22 s | Floating plates under a 1 TOhm shunt | 10 GOhm shunt, which leaks about 14 uV from a plate in a conversion; the same deck then ran past the stop with it and with gmin 1e-10 (ngspice outside signoff) |
+| The carries deck stopped at ff_hot at 1.1119 us with a step of 2.5e-22 s and "cause unrecorded" (design of main cce591b) | Newton failed at every step size at the loop's CLKC edge in the wait. A 1 % change of the shunt, the KLU solver, reltol 1e-4 and the present design all run through, so the stop is a knife edge of the time-step sequence, and no circuit node was found at fault. The input bridges' step limit flagged the last pass and hid its node | The step limit is lifted in the plain whole-converter decks, so that a future stop names its node, and `make carries` runs these inputs at every corner (Inputs at code boundaries) |
