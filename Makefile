@@ -39,7 +39,7 @@ $(VENV_READY):
 	touch $@
 
 # every target that runs Python waits for the environment
-record records inputs pytest signoff flow flow_reports logic_smoke logic_bench kit_rules layout_png \
+record records carries $(CARRIES_LINES) inputs pytest signoff flow flow_reports logic_smoke logic_bench kit_rules layout_png \
 model_plan sndr_vs_ro model_breakdown model_spectrum nc_nd_search $(CROSSINGS_LINES) \
 $(LAYOUT_DIR)/cdac.gds $(LAYOUT_DIR)/decap.gds: | $(VENV_READY)
 

@@ -62,6 +62,7 @@ def deck(vref, first):
         project_file("circuits/meredecap_core.sp"),
         ".option reltol=1e-3",
         ".option rshunt=1e10",
+        ".option convstep=1e3 convabsstep=1e3",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
