@@ -311,8 +311,13 @@ inputs at every corner and further mismatch draws. The findings continue the num
      - The conversions deck at ff_hot stopped with a time step too small on inputs 0.05 LSB
        either side of 15 code boundaries.
      - Serious
-     - See the converter notes, Failures met.
-     - ``make carries`` at every corner outside CI (converter notes).
+     - No circuit node was found at fault. The stop depends on the exact time steps (a 1 %
+       change of the shunt, the KLU solver or reltol 1e-4 all run through), and the input
+       bridges' step limit flagged the last Newton pass and hid its node. Every
+       whole-converter deck now lifts that limit (converter notes, The stall at ff_hot on
+       the code-boundary inputs). That cannot rule out a stop on other inputs.
+     - ``make carries`` at every corner outside CI: every corner finishes, 1 to 2 LSB
+       (converter notes, Inputs at code boundaries).
    * - R13
      - The comparator noise estimate swings from 91 to 971 uV over eight mismatch samples,
        and one sample reads 53.1 dB relaxed.

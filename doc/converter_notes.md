@@ -83,16 +83,18 @@ The cures are in the layout and the comparator. Ground lines between the bottom-
 
 The carries bench (benches/carries.sp) converts 32 inputs that sit 0.05 LSB below and above the 15 code boundaries where the most bits change: 512, 256, 768, 128, 384, 640, 896, 64, 448, 576, 960, 32, 992, 320 and 704, the side below first, between two lead-in conversions at the centre of code 512. An input 0.05 LSB from a boundary must come out as one of the two codes beside it, so each pair shows whether the redundancy takes the droop and the kick where a carry ripples through the upper bits. scripts/make_inputs.py writes the inputs to benches/carries_inputs.inc. The bench has its own configuration, benches/carries.toml, with the corners of the locked limits and no rows, so CI never runs it. `make carries` (three corners at a time with `make -j3 carries`) runs it at tt, ss_cold, ff_cold and ff_hot, writes each corner's figures, start time, run time and codes to build/carries/CORNER.line, and fails when a corner stops or prints no figures.
 
-`make carries` gave the results below (extracted DAC and decoupling array, the switches, comparator and loop as schematics, with the step limit of Simulator settings lifted). The ff_hot corner ran as its own target from 19:46 UTC, the other three in `make -j2 carries` from 19:55 UTC with the layout and logic as built, all on 2026-12-25. Every corner finished.
+`make -j3 carries` gave the results below on 2026-12-25 from 20:18 UTC, with the slow loop cycles of SLOW (loop notes), extracted DAC and decoupling array, the switches, comparator and loop as schematics, and the step limit of Simulator settings lifted. Every corner finished.
 
 | Corner | code_error_lsb | Full scale (Vpp) | Offset (LSB) | Margin (ns) | Start (UTC) | Run time |
 |---|---|---|---|---|---|---|
-| tt | 1 | 2.0503 | -0.53 | 50.0 | 19:55 | 505 s |
-| ss_cold | 1 | 2.0744 | -0.41 | 41.0 | 19:55 | 520 s |
-| ff_cold | 1 | 2.0146 | -0.69 | 67.6 | 20:03 | 513 s |
-| ff_hot | 1 | 2.0146 | -0.69 | 52.5 | 19:46 | 464 s |
+| tt | 1 | 2.0515 | -0.56 | 36.4 | 20:18 | 505 s |
+| ss_cold | 1 | 2.0754 | -0.44 | 22.7 | 20:18 | 530 s |
+| ff_cold | 2 | 2.0170 | -0.72 | 55.6 | 20:18 | 527 s |
+| ff_hot | 2 | 2.0163 | -0.66 | 43.4 | 20:27 | 482 s |
 
-Note that the inputs sit at the boundaries of the 2 Vpp quantizer, not at the converter's own transitions, which the full scale above 2 Vpp and the offset of about -0.5 LSB move. Most pairs therefore give the same code on both sides (at tt, for example, 261 and 261 for the pair at 256), and the code error after the gain fit is 0 or -1 LSB on every conversion at every corner. Before the step limit was lifted, the same inputs gave 1 LSB at ss_cold, ff_cold and ff_hot as well (2026-12-25 from 18:47 and 19:11 UTC).
+Before SLOW, from 19:46 and 19:55 UTC the same day, every corner gave 1 LSB, with margins of 50.0, 41.0, 67.6 and 52.5 ns.
+
+Note that the inputs sit at the boundaries of the 2 Vpp quantizer, not at the converter's own transitions, which the full scale above 2 Vpp and the offset of about -0.5 LSB move. Most pairs therefore give the same code on both sides (at tt, for example, 261 and 261 for the pair at 256), and before SLOW the code error after the gain fit was 0 or -1 LSB on every conversion at every corner. Before the step limit was lifted, the same inputs gave 1 LSB at ss_cold, ff_cold and ff_hot as well (2026-12-25 from 18:47 and 19:11 UTC).
 
 ## Simulator settings
 
@@ -101,7 +103,7 @@ The whole-converter decks also set `.option rshunt=1e10` (see the failures below
 
 The whole-converter decks set `.option reltol=1e-3` after the header's 1e-4. On the conversions bench at tt (`signoff sim`, once with each setting, schematic, first-cut comparator) both settings gave the same 32 codes, and the run took 344 s against 666 s on one thread, so only the looser setting fits the 8-minute budget. Block benches keep 1e-4.
 
-The plain whole-converter decks (conversions, startup, longest_wait and carries) also lift XSPICE's step limit on the analog inputs of code models (`.option convstep=1e3 convabsstep=1e3`). By default XSPICE lets such an input move by at most 0.1 V or a quarter of its last value, whichever is larger, from one Newton pass to the next, and counts the pass as unconverged when it clips. The logic's input bridges only compare CLK, RST_N, CMPRDY, OUTP and OUTN with VDD/2, so the limit gains nothing there, and on a time step that fails it hides the node that ngspice would otherwise name. The record's decks (scripts/record.py) still keep the default, because the record was not run again with the change.
+The plain whole-converter decks (conversions, startup, longest_wait and carries) also lift XSPICE's step limit on the analog inputs of code models (`.option convstep=1e3 convabsstep=1e3`). By default XSPICE lets such an input move by at most 0.1 V or a quarter of its last value, whichever is larger, from one Newton pass to the next, and counts the pass as unconverged when it clips. The logic's input bridges only compare CLK, RST_N, CMPRDY, OUTP and OUTN with VDD/2, so the limit gains nothing there, and on a time step that fails it hides the node that ngspice would otherwise name. The record's decks (scripts/record.py) lift it too.
 
 With the limit lifted, the conversions bench keeps the figures of the clean-clone CI run of 2026-12-25 from 16:26 UTC (`signoff sim signoff/meredecap.toml conversions`, from 19:46 UTC on 2026-12-25, extracted DAC and decoupling array). At tt it gives 1 LSB, 2.0499 Vpp, a 50.18 ns margin and 190.66 uW, with the same 32 codes as a tt run on the same circuits at 15:13 UTC that day, in 9 min 50 s with the logic's flow. At ff_hot it gives 2 LSB, 2.017 Vpp, an offset of -0.68 LSB and a 52.83 ns margin, in 7 min 44 s. At ff_hot the startup bench gives 1 LSB and the longest_wait bench a 36.48 ns margin (from 19:55 and 19:59 UTC).
 

@@ -25,7 +25,7 @@ Every figure below names its source: the real-number model (model), the whole co
 | Fast | any | 0 | up to 250 Ohm | a stiff reference, shortest conversion |
 | Relaxed | 4 | 12 | up to 2 kOhm | a weak shared reference buffer |
 
-NC and ND are registered at the falling CLK edge and held for the whole conversion, so a change on the pins takes effect at the next sample. ND = 0, or NC outside 1 to 6, turns the wait off. NC = 4 with ND = 15 is the longest wait the pins allow, and it still ends before the rising CLK edge at every corner (see Timing).
+NC and ND are registered at the falling CLK edge and held for the whole conversion, so a change on the pins takes effect at the next sample. ND = 0, or NC outside 1 to 6, turns the wait off. For ND of 1 to 12 every loop cycle from bit-cycle NC to the end of the conversion is about 0.9 ns longer at ss_cold (0.7 ns at tt), which gives the reference more time to recover; waits of 13 to 15 cycles run at the plain cycle. NC = 4 with ND = 15 is the longest wait the pins allow, and it still ends before the rising CLK edge at every corner (see Timing).
 
 ## Timing
 
