@@ -24,6 +24,12 @@ vvref vrefsrc 0 pwl(0 0 0.5u {vref})
 * ngspice would otherwise name ("cause unrecorded").
 .option convstep=1e3 convabsstep=1e3
 
+* KLU in place of the default Sparse solver. With Sparse this deck stopped at ff_hot with a
+* time step too small (2.949 us, in the wait of conversion 15), and so did a record chunk at tt
+* and the code-boundary inputs at ff_hot on an earlier design; all three run through with KLU,
+* the record chunk with the same codes.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -218,7 +218,7 @@ SAMPLER_FIRST_RISE = 40e-9
 SAMPLER_HOLD_READ = 15e-9
 # differential levels of the lead-in and the memory pairs, then the sine
 SAMPLER_STEPS = (0.0, 0.9, 0.0, -0.9, 0.0)
-SAMPLER_SINE_SAMPLES = 24
+SAMPLER_SINE_SAMPLES = 16
 SAMPLER_FREQUENCY = 5e6 * 7 / 64
 SAMPLER_PEAK = 10 ** (-1 / 20) * m.FULL_SCALE_V / 2
 
@@ -382,6 +382,12 @@ def loop_deck(common, difference):
     """The loop bench at another common mode and input, without its run with SLOW high."""
     text = replace_once(bench_deck("loop.sp"), ".param vcm=0.55 vd=1.92m",
                         f".param vcm={common} vd={difference}")
+    # 12 cycles are enough for a mean, and the enable is cut short to match
+    for old, new in ((".tran 20p 190n", ".tran 20p 110n"), ("rise=25", "rise=13"),
+                     ("/24*1e9", "/12*1e9"), ("while k < 25", "while k < 13"),
+                     ("from=176n to=190n", "from=101n to=110n"),
+                     ("175n {vdd} 175.15n 0", "100n {vdd} 100.15n 0")):
+        text = replace_once(text, old, new)
     start = text.find("* the slow cycle")
     stop = text.find(".endc", start)
     if start < 0 or stop < 0:

@@ -63,6 +63,8 @@ def deck(vref, first):
         ".option reltol=1e-3",
         ".option rshunt=1e10",
         ".option convstep=1e3 convabsstep=1e3",
+        # KLU, as in the conversions deck: chunk 6 at tt stopped with Sparse
+        ".option klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

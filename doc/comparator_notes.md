@@ -56,6 +56,10 @@ One converter run with this comparator, `signoff sim signoff/meredecap.toml conv
 
 Both offset sigmas fell (1.23 to 1.14 mV and 2.62 to 2.17 mV), because the higher preamplifier gain divides the latch mismatch further, but both remain far over 0.5 mV. The drift meets its 4 mV row. One sample decides in 0.801 ns, at the nominal 0.787 ns plus two sigma.
 
+### Offset search
+
+The bench reads the offset as the plates' difference at the first decision that goes to OUTP on a rising ramp. It first ran one ramp in 0.1 mV steps over +-20 mV, 400 clocks at each common-mode end, which took about a minute a run and 34 runs in CI. It now finds the offset with a coarse ramp in 1 mV steps (40 clocks) and reads it with a fine ramp in 0.1 mV steps from 4 mV below the coarse answer to 3 mV above it. The fine ramp rises as slowly as the single ramp did, so the plates lag the source by the same amount. The coarse ramp flips up to about 1.5 mV late, because the plates have not settled from the last kick at its faster rate: with the fine ramp starting only 1.5 mV below, one of 30 samples flipped on the fine ramp's first clock and voided its run. A run now takes about 15 s. Over the 30 samples at tt (`signoff sim signoff/meredecap.toml comparator --corner tt -j 2`, 2026-12-25 from 19:29 UTC, schematic) the sigmas are 1.156 and 2.165 mV against 1.14 and 2.17 mV from the single ramp, and no sample's offset moved by more than 0.1 mV, the ramp's step.
+
 ## Noise estimate
 
 The bench comparator_noise is an estimate from .noise, because ngspice has no periodic noise. It adds three parts at each common-mode end, all taken at operating points read from a transient copy at the same corner:

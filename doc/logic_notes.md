@@ -17,6 +17,7 @@ The SAR logic (rtl/sar_logic.sv) runs one conversion per CLK period. The falling
 | DP[9:0], DN[9:0] | out | DAC bottom plates switched to VSS on the P and N side |
 | DOUT[9:0] | out | offset-binary code |
 | DONE | out | one pulse per conversion |
+| SLOW | out | high from bit-cycle NC to the end of the conversion when ND is 1 to 12, lengthens the loop's cycle |
 
 RST_N clears every flop and latch, and every output is then low. It must be low at some point before the first conversion (holding it low from time zero is fine), otherwise the flops start unknown.
 
@@ -27,6 +28,8 @@ While CLK is high, EN, DP and DN are low, so every bottom plate sits on VREF. At
 Each decision has its own P and N set latch (sg13g2_dlhrq_1 with its data tied high, cleared between conversions). A one-hot token opens three AND gates for the decision in hand, one each on CMPRDY and on the two gated rails. Each rail first passes one of two half gates, open only on the deciding pulses of decisions 1 to 6 or of decisions 7 to 11, so that the decision gates behind them and their wire see neither the wait pulses, nor the other half's decisions, nor an idle comparator. The rail that rises opens its own latch, so the DAC bit switches straight from the comparator's answer, and the falling edge of the gated CMPRDY moves the token on. The enables (the token, the wait, taken[6] for the halves, and busy) therefore change only after CMPRDY has fallen, and because CMPRDY falls after both rails, all gate inputs are low by then and no gate can glitch.
 
 In bit-cycle NC the first ND pulses only step a 4-bit ripple counter, whose gate closes once the count reaches ND, and pulse ND+1 is the decision. With NC = 4 and ND = 12 a conversion therefore takes 23 pulses: decisions 1 to 3, twelve wait pulses, then decisions 4 to 11. ND = 0, or NC outside 1 to 6, turns the wait off.
+
+SLOW rises after the falling CMPRDY edge that ends bit-cycle NC - 1 (at the falling CLK edge for NC = 1) and falls with EN, as long as ND is 1 to 12. The loop then adds about 0.9 ns to every cycle at ss_cold, so the reference recovers longer in the wait and between the steps after it (Self-oscillation loop, Slow cycles). Waits of 13 to 15 cycles are long enough without it, and the longest of them has no time to spare at fast transistors with slow passives and 95 C. SLOW changes only when the token does, so it is as free of glitches as the other enables. The flow leaves it untimed, since a late edge only moves one loop cycle by part of the added delay, and the converter's decision margins include that. The logic bench checks SLOW after every falling CMPRDY edge.
 
 The falling CMPRDY edge after decision 11 ends the conversion. EN falls, DOUT is registered, DP and DN clear, and DONE rises and stays high until the next falling CLK edge. DOUT holds from that DONE to the next one, and it changes together with the rising DONE edge, so a bench should sample it while DONE is high.
 

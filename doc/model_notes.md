@@ -12,7 +12,7 @@ The ratio r_k is the group's capacitance over everything on the top plate (units
 
 The internal VREF node is the decoupling array behind Ro. The reference net is the array plus every bottom plate that sits on VREF, with its unit capacitors, its own wiring to ground and its wiring to the other bottom plates. We keep the charge of that net. When a driver moves a plate off VREF, the plate leaves with its charge and the node is solved again for the new state. This gives the droop of every step from the charge that the bottom-plate moves really take, including the top plate's move and the neighbours that a falling plate drags along. Between events the node recovers with the exact exponential exp(-t / (Ro C)), where C is the capacitance that the net presents in that state (about the array alone while the top plates float). The reset of the bits after decision 11 and the rising CLK edge, where the switches take over the top plates, are charge steps of the same kind.
 
-The comparator compares the two plates at each rising CLKC edge, minus its offset, plus a seeded Gaussian noise sample. OUTP or OUTN and CMPRDY follow together after the decision time, and the loop starts the next evaluation one loop cycle after the last one, counted from the decision. DP and DN reach the drivers a logic delay after the rail, which the model reads from the d_cosim line that the transistor benches use (0.40 ns since the power trim of 2026-12-25, through the rail's half gate, the decision gate and the set latch; 0.25 ns before it, and 0.28 ns with the earlier logic that took its decisions on CMPRDY; the runs quoted below from before 2026-12-25 06:00 UTC used 0.25 or 0.28 ns), and EN starts the first evaluation 0.75 ns after the sampling edge plus the loop's start delay. kT/C noise of each top plate is added at the sampling edge.
+The comparator compares the two plates at each rising CLKC edge, minus its offset, plus a seeded Gaussian noise sample. OUTP or OUTN and CMPRDY follow together after the decision time, and the loop starts the next evaluation one loop cycle after the last one, counted from the decision. The cycle depends on the plates' common mode and difference at that evaluation (The loop cycle in the model), and while the logic's SLOW is high it is longer by what the loop bench measures. At the rising CLK edge each input is moved by the sampler's error (The sampler in the model). DP and DN reach the drivers a logic delay after the rail, which the model reads from the d_cosim line that the transistor benches use (0.40 ns since the power trim of 2026-12-25, through the rail's half gate, the decision gate and the set latch; 0.25 ns before it, and 0.28 ns with the earlier logic that took its decisions on CMPRDY; the runs quoted below from before 2026-12-25 06:00 UTC used 0.25 or 0.28 ns), and EN starts the first evaluation 0.75 ns after the sampling edge plus the loop's start delay. kT/C noise of each top plate is added at the sampling edge.
 
 | File | Module | Contents |
 |---|---|---|
@@ -34,7 +34,7 @@ scripts/model_extract.py writes small decks around $SIGNOFF_HEADER and $SIGNOFF_
 | decoupling_f | model_reference | 100 fC drawn from the internal node with the array and its wire estimate | 9.18 pF |
 | offset_v, decision_ns | model_comparator (benches/comparator.sp) | offset at -0.06 V common mode, decision on 1 LSB | 0.05 mV, 0.79 ns |
 | noise_rms_v | model_noise (benches/comparator_noise.sp) | .noise estimate at -0.06 V common mode, an estimate and not a transient noise figure | 293 uV |
-| cycle_ns, start_ns, slow_extra_ns | model_loop (benches/loop.sp) | mean loop cycle at 0.55 V common mode on 1 LSB, EN to the first CLKC edge, and what SLOW adds to the cycle | 5.62 ns, 0.11 ns, 0.83 ns |
+| cycle_ns, start_ns, slow_extra_ns | model_loop (benches/loop.sp) | mean loop cycle at 0.55 V common mode on 1 LSB, EN to the first CLKC edge, and what SLOW adds to the cycle | 5.62 ns, 0.11 ns, 0.67 ns |
 | cycle_mid_ns, cycle_low_ns, cycle_ln_ns | model_loop_mid, model_loop_low, model_loop_large (benches/loop.sp at other inputs) | loop cycle at 0.30 and 0.05 V common mode on 1.92 mV, and its change per neper of input from 1.92 to 60 mV at 0.30 V | see The loop cycle in the model |
 | sampler_a2, sampler_a3, sampler_t0_ns, sampler_t1_ns, sampler_t2_ns, sampler_memory | model_sampler | held difference of both switches with the DAC and comparator as load, against the input's level, slope and previous sample | see The sampler in the model |
 | sampling_rms_v | none | kT/C of one plate at the corner's temperature | 39.4 uV |
@@ -205,35 +205,35 @@ The 64-sample record is too short to rank these. With the ss_cold parameters, ch
 
 ## SNDR against Ro
 
-`make sndr_vs_ro` runs the model bench at the four corners without mismatch samples. It takes the parameters of the corner with the lowest sndr_relaxed_db and sweeps Ro for both modes, then writes doc/sndr_vs_ro.csv and doc/sndr_vs_ro.png. matplotlib draws the figure, and the CI environment does not install it, so MODEL_PYTHON must name a Python that has it. The run of 2026-12-25 (from 09:33 UTC, model, extracted DAC and decoupling array) took ss_cold (56.23 dB) and gave:
+`make sndr_vs_ro` runs the model bench at the four corners without mismatch samples. It takes the parameters of the corner with the lowest sndr_relaxed_db and sweeps Ro for both modes, then writes doc/sndr_vs_ro.csv and doc/sndr_vs_ro.png. matplotlib draws the figure, and the CI environment does not install it, so MODEL_PYTHON must name a Python that has it. The run of 2026-12-25 (from 20:18 UTC, model with the sampler, the loop cycle against common mode and the slow cycles, extracted DAC and decoupling array) took ss_cold (56.35 dB) and gave:
 
 | Ro (Ohm) | Fast, Nd 0 (dB) | Relaxed, Nc 4, Nd 12 (dB) |
 |---|---|---|
-| 250 | 58.89 | 58.88 |
-| 500 | 52.45 | 58.64 |
-| 1000 | 46.50 | 57.93 |
-| 2000 | 45.36 | 56.23 |
-| 4000 | 44.78 | 52.24 |
-| 8000 | 44.62 | 47.25 |
+| 250 | 58.91 | 58.81 |
+| 500 | 52.45 | 58.77 |
+| 1000 | 46.62 | 58.07 |
+| 2000 | 45.56 | 56.35 |
+| 4000 | 45.11 | 51.65 |
+| 8000 | 44.94 | 46.53 |
 
-Relaxed mode is 6.2 to 11.4 dB ahead of Nd 0 from 500 Ohm to 4 kOhm, and the two meet at 250 Ohm, where the wait buys nothing. Above 2 kOhm the 12-cycle wait no longer lets the reference recover, and relaxed mode falls below 56 dB.
+Relaxed mode is 6.3 to 11.5 dB ahead of Nd 0 from 500 Ohm to 2 kOhm, and the two meet at 250 Ohm, where the wait buys nothing. Above 2 kOhm the 12-cycle wait no longer lets the reference recover, and relaxed mode falls below 56 dB. The run from 09:33 UTC, before the model's new terms and the slow cycles, had given 56.23 dB at 2 kOhm and 52.24 dB at 4 kOhm.
 
 ![SNDR against Ro](sndr_vs_ro.png)
 
 ## Search for Nc and Nd
 
-`make nc_nd_search` runs scripts/model_search.py on the corner runs of the last `make sndr_vs_ro`. The loop's timing does not depend on Ro. The script therefore first converts a 256-sample record at ss_cold, the slowest loop, for every Nc from 0 to 7 and every Nd from 0 to 15, and it keeps the settings whose conversions all end before the rising CLK edge. At each Ro of the sweep it scores every kept setting on 1024 samples (101 cycles) with the parameters of the worst corner for sndr_relaxed. It then converts the best setting again on the specification's 4096 samples, next to relaxed mode and Nd 0. Four model runs go at once (SEARCH_JOBS), one thread each. The run of 2026-12-25 (from 09:49 UTC, about 20 minutes, model, ss_cold parameters of the 09:33 UTC `make sndr_vs_ro`) wrote doc/nc_nd_search.csv:
+`make nc_nd_search` runs scripts/model_search.py on the corner runs of the last `make sndr_vs_ro`. The loop's timing does not depend on Ro. The script therefore first converts a 256-sample record at ss_cold, the slowest loop, for every Nc from 0 to 7 and every Nd from 0 to 15, and it keeps the settings whose conversions all end before the rising CLK edge. At each Ro of the sweep it scores every kept setting on 1024 samples (101 cycles) with the parameters of the worst corner for sndr_relaxed. It then converts the best setting again on the specification's 4096 samples, next to relaxed mode and Nd 0. SEARCH_JOBS model runs go at once, one thread each. The run of 2026-12-25 (from 20:35 UTC, about 12 minutes with 6 jobs, model, ss_cold parameters of the 20:18 UTC `make sndr_vs_ro`) wrote doc/nc_nd_search.csv:
 
 | Ro (Ohm) | Best Nc, Nd | Best on 1024 (dB) | Best on 4096 (dB) | Relaxed on 4096 (dB) | Nd 0 on 4096 (dB) |
 |---|---|---|---|---|---|
-| 250 | 6, 9 | 58.89 | 58.81 | 58.88 | 58.89 |
-| 500 | 4, 3 | 58.76 | 58.65 | 58.64 | 52.45 |
-| 1000 | 4, 13 | 58.17 | 57.92 | 57.93 | 46.50 |
-| 2000 | 4, 15 | 56.58 | 56.38 | 56.23 | 45.36 |
-| 4000 | 4, 11 | 52.47 | 52.32 | 52.24 | 44.78 |
-| 8000 | 4, 10 | 48.27 | 48.25 | 47.25 | 44.62 |
+| 250 | 5, 7 | 59.27 | 58.87 | 58.81 | 58.91 |
+| 500 | 4, 7 | 59.08 | 58.77 | 58.77 | 52.45 |
+| 1000 | 4, 8 | 58.09 | 58.04 | 58.07 | 46.62 |
+| 2000 | 4, 12 | 56.35 | 56.35 | 56.35 | 45.56 |
+| 4000 | 4, 13 | 52.63 | 52.73 | 51.65 | 45.11 |
+| 8000 | 4, 13 | 48.38 | 48.44 | 46.53 | 44.94 |
 
-Every setting ends in time at ss_cold: NC 4 with ND 15 leaves 23.6 ns there on the transistors (longest_wait bench, clean-clone CI runs of 2026-12-25 from 15:24 and 16:26 UTC). Nc 4 wins from 500 Ohm up, and the wait that helps most grows with Ro up to 2 kOhm. Above that, the pins' longest wait no longer lets the reference recover, and a shorter one scores as well within the short record's scatter. At 250 Ohm every setting gives about the same codes on 4096 samples, so the choice listed there means nothing; there and at 1 kOhm the pick from 1024 samples lands a little below relaxed mode or Nd 0 on 4096. The search scores on 1024 samples, whose scatter is about 0.1 to 0.3 dB against 4096, so a setting within that of the best is as good.
+Every setting ends in time at ss_cold in the model. Relaxed mode itself is the best setting at 2 kOhm. Above that, Nd 13 scores best; waits of 13 to 15 cycles run without slow cycles (loop notes, Slow cycles). At 250 Ohm every setting gives about the same codes on 4096 samples, so the choice listed there means nothing, and at 1 kOhm the pick from 1024 samples lands a little below relaxed mode on 4096. The search scores on 1024 samples, whose scatter is about 0.1 to 0.3 dB against 4096, so a setting within that of the best is as good.
 
 ## Planted fault
 
