@@ -314,8 +314,9 @@ inputs at every corner and further mismatch draws. The findings continue the num
      - No circuit node was found at fault. The stop depends on the exact time steps (a 1 %
        change of the shunt, the KLU solver or reltol 1e-4 all run through), and the input
        bridges' step limit flagged the last Newton pass and hid its node. Every
-       whole-converter deck now lifts that limit (converter notes, The stall at ff_hot on
-       the code-boundary inputs). That cannot rule out a stop on other inputs.
+       whole-converter deck now lifts that limit and runs on the KLU solver, after two more
+       stops on Sparse in a CI run with the slow cycles (converter notes, Simulator
+       settings). That lowers the odds of a stop on other inputs and cannot rule it out.
      - ``make carries`` at every corner outside CI: every corner finishes, 1 to 2 LSB
        (converter notes, Inputs at code boundaries).
    * - R13

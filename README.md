@@ -41,20 +41,21 @@ Fast mode is ND = 0. Relaxed mode is NC = 4, ND = 12.
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, from the clean-clone CI run of 2026-12-25 from 16:26 UTC:
+The datasheet (doc/datasheet.md) holds every figure with its source (model, schematic or extracted layout) and the run that made it, together with the pins, modes, timing, offset, power by block, area and the plots. In short, from the clean-clone CI run of 2026-12-25 from 21:31 UTC (29.9 minutes and 192 CPU-minutes on 8 cores):
 
 | Figure | Limit | Worst corner | Source |
 |---|---|---|---|
-| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 56.23 (ss_cold) | model |
-| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 57.97 (ff_hot) | model |
-| Model against the transistor record (dB) | at most 2 | 1.01 (tt) | model and extracted |
-| Code error, 32 conversions (LSB) | at most 3 | 2 (ff_cold, ff_hot) | extracted |
+| SNDR, relaxed, Ro 2 kOhm (dB) | at least 56 | 56.36 (ss_cold) | model |
+| SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 58.05 (ff_hot) | model |
+| Model against the transistor record, tt and ss_cold (dB) | at most 2 | 0.27 (tt) | model and extracted |
+| Transistor record SNDR, 64 samples (dB) | at least 56 (printed only) | 57.45 (ss_cold) | extracted |
+| Code error, 32 conversions (LSB) | at most 3 | 2 (ff_hot) | extracted |
 | Sampling switch distortion (dBc) | at most -70 | -80.7 (ss_cold) | extracted DAC as load |
 | Power at tt (uW) | at most 200 | 190.7, routed logic | extracted |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
-| Logic setup and hold slack, slow and fast (ns) | at least 0 | 0.109 and 0.153 | OpenROAD |
+| Logic setup and hold slack, slow and fast (ns) | at least 0 | 0.084 and 0.152 | OpenROAD |
 
-Rows still open are on the pending list (signoff/pending) with their best figures and reasons. The SNDR rows rest on the model, which reads 1.01 dB above the transistors on the 64-sample record at tt (0.57, 0.46 and 1.15 dB in earlier runs, so the figure moves by tenths of a dB) and 1.42 dB above them at ss_cold (run outside CI); how the drawn DAC was brought to them is in the model notes (Real-number model, Attempts on the SNDR rows).
+Rows still open are on the pending list (signoff/pending) with their best figures and reasons. The SNDR rows rest on the model, which takes the sampling switches' measured transfer and the loop cycle at the plates' own common mode from block runs at each corner, and which reads within 0.27 dB of the transistors on the 64-sample record at tt and ss_cold in CI and within 1.17 dB at all four corners in `make records` (model notes, Agreement with the transistors).
 
 ## Running it
 

@@ -144,7 +144,7 @@ The capacitors alone meet the noise row but slow the decision by 0.1 to 0.3 ns, 
 
 | Row | Best figure | Limit |
 |---|---|---|
-| comparator_offset_sigma | 1.14 mV (30 samples, tt) | 0.5 mV |
+| comparator_offset_sigma | 1.16 mV (30 samples, tt, two-stage search; 1.14 mV with the single ramp) | 0.5 mV |
 | comparator_offset_low_sigma | 2.17 mV (30 samples, tt) | 0.5 mV |
 
 The decision near code 900 on a 0.3 LSB input is still wrong (see Kickback near threshold). The remaining levers we see are an offset trim, which is a topology change, and a kick cancellation that does not draw its charge from VDD.

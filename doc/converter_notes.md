@@ -107,6 +107,8 @@ The plain whole-converter decks (conversions, startup, longest_wait and carries)
 
 With the limit lifted, the conversions bench keeps the figures of the clean-clone CI run of 2026-12-25 from 16:26 UTC (`signoff sim signoff/meredecap.toml conversions`, from 19:46 UTC on 2026-12-25, extracted DAC and decoupling array). At tt it gives 1 LSB, 2.0499 Vpp, a 50.18 ns margin and 190.66 uW, with the same 32 codes as a tt run on the same circuits at 15:13 UTC that day, in 9 min 50 s with the logic's flow. At ff_hot it gives 2 LSB, 2.017 Vpp, an offset of -0.68 LSB and a 52.83 ns margin, in 7 min 44 s. At ff_hot the startup bench gives 1 LSB and the longest_wait bench a 36.48 ns margin (from 19:55 and 19:59 UTC).
 
+The whole-converter decks, the record's included, also run on the KLU solver (`.option klu`) in place of the default Sparse 1.3. With SLOW in place, the clean-clone CI run of 2026-12-25 from 20:47 UTC stopped twice with a time step too small on Sparse: the conversions deck at ff_hot at 2.949 us, in the wait of conversion 15, with "cause unrecorded" even with the step limit lifted, and chunk 6 of the record at tt at 475.5 ns, 5.5 ns after a sampling edge, with "trouble with node clk". Both stop at the same point when run again. On KLU both run through (ngspice outside signoff, the decks that CI wrote, extracted DAC), the record chunk with the same nine codes as two Sparse runs that got through with gmin 1e-10 or without the lifted step limit, in 137 s of CPU. KLU took 457 s for the conversions deck at ff_hot. So far every such stop has gone away with a change that moves the time steps, and none pointed at a circuit node, so KLU lowers the odds and does not rule a stop out.
+
 ### The stall at ff_hot on the code-boundary inputs
 
 On the design of main cce591b the carries deck stops at ff_hot at 1.1119 us with `Timestep too small; time = 1.1119e-06, timestep = 2.5e-22: cause unrecorded`, in the wait of its sixth conversion (+499.9 mV). It stops at the same point every time (`signoff sim benches/carries.toml carries --corner ff_hot` on a copy of that commit, 2026-12-25 from 18:56 UTC, and two plain ngspice runs of the same deck with more nodes saved, extracted DAC). At the last accepted time point, 1.111896 us, the loop's delay node has just reached the trip point of its detector (DLY 0.821 V, DLYB 0.618 V and falling, GO 0.240 V and rising), the clock gate has not yet pulled CLKB down, and CLKC is still at 0 V. The comparator is in reset, the top plates sit at 0.131 and 0.233 V, every DAC bottom plate is at 0.979 V, the join has been open since decision 3, and no node lies outside the rails. The steps before it were at the 0.2 ns maximum.
@@ -128,4 +130,5 @@ The stop sits on a knife edge of the time-step sequence. The same deck on the sa
 | Codes 880 to 895 all read 888 (7 LSB at tt, 10 LSB at ss_cold) once they floated | Each floating plate kept its extracted wiring in series with the units, so decisions 2 and 3 saw shorter steps than the later ones | The two sides' plates joined while they float |
 | Offset of about -2 LSB at every corner on the extracted DAC | TOPN 7 fF heavier than TOPP (its rows beside the dummy ring) against a common-mode fall of about 0.5 V | 7 fF trim capacitor from TOPP to ground in a spare slot |
 | One mismatch sample at ff_cold stopped at a timestep of 2.5e-22 s | Floating plates under a 1 TOhm shunt | 10 GOhm shunt, which leaks about 14 uV from a plate in a conversion; the same deck then ran past the stop with it and with gmin 1e-10 (ngspice outside signoff) |
+| The conversions deck at ff_hot and record chunk 6 at tt stopped with a time step too small (CI run from 20:47 UTC, Sparse solver) | Not found; both repeat exactly and run through with a changed time-step sequence | KLU in every whole-converter deck (Simulator settings) |
 | The carries deck stopped at ff_hot at 1.1119 us with a step of 2.5e-22 s and "cause unrecorded" (design of main cce591b) | Newton failed at every step size at the loop's CLKC edge in the wait. A 1 % change of the shunt, the KLU solver, reltol 1e-4 and the present design all run through, so the stop is a knife edge of the time-step sequence, and no circuit node was found at fault. The input bridges' step limit flagged the last pass and hid its node | The step limit is lifted in the plain whole-converter decks, so that a future stop names its node, and `make carries` runs these inputs at every corner (Inputs at code boundaries) |

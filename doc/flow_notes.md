@@ -81,6 +81,8 @@ From `signoff sim signoff/meredecap.toml flow` (scripts/flow_run.py) on 2026-12-
 | Standard cells, fill excluded | | | cell_count = 374 |
 | Die, with the 17.5 um margin for the power rings (um2) | | | die_area_um2 = 21264 |
 
+With the SLOW output (logic notes), the flow in the clean-clone CI run of 2026-12-25 from 21:31 UTC gives 0.084 and 0.385 ns of setup slack, 0.369 and 0.152 ns of hold, no routing violations, 382 cells with 5245.4 um2 and a 21652 um2 die. SLOW itself is not timed (flow/constraint.sdc says why). Which path lost the 25 ps of setup slack was not looked at. The table above is from before SLOW.
+
 The closest groups at the slow corner are the DAC bits (outn 0.109 ns, outp 0.113 ns), which now pass a half gate, the decision gate and the set latch, and decision 11 into the code flops (conversion_end, 0.131 ns). At the fast corner hold is closest on the rail half gates (0.153 to 0.159 ns) and the CLK group (0.158 ns). The checks that every enable changes only after its gate's clock has fallen sit in the cmprdy, outp, outn and half-gate hold groups, whose worst slacks at the fast corner are 0.234, 0.353, 0.352 and 0.153 ns.
 
 The run before the power trim (2026-12-24, 23:03 UTC, flops for the DAC bits and a buffer on each rail) gave 0.113 and 0.353 ns of setup slack, 0.371 and 0.153 ns of hold, 5501.3 um2 of cells in 366 instances and a 23174 um2 die.

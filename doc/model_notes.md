@@ -59,25 +59,23 @@ SNDR and SFDR come from adcmeasure.spectrum_figures on the coherent record witho
 
 ## Results
 
-`make sndr_vs_ro` on 2026-12-25 (from 09:33 UTC) ran `signoff sim signoff/meredecap.toml model --corner CORNER --samples 0` at each corner. These are model figures, with parameters from the extracted DAC and decoupling array and every other block a schematic. The layout is the one of attempt 3c below with the wider join of the attenuating plates, and the logic is the trimmed one (logic delay 0.40 ns). No mismatch samples were run here, so sfdr_mismatch comes only from CI.
+The clean-clone CI run of 2026-12-25 from 21:31 UTC (.ci/run on commit 6572eed) ran the model bench at each corner and at 8 mismatch samples at tt. These are model figures, with parameters from the extracted DAC and decoupling array and every other block a schematic, the sampler and loop-cycle terms in, and SLOW in the logic and the loop.
 
 | Figure | Limit | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr_relaxed_db | at least 56 | 56.58 | 56.23 | 56.47 | 56.40 |
-| sndr_fast_db | at least 57 | 58.87 | 58.89 | 59.13 | 57.98 |
-| relaxed_gain_db | at least 3 (stretch) | 12.10 | 10.87 | 11.49 | 11.57 |
-| sfdr_db | at least 66 (stretch, under mismatch) | 70.22 | 70.02 | 70.15 | 71.63 |
-| sndr_no_wait_db | | 44.48 | 45.36 | 44.98 | 44.82 |
-| model_cycle_ns | | 5.61 | 6.43 | 4.71 | 5.34 |
+| sndr_relaxed_db | at least 56 | 56.80 | 56.36 | 56.74 | 56.51 |
+| sndr_fast_db | at least 57 | 58.87 | 58.91 | 59.15 | 58.05 |
+| relaxed_gain_db | at least 3 (stretch) | 12.20 | 10.78 | 11.67 | 11.59 |
+| sfdr_db | at least 66 (stretch, under mismatch) | 71.60 | 69.87 | 71.16 | 71.90 |
+| sndr_no_wait_db | | 44.60 | 45.58 | 45.06 | 44.92 |
+| model_cycle_ns | | 5.62 | 6.45 | 4.70 | 5.34 |
 | model_noise_uv | | 293 | 204 | 283 | 420 |
 | model_decoupling_pf | | 9.18 | 10.08 | 8.28 | 8.28 |
 | model_plate_pf | | 1.319 | 1.429 | 1.207 | 1.208 |
 
-The clean-clone CI runs of 2026-12-25 from 08:52 UTC, 15:24 UTC and 16:26 UTC (the last two with the attenuating input gates on the switches' boosted gates) gave the same figures at the four corners within 0.01 dB, since the model has no sampler term. The 8 mismatch samples at tt of the 15:24 and 16:26 UTC runs gave sfdr_db from 66.33 to 72.99 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.08 to 57.36 dB. Seven of the eight samples stay above 56 dB; the row itself is judged without mismatch. The same run on the layout of attempt 3c before the join was widened and with the earlier logic (`make sndr_vs_ro` of 2026-12-25 from 03:20 UTC, and the clean-clone CI run from 03:47 UTC) had given 56.60, 56.24, 56.52 and 56.40 dB relaxed and 58.85, 58.80, 59.19 and 58.02 dB fast.
+The 8 mismatch samples at tt gave sfdr_db from 66.42 to 74.59 dB, which meets the stretch row sfdr_mismatch, and sndr_relaxed_db from 53.40 to 57.73 dB; seven of the eight stay above 56 dB, and the one below is the sample whose noise estimate reads 913 uV. The row itself is judged without mismatch. No conversion was cut at the rising CLK edge. In the clean-clone CI run from 16:26 UTC, before the new terms and SLOW, the rows read 56.58, 56.23, 56.47 and 56.39 dB relaxed and 58.87, 58.89, 59.14 and 57.97 dB fast.
 
-No conversion was cut at the rising CLK edge. One corner takes 200 to 210 s on one thread when the machine is idle. ngspice takes about 150 s of that, the comparator offset and noise decks 80 to 90 s of it, and each of the three model records about 20 s (up to 60 s under load).
-
-Both SNDR rows are met at every corner, relaxed mode by 0.23 dB at ss_cold and fast mode by 0.98 dB at ff_hot (0.24 and 1.02 dB in the run from 03:20 UTC, to which the rest of this paragraph refers). Relaxed mode now gains 10.9 to 12.1 dB over Nd 0 at 2 kOhm, against about 5 dB in the first drawn DAC. Nd 0 lost about 2 dB in the change (46.95 to 44.68 dB at tt). The plates of bits 7 and 6 now carry about 120 fF more wiring to fixed nets each (228 to 253 fF against 106 to 136 fF). When the joined plates leave their common level at decision 3, the one that rises to VREF draws that charge from the reference. With only these four values set back to the first DAC's in the tt parameters, the model gives 48.99 dB for Nd 0 and 56.81 dB for relaxed mode, against 44.68 and 56.60 dB (model only, 2026-12-25). The rows and their margins rest on the model, whose agreement with the transistors is judged on the 64-sample record at tt only (Agreement with the transistors, below).
+A corner takes about 150 s on one thread with other runs on the machine: the DAC steps about 23 s, the comparator decks about 20 s, the four loop decks about 28 s, the sampler about 20 s, and the three records of 4096 samples the rest.
 
 ## Attempts on the SNDR rows
 
@@ -142,6 +140,17 @@ In the clean-clone CI run of 2026-12-25 from 08:52 UTC, after the logic's power 
 | no wiring between bottom plates | 56.89 | 0.45 | 0.59 | 0.11 |
 | ratios ideal and reference stiff | 60.84 | 0.28 | 0.55 | -0.10 |
 
+`make records` runs the same bench at all four corners and prints the gap at each. Its run of 2026-12-25 from 19:57 UTC, on the present circuits with the slow cycles and with the model's sampler and loop-cycle terms, gave the table below (extracted DAC and decoupling array, the other blocks schematic, comparator noise off). Its record decks still ran on the Sparse solver without the lifted step limit, which the record has taken since, and it was not run again.
+
+| Corner | Transistors (dB) | Model (dB) | Gap (dB) | SFDR, transistors (dB) | Code error (LSB) |
+|---|---|---|---|---|---|
+| tt | 57.79 | 57.52 | 0.27 | 66.73 | 2 |
+| ss_cold | 57.45 | 57.19 | 0.26 | 61.88 | 2 |
+| ff_cold | 59.36 | 58.19 | 1.17 | 68.79 | 2 |
+| ff_hot | 58.71 | 58.46 | 0.25 | 66.52 | 2 |
+
+The gap is within 2 dB at every corner, and the transistors read above 56 dB at every corner. At ff_hot the gap of 2.42 dB that the review of the drawn core found (57.01 against 59.42 dB) went with the attenuating plates' CMOS input gates: on the boosted gates the same bench gave 57.49 dB on the transistors and 57.48 dB from the model before the model's new terms (2026-12-25 from 18:45 UTC). Before the slow cycles, at ss_cold, the transistors gave 55.31 dB and the model with its new terms 56.59 dB.
+
 Sixty-four samples are too few to rank terms of a few tenths of a dB, so removing a term can even lower the SNDR. The output-bit weights fitted to the transistors' codes show bit 6 0.41 LSB heavy and bit 3 0.33 LSB light, and the model's fit does not (0.05 and -0.01 LSB). The candidates are where the model simplifies: the join of the attenuating plates of bits 7 and 6, which opens at decision 3, the redundant step of bit 3, and the comparator's evaluation kick, which the model does not have. None of them was measured separately. The first record's breakdown, below, found the wiring between the bottom plates; it is kept because it led to attempts 1 to 3.
 
 `make model_breakdown RECORD_RUN=...` runs the model on that record with one term made ideal at a time. The residual is what a sine of the record's frequency leaves of the codes.
@@ -173,7 +182,7 @@ The model's inputs carry the differential slope at each sample besides the two l
 
 e = a2 v^2 + a3 v^3 + s (t0 + t1 v + t2 v^2) + m v_prev
 
-where v is the differential input, s its slope in V/ns and v_prev the previous sample's input, and splits e evenly between the two sides. The terms come from the deck model_sampler at the same corner and sample. It runs both sampling switches with the extracted DAC (bits low, so the attenuating plates track and join as in a conversion) and the comparator in reset on the plates, clocked with 30 ns tracks 100 ns apart. Two held zeros, one after +0.9 V and one after -0.9 V, show the plates' memory, and 24 samples of a -1 dBFS sine at the record's frequency follow. The held difference is read 15 ns after each sampling edge, when the join has settled, and a least-squares fit with offset and gain gives the terms. The gain (0.836 to 0.840) is the attenuation that the DAC ratios already carry, so the terms are referred to the input through it, and the offset is left out.
+where v is the differential input, s its slope in V/ns and v_prev the previous sample's input, and splits e evenly between the two sides. The terms come from the deck model_sampler at the same corner and sample. It runs both sampling switches with the extracted DAC (bits low, so the attenuating plates track and join as in a conversion) and the comparator in reset on the plates, clocked with 30 ns tracks 100 ns apart. Two held zeros, one after +0.9 V and one after -0.9 V, show the plates' memory, and 16 samples of a -1 dBFS sine at the record's frequency follow (24 in the runs of the table below, whose terms 16 samples reproduce within a few percent at ss_cold). The held difference is read 15 ns after each sampling edge, when the join has settled, and a least-squares fit with offset and gain gives the terms. The gain (0.836 to 0.840) is the attenuation that the DAC ratios already carry, so the terms are referred to the input through it, and the offset is left out.
 
 | Corner | a3 (1/V^2) | t0 (ns) | t2 (ns/V^2) | memory | Fit leaves (uV rms) |
 |---|---|---|---|---|---|
@@ -185,7 +194,7 @@ These are from the model bench runs of 2026-12-25 from 19:26 UTC (schematic swit
 
 ## The loop cycle in the model
 
-The loop bench decides a 1-LSB input at 0.55 V common mode, the comparator's slowest case, and the model first used that cycle for every decision. A trace of one conversion at ss_cold (input +0.8 V, extracted DAC) showed the transistors' cycles at 5.66 to 5.83 ns through the wait, where the plates sit near 0.15 to 0.19 V, against 6.43 ns in the model. The wait in the model therefore lasted about 9 ns longer, and the reference recovered further than on the transistors. The model now takes the cycle at three common modes and two input sizes and interpolates between them at each evaluation, from the plates' own common mode and difference. At ss_cold the cycle is 6.43, 5.90 and 5.83 ns at 0.55, 0.30 and 0.05 V, and it falls by 0.041 ns per neper of input. This cost 0.39 dB of sndr_relaxed at ss_cold (56.22 to 55.83 dB), and on the record at ss_cold it brought the model from 57.01 to 56.59 dB against 55.31 dB on the transistors.
+The loop bench decides a 1-LSB input at 0.55 V common mode, the comparator's slowest case, and the model first used that cycle for every decision. A trace of one conversion at ss_cold (input +0.8 V, extracted DAC) showed the transistors' cycles at 5.66 to 5.83 ns through the wait, where the plates sit near 0.15 to 0.19 V, against 6.43 ns in the model. The wait in the model therefore lasted about 9 ns longer, and the reference recovered further than on the transistors. The model now takes the cycle at three common modes and two input sizes (12 cycles each, with the enable cut short) and interpolates between them at each evaluation, from the plates' own common mode and difference. At ss_cold the cycle is 6.43, 5.90 and 5.83 ns at 0.55, 0.30 and 0.05 V, and it falls by 0.041 ns per neper of input. This cost 0.39 dB of sndr_relaxed at ss_cold (56.22 to 55.83 dB), and on the record at ss_cold it brought the model from 57.01 to 56.59 dB against 55.31 dB on the transistors.
 
 With the row under 56 dB, the circuit was changed and not the model: SLOW from the logic lengthens every cycle from the wait on (loop notes, Slow cycles), and the model adds the loop bench's slow_extra_ns while SLOW is high. The model bench then gives 56.33 dB at ss_cold (2026-12-25 from 19:26 UTC), and the record at ss_cold reads 57.16 dB on the transistors and 57.27 dB from the model.
 
