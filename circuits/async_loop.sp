@@ -27,7 +27,7 @@ XPDC PD CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u $ releases DLY as soon as CLKC fa
 * From the wait's bit-cycle on, SLOW opens XBP and XRL joins the charging path, so the
 * reference gets that much longer to recover in every cycle that is left. A switch at the VDD
 * end has the whole supply on its gate, which a switch on DLY, at mid-rail, would not.
-XRL VDD SLOWR VSS rhigh w=0.5u l=2u $ about 0.8 ns more a cycle at ss_cold
+XRL VDD SLOWR VSS rhigh w=0.5u l=2u $ about 0.9 ns more a cycle at ss_cold, 0.8 ns at ff with wcs passives and 95 C
 XBP SLOWR SLOW VDD VDD sg13_lv_pmos w=2u l=0.13u $ shorts XRL while SLOW is low
 
 * delay detector
