@@ -352,4 +352,9 @@ inputs at every corner and further mismatch draws. The findings continue the num
        set the top plates, the LSB reset sets the bridge nodes and the input gates set the
        attenuating plates (switch and DAC notes).
      - This table; the dac_steps run without the fallback note.
-
+   * - R18
+     - The README and the datasheet gave the code-error rows as met without saying that
+       the gain is fitted to each run.
+     - Minor
+     - Those rows say "gain fitted"; the README adds the 2 Vpp row, open.
+     - README, Results; datasheet, Performance.

@@ -2,7 +2,7 @@
 
 meredecap is a 10-bit, 5 MS/s asynchronous SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices. It takes its 1.0 V reference from a weak shared buffer through one pin and holds it inside the macro with a small MIM decoupling array (at most 8 times the DAC capacitance per side). In one chosen bit-cycle (NC) the converter waits ND extra loop cycles so that the decoupling array can recover through the reference's source resistance, and an 8-LSB redundant capacitor absorbs the droop that is left. The aim is 56 dB SNDR with the reference behind 2 kOhm.
 
-The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array, and meets its code-error rows there and under mismatch. A real-number model around the same logic carries the long SNDR records with parameters that CI extracts from the blocks at each corner. The logic has a self-checking bench, a reset test on its netlist and a run through the stock OpenROAD flow. Both SNDR rows are met in the model at every corner. Several figures are still open (signoff/pending).
+The analog blocks are transistors, and the DAC array with its drivers and the decoupling array are drawn (layout/). The converter runs whole in ngspice with the SAR logic in d_cosim at every corner, on the extracted DAC and decoupling array, and meets its code-error rows with the gain fitted to each run, there and under mismatch. Against the ideal 2 Vpp quantizer the codes lie 6 to 19 LSB off, which is open (signoff/pending). A real-number model around the same logic carries the long SNDR records with parameters that CI extracts from the blocks at each corner. The logic has a self-checking bench, a reset test on its netlist and a run through the stock OpenROAD flow. Both SNDR rows are met in the model at every corner. Several figures are still open (signoff/pending).
 
 ## Block diagram
 
@@ -49,7 +49,8 @@ The datasheet (doc/datasheet.md) holds every figure with its source (model, sche
 | SNDR, fast, Ro 250 Ohm (dB) | at least 57 | 58.05 (ff_hot) | model |
 | Model against the transistor record, tt and ss_cold (dB) | at most 2 | 0.27 (tt) | model and extracted |
 | Transistor record SNDR, 64 samples (dB) | at least 56 (printed only) | 57.45 (ss_cold) | extracted |
-| Code error, 32 conversions (LSB) | at most 3 | 2 (ff_hot) | extracted |
+| Code error, 32 conversions, gain fitted (LSB) | at most 3 | 2 (ff_hot) | extracted |
+| Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 19 (ss_cold), open | extracted |
 | Sampling switch distortion (dBc) | at most -70 | -80.7 (ss_cold) | extracted DAC as load |
 | Power at tt (uW) | at most 200 | 190.7, routed logic | extracted |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |

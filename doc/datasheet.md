@@ -60,9 +60,9 @@ Every figure in this section comes from the clean-clone CI run of 2026-12-25 fro
 | Record SNDR, 64 samples, comparator noise off (dB) | at least 56 (stretch) | 57.79 | 57.45 | | | extracted, record |
 | Model on the same 64 samples (dB) | | 57.52 | 57.19 | | | model, record |
 | Model against the record (dB) | at most 2 | 0.27 | 0.26 | | | record |
-| Record code error (LSB) | at most 3 (tt) | 2 | 2 | | | extracted, record |
-| Code error, 32 conversions, relaxed, 2 kOhm (LSB) | at most 3 | 1 | 1 | 1 | 2 | extracted, conversions |
-| Code error under mismatch, 4 samples at tt (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
+| Record code error, gain fitted (LSB) | at most 3 (tt) | 2 | 2 | | | extracted, record |
+| Code error, 32 conversions, relaxed, 2 kOhm, gain fitted (LSB) | at most 3 | 1 | 1 | 1 | 2 | extracted, conversions |
+| Code error under mismatch, 4 samples at tt, gain fitted (LSB) | at most 3 | 1 to 2 | | | | extracted, conversions |
 | Full scale from the fitted gain (Vpp) | at least 2 | 2.052 | 2.077 | 2.019 | 2.017 | extracted, conversions |
 | Code error against 2 Vpp, no gain fitted (LSB) | at most 3 | 14 | 19 | 6 | 6 | extracted, conversions, open |
 | Margin to the rising CLK edge (ns) | at least 10 | 36.6 | 23.3 | 55.6 | 43.5 | extracted, conversions |
