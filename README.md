@@ -65,7 +65,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`
 | Command | What it does |
 |---|---|
 | `make` | sets up the Python environment, builds the logic and the layout, converts the 64-sample record at tt (eight ngspice runs at once, about 5 minutes), runs the model on the same samples, then prints the code error, the SNDR, the model's gap and the codes |
-| `make test` | sets up the Python environment, builds the logic, its netlist and the layout, runs pytest, then `signoff run` on signoff/meredecap.toml, signoff/cdac.toml and signoff/decap.toml (about 30 minutes on 8 cores) |
+| `make test` | sets up the Python environment, builds the logic, its netlist and the layout, runs pytest, then `signoff run` on signoff/meredecap.toml, signoff/cdac.toml and signoff/decap.toml (about 30 minutes on 8 cores in the run of 2026-12-25 from 21:31 UTC, 81 minutes on the slower machine of 2026-12-26 from 11:48 UTC) |
 | `make pytest` | the pytest part of `make test` alone |
 | `make venv` | the Python environment alone |
 | `make clean` | removes build/, the Python environment included |

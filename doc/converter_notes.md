@@ -131,4 +131,5 @@ The stop sits on a knife edge of the time-step sequence. The same deck on the sa
 | Offset of about -2 LSB at every corner on the extracted DAC | TOPN 7 fF heavier than TOPP (its rows beside the dummy ring) against a common-mode fall of about 0.5 V | 7 fF trim capacitor from TOPP to ground in a spare slot |
 | One mismatch sample at ff_cold stopped at a timestep of 2.5e-22 s | Floating plates under a 1 TOhm shunt | 10 GOhm shunt, which leaks about 14 uV from a plate in a conversion; the same deck then ran past the stop with it and with gmin 1e-10 (ngspice outside signoff) |
 | The conversions deck at ff_hot and record chunk 6 at tt stopped with a time step too small (CI run from 20:47 UTC, Sparse solver) | Not found; both repeat exactly and run through with a changed time-step sequence | KLU in every whole-converter deck (Simulator settings) |
+| Every conversions run of a clean-clone CI run on 2026-12-26 (from 09:38 UTC) stopped at its 20-minute time-out, so code_error, power and the other rows of that bench gave no value | The machine: the deck at tt took 25 minutes alone on one thread there (ngspice outside signoff, the deck that CI wrote), against 9 min 50 s on 2026-12-25, and the record's chunks took 14 minutes at tt against 5. No run stalled | `patience = 3` in signoff/meredecap.toml, which triples every time-out; the clean-clone CI run from 11:48 UTC that day passed in 81 minutes with the figures of the 21:31 UTC run of 2026-12-25 |
 | The carries deck stopped at ff_hot at 1.1119 us with a step of 2.5e-22 s and "cause unrecorded" (design of main cce591b) | Newton failed at every step size at the loop's CLKC edge in the wait. A 1 % change of the shunt, the KLU solver, reltol 1e-4 and the present design all run through, so the stop is a knife edge of the time-step sequence, and no circuit node was found at fault. The input bridges' step limit flagged the last pass and hid its node | The step limit is lifted in the plain whole-converter decks, so that a future stop names its node, and `make carries` runs these inputs at every corner (Inputs at code boundaries) |
